@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------
+# Makefile  jacbiquad build, benches and tests
+# ------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/jacbiquad.toml
+PYTHON   ?= python3
+VENV     := build/venv
+CELLS    := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw
+
+CORNER   ?= tt
+VDD      ?=
+T        ?=
+MODE     ?= wide
+TRIM     ?= -1
+SAMPLES  ?= 40
+
+WIDE      = $(if $(filter narrow,$(MODE)),0,1)
+CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+
+.PHONY: all netlist schematics ota filter mc test pytest signoff venv clean
+
+all: netlist
+
+# ------------------------------------------------------------------
+# schematics and netlists
+# ------------------------------------------------------------------
+schematics:
+	for cell in $(CELLS); do $(PYTHON) cells/src/$$cell.py || exit 1; done
+
+netlist: $(CELLS:%=build/cells/%.spice)
+
+build/cells/%.spice: cells/%.sch tools/schgen.py
+	$(PYTHON) tools/schgen.py --netlist $< build/cells
+
+# ------------------------------------------------------------------
+# benches
+# ------------------------------------------------------------------
+ota: netlist
+	$(SIGNOFF) sim $(CONFIG) ota --corner $(CORNER) $(CONDITION)
+
+filter: netlist venv
+	$(SIGNOFF) sim $(CONFIG) trim noise hd3 --corner $(CORNER) --at wide=$(WIDE) --at trim=$(TRIM) $(CONDITION) --samples 0
+	$(VENV)/bin/python tools/plots.py build/signoff/jacbiquad.sim.trim+noise+hd3/spec docs/plots
+
+mc: netlist
+	$(SIGNOFF) sim $(CONFIG) ota --corner ss --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD))
+
+# ------------------------------------------------------------------
+# tests: the measurements' own, then every configuration as CI runs it
+# ------------------------------------------------------------------
+venv: $(VENV)/done
+
+$(VENV)/done:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy matplotlib pytest
+	touch $@
+
+test: pytest signoff
+
+pytest: venv netlist
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: netlist
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

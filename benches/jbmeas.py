@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------
+# jbmeas.py  Measurements behind the jacbiquad benches
+# ------------------------------------------------------------------
+"""Tone amplitudes, loop gains, cutoffs and trim choice, from what the ngspice decks write.
+
+As a post script: `python3 benches/jbmeas.py func|ota` reads the files that the deck wrote in
+$SIGNOFF_DIR and prints its figures as `name = value`.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Numbers of an ngspice wrdata file: one row a point, `columns` numbers a row."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != columns or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {columns} finite numbers, got {line[:60]!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    return np.array(rows)
+
+
+def read_complex(path, vectors):
+    """Frequency and complex vectors of an ngspice wrdata file of an AC run.
+
+    wrdata writes, for each vector, its scale and its real and imaginary parts.
+    """
+    table = read_table(path, 3 * vectors)
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: the frequency does not rise")
+    return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(vectors)]
+
+
+def read_wave(path, vectors):
+    """Time and real vectors of an ngspice wrdata file of a transient run."""
+    table = read_table(path, 2 * vectors)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: the time does not rise")
+    return time, [table[:, 2 * k + 1] for k in range(vectors)]
+
+
+# ------------------------------------------------------------------
+# Tones
+# ------------------------------------------------------------------
+
+def tone(time, value, frequency, start, stop):
+    """Complex amplitude (peak) of one tone, by the product integrals over [start, stop].
+
+    The window must hold whole periods of the tone, so every other harmonic of the
+    window's own period integrates to zero.
+    """
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"the window {start:g}..{stop:g} s holds {periods:.6g} periods of {frequency:g} Hz, not a whole number")
+    if time[0] > start * (1 + 1e-9) or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the record {time[0]:g}..{time[-1]:g} s does not cover the window {start:g}..{stop:g} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    points = np.interp(grid, time, value)
+    steps = np.diff(grid)
+    if steps.max() > 1 / (20 * frequency):
+        raise MeasureError(f"a time step of {steps.max():g} s is too coarse for {frequency:g} Hz")
+    phasor = points * np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.sum((phasor[1:] + phasor[:-1]) / 2 * steps) / (stop - start)
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+# ------------------------------------------------------------------
+# Loops and responses
+# ------------------------------------------------------------------
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the two injections of Tian's probe (Middlebrook's combination).
+
+    voltage_ratio = -v(driver side) / v(load side), with the series voltage source driven;
+    current_ratio = i(into the driver side) / i(into the load side), with the shunt current
+    source driven into the load side and its current split between the two.
+    """
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def crossing(frequency, magnitude, level):
+    """First frequency at which a falling magnitude crosses level, by a quadratic through the
+    three nearest points in log-log."""
+    above = magnitude >= level
+    if not above[0]:
+        raise MeasureError(f"the magnitude starts at {magnitude[0]:.4g}, under {level:.4g}")
+    index = np.flatnonzero(~above)
+    if not len(index):
+        raise MeasureError(f"the magnitude never falls under {level:.4g} up to {frequency[-1]:g} Hz")
+    k = index[0]
+    low, high = math.log(frequency[k - 1]), math.log(frequency[k])
+    near = slice(max(k - 2, 0), k + 1) if k + 1 >= len(frequency) or k < 2 else slice(k - 1, k + 2)
+    curve = np.polyfit(np.log(frequency[near]), np.log(magnitude[near]) - math.log(level), min(2, len(frequency[near]) - 1))
+    roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-12 and low - 1e-12 <= root.real <= high + 1e-12]
+    if not roots:
+        share = (math.log(magnitude[k - 1]) - math.log(level)) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+        return math.exp(low + share * (high - low))
+    return math.exp(roots[0])
+
+
+def phase_at(frequency, response, at):
+    """Unwrapped phase in degrees at one frequency, starting from the branch of the first point."""
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return float(np.interp(math.log(at), np.log(frequency), phase))
+
+
+def loop_margin(frequency, loop):
+    """(crossover in Hz, phase margin in degrees, low-frequency gain in dB) of a loop gain."""
+    magnitude = np.abs(loop)
+    if abs(np.angle(loop[0], deg=True)) > 90:
+        raise MeasureError(f"the loop gain at {frequency[0]:g} Hz has phase {np.angle(loop[0], deg=True):.0f} deg: positive feedback or a wrong probe")
+    crossover = crossing(frequency, magnitude, 1.0)
+    return crossover, 180 + phase_at(frequency, loop, crossover), db(magnitude[0])
+
+
+def cutoff(frequency, response):
+    """Half-power (-3.01 dB) frequency against the response at the lowest frequency."""
+    magnitude = np.abs(response)
+    return crossing(frequency, magnitude / magnitude[0], math.sqrt(0.5))
+
+
+def best_code(cutoffs, target):
+    """The code whose cutoff lies nearest the target, by ratio; ties go to the lower code."""
+    if not cutoffs:
+        raise MeasureError("no code was simulated")
+    return min(sorted(cutoffs), key=lambda code: abs(math.log(cutoffs[code] / target)))
+
+
+# ------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------
+
+def func_figures(folder, window=1e-6):
+    """pass_db and stop_db of the func deck's record: source and output, two tones, last microsecond."""
+    time, (source, output) = read_wave(folder / "func_wave.txt", 2)
+    start, stop = time[-1] - window, time[-1]
+    gains = {}
+    for frequency in (1e6, 100e6):
+        drive = tone(time, source, frequency, start, stop)
+        if abs(drive) < 1e-6:
+            raise MeasureError(f"the source holds no tone at {frequency:g} Hz")
+        gains[frequency] = tone(time, output, frequency, start, stop) / drive
+    return {"pass_db": db(gains[1e6]), "stop_db": db(gains[1e6]) - db(gains[100e6])}
+
+
+def hd3_figure(time, output, fundamental, start, stop):
+    first = tone(time, output, fundamental, start, stop)
+    third = tone(time, output, 3 * fundamental, start, stop)
+    return db(third) - db(first), 2 * abs(first)
+
+
+CODES = (0, 8, 15)
+
+
+def ota_figures(folder):
+    """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files."""
+    figures = []
+    for code in CODES:
+        frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)
+        for ota, gain in enumerate(gains, 1):
+            tag = f"ota{ota}_code{code}_"
+            figures += [("gain_db", tag, db(gain[0])), ("ugf_mhz", tag, crossing(frequency, np.abs(gain), 1.0) / 1e6)]
+        for ota in (1, 2):
+            tag = f"ota{ota}_code{code}_"
+            for dm, kind in ((1, "dm"), (0, "cm")):
+                frequency, (voltage_ratio,) = read_complex(folder / f"tv-{code}-{ota}-{dm}.txt", 1)
+                other, (current_ratio,) = read_complex(folder / f"ti-{code}-{ota}-{dm}.txt", 1)
+                if len(other) != len(frequency) or np.any(other != frequency):
+                    raise MeasureError(f"the two injections of OTA {ota}, code {code}, {kind} have other frequencies")
+                crossover, margin, low = loop_margin(frequency, middlebrook(voltage_ratio, current_ratio))
+                figures += [(f"pm_{kind}_deg", tag, margin), (f"fc_{kind}_mhz", tag, crossover / 1e6), (f"{kind}_loop_db", tag, low)]
+    return figures
+
+
+def main(argv):
+    benches = {"func": func_figures, "ota": ota_figures}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit("usage: jbmeas.py " + "|".join(benches))
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = benches[argv[1]](folder)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    if isinstance(figures, dict):
+        figures = [(name, "", value) for name, value in figures.items()]
+    for name, tag, value in figures:
+        if tag:
+            print(f"{tag}{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

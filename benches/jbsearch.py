@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------
+# jbsearch.py  Trim search, noise and distortion benches
+# ------------------------------------------------------------------
+"""Command benches of jacbiquad: `python3 benches/jbsearch.py trim|noise|hd3`.
+
+Each writes one ngspice deck around the filter in $SIGNOFF_DIR, with the models of
+$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs it once, and prints figures.
+The trim search sweeps every code in one ngspice process (alterparam and reset), so a
+mismatch sample keeps its draw across the codes.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import jbmeas  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TARGET_HZ = {1: 20e6, 0: 10e6}
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open", re.M)
+
+
+def environment(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        raise jbmeas.MeasureError(f"SIGNOFF_{name.upper()} is not set: run this through signoff")
+    return value
+
+
+def deck(title, body, wide, trim=-1):
+    return "\n".join([
+        f"* {title}",
+        f'.include "{environment("header")}"',
+        f'.include "{environment("netlist")}"',
+        f'.include "{ROOT}/cells/jb_filter.spice"',
+        f'.include "{ROOT}/benches/fixture.spice"',
+        f".param wide={wide} trim={trim} tramp=1u",
+        "Xdut inp inn outp outn mode t0 t1 t2 t3 vdda 0 jb_filter",
+        body,
+        ".end",
+        "",
+    ])
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode != 0 or found:
+        raise jbmeas.MeasureError(f"ngspice failed on {path}: {found[0].strip() if found else f'exit {done.returncode}'}")
+    return log
+
+
+# ------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------
+
+SEARCH = """
+Vsig s 0 dc 0 ac 1
+Ehp sigp 0 s 0 0.5
+Ehn sign 0 s 0 -0.5
+.control
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam trim = $code
+  reset
+  ac dec 40 100k 200meg
+  let h = (v(outp) - v(outn)) / (v(sp) - v(sn))
+  wrdata {prefix}-$code.txt h
+end
+.endc
+"""
+
+
+def search(folder, wide):
+    """{code: cutoff in Hz} and {code: gain at 1 MHz} over every code, in one ngspice run."""
+    prefix = f"search{wide}"
+    simulate(folder, prefix, deck(f"jacbiquad trim search, wide = {wide}", SEARCH.replace("{prefix}", prefix), wide))
+    cutoffs, gains = {}, {}
+    for code in range(16):
+        frequency, (response,) = jbmeas.read_complex(folder / f"{prefix}-{code}.txt", 1)
+        cutoffs[code] = jbmeas.cutoff(frequency, response)
+        gains[code] = abs(np.interp(np.log(1e6), np.log(frequency), np.abs(response)))
+    return cutoffs, gains
+
+
+def chosen_code(folder, wide):
+    """The code that a trim parameter of 0..15 names, else the best code of the search; and the gains."""
+    cutoffs, gains = search(folder, wide)
+    trim = int(float(environment("trim", "-1")))
+    if trim > 15:
+        raise jbmeas.MeasureError(f"trim = {trim} is no code (0..15, or -1 to search)")
+    return (trim if trim >= 0 else jbmeas.best_code(cutoffs, TARGET_HZ[wide])), gains
+
+
+def trim(folder):
+    for wide, mode in ((1, "wide"), (0, "narrow")):
+        cutoffs, _ = search(folder, wide)
+        code = jbmeas.best_code(cutoffs, TARGET_HZ[wide])
+        for each in sorted(cutoffs):
+            print(f"fc_{mode}_code{each}_mhz = {cutoffs[each] / 1e6:.6g}")
+        print(f"code_{mode} = {code}")
+        print(f"fc_{mode}_mhz = {cutoffs[code] / 1e6:.6g}")
+        if code in (0, 15):
+            print(f"warning: the best {mode} code is {code}, at the end of the trim window")
+        print(f"code_{mode}_at_end = {int(code in (0, 15))}")
+
+
+# ------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------
+
+NOISE = """
+Vsig s 0 dc 0 ac 1
+Ehp sigp 0 s 0 0.5
+Ehn sign 0 s 0 -0.5
+.control
+noise v(outp, outn) vsig dec 50 1k 20meg
+wrdata noise-density.txt onoise_spectrum
+setplot noise2
+let noise_uvrms = onoise_total * 1e6
+print noise_uvrms
+.endc
+"""
+
+
+def noise(folder):
+    wide = int(float(environment("wide", "1")))
+    code, _ = chosen_code(folder, wide)
+    log = simulate(folder, "noise", deck(f"jacbiquad noise, wide = {wide}, code {code}", NOISE, wide, code))
+    value = re.findall(r"(?m)^noise_uvrms = (\S+)", log)
+    if len(value) != 1:
+        raise jbmeas.MeasureError("the noise run printed no noise_uvrms")
+    print(f"code = {code}")
+    print(f"noise_uvrms = {float(value[0]):.6g}")
+
+
+# ------------------------------------------------------------------
+# Third harmonic
+# ------------------------------------------------------------------
+
+HD3 = """
+Vsig s 0 dc 0 SIN(0 {amplitude} 1meg 1.5u)
+Ehp sigp 0 s 0 0.5
+Ehn sign 0 s 0 -0.5
+.save v(outp) v(outn)
+.tran 50p 4.5u 0 50p
+.control
+run
+let output = v(outp) - v(outn)
+wrdata hd3-wave.txt output
+.endc
+"""
+
+
+def hd3(folder, output_vppd=0.8):
+    wide = int(float(environment("wide", "1")))
+    code, gains = chosen_code(folder, wide)
+    amplitude = output_vppd / 2 / gains[code]
+    simulate(folder, "hd3", deck(f"jacbiquad HD3, wide = {wide}, code {code}", HD3.replace("{amplitude}", f"{amplitude:.6g}"), wide, code))
+    time, (output,) = jbmeas.read_wave(folder / "hd3-wave.txt", 1)
+    value, swing = jbmeas.hd3_figure(time, output, 1e6, time[-1] - 2e-6, time[-1])
+    print(f"code = {code}")
+    print(f"out_vppd = {swing:.6g}")
+    print(f"hd3_dbc = {value:.6g}")
+
+
+def main(argv):
+    benches = {"trim": trim, "noise": noise, "hd3": hd3}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit("usage: jbsearch.py " + "|".join(benches))
+    try:
+        benches[argv[1]](pathlib.Path(environment("dir")))
+    except jbmeas.MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -37,7 +37,7 @@ build/cells/%.spice: cells/%.sch tools/schgen.py
 # benches
 # ------------------------------------------------------------------
 ota: netlist
-	$(SIGNOFF) sim $(CONFIG) ota --corner $(CORNER) $(CONDITION)
+	$(SIGNOFF) sim $(CONFIG) ota --corner $(CORNER) $(CONDITION) --samples 0
 
 filter: netlist venv
 	$(SIGNOFF) sim $(CONFIG) trim noise hd3 --corner $(CORNER) --at wide=$(WIDE) --at trim=$(TRIM) $(CONDITION) --samples 0

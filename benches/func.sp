@@ -11,6 +11,8 @@
 
 .param wide=1 trim=8 tramp=1u
 .param idle_from=2u idle_to=2.5u tone_on=2.5u stop=4.5u
+.csparam idle_from={idle_from}
+.csparam idle_to={idle_to}
 
 * two tones, 0.1 V peak differential each
 Vsig1 s1 0 dc 0 SIN(0 0.1 1meg {tone_on})
@@ -20,13 +22,13 @@ Ehn sign 0 s2 0 -0.5
 
 Xdut inp inn outp outn mode t0 t1 t2 t3 vdda 0 jb_filter
 
-.save v(sp) v(sn) v(outp) v(outn) i(vsup)
+.save v(sp) v(sn) v(outp) v(outn) v(vdda) i(vsup)
 .tran 50p {stop} 0 50p
-.meas tran idd_avg avg i(vsup) from={idle_from} to={idle_to}
-.meas tran power_mw param='-idd_avg*vdd*1e3'
 
 .control
 run
+let power = -i(vsup) * v(vdda) * 1e3
+meas tran power_mw avg power from=$&idle_from to=$&idle_to
 let source = v(sp) - v(sn)
 let output = v(outp) - v(outn)
 wrdata func_wave.txt source output

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 """Tone amplitudes, loop gains, cutoffs and trim choice, from what the ngspice decks write.
 
-As a post script: `python3 benches/jbmeas.py func|ota` reads the files that the deck wrote in
+As a post script: `python3 benches/jbmeas.py func` reads the files that the deck wrote in
 $SIGNOFF_DIR and prints its figures as `name = value`.
 """
 
@@ -89,6 +89,13 @@ def tone(time, value, frequency, start, stop):
     return 2 * np.sum((phasor[1:] + phasor[:-1]) / 2 * steps) / (stop - start)
 
 
+def require_true_operating_point(log, where):
+    """ngspice falls back to a transient when Newton's method fails; the state that it reaches can
+    leave a self-biased loop off, and .noise then drops every MOS noise source."""
+    if "Transient op started" in log:
+        raise MeasureError(f"{where}: the operating point converged only by ngspice's transient fallback")
+
+
 def db(value):
     return 20 * math.log10(abs(value))
 
@@ -107,16 +114,16 @@ def middlebrook(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def crossing(frequency, magnitude, level):
-    """First frequency at which a falling magnitude crosses level, by a quadratic through the
-    three nearest points in log-log."""
+def crossing(frequency, magnitude, level, last=False):
+    """Frequency at which a falling magnitude crosses level (the first such crossing, or the last),
+    by a quadratic through the three nearest points in log-log."""
     above = magnitude >= level
     if not above[0]:
         raise MeasureError(f"the magnitude starts at {magnitude[0]:.4g}, under {level:.4g}")
-    index = np.flatnonzero(~above)
-    if not len(index):
+    falls = np.flatnonzero(above[:-1] & ~above[1:]) + 1
+    if not len(falls):
         raise MeasureError(f"the magnitude never falls under {level:.4g} up to {frequency[-1]:g} Hz")
-    k = index[0]
+    k = falls[-1] if last else falls[0]
     low, high = math.log(frequency[k - 1]), math.log(frequency[k])
     near = slice(max(k - 2, 0), k + 1) if k + 1 >= len(frequency) or k < 2 else slice(k - 1, k + 2)
     curve = np.polyfit(np.log(frequency[near]), np.log(magnitude[near]) - math.log(level), min(2, len(frequency[near]) - 1))
@@ -127,19 +134,20 @@ def crossing(frequency, magnitude, level):
     return math.exp(roots[0])
 
 
-def phase_at(frequency, response, at):
-    """Unwrapped phase in degrees at one frequency, starting from the branch of the first point."""
-    phase = np.degrees(np.unwrap(np.angle(response)))
-    return float(np.interp(math.log(at), np.log(frequency), phase))
-
-
 def loop_margin(frequency, loop):
-    """(crossover in Hz, phase margin in degrees, low-frequency gain in dB) of a loop gain."""
-    magnitude = np.abs(loop)
-    if abs(np.angle(loop[0], deg=True)) > 90:
-        raise MeasureError(f"the loop gain at {frequency[0]:g} Hz has phase {np.angle(loop[0], deg=True):.0f} deg: positive feedback or a wrong probe")
-    crossover = crossing(frequency, magnitude, 1.0)
-    return crossover, 180 + phase_at(frequency, loop, crossover), db(magnitude[0])
+    """(crossover in Hz, phase margin in degrees, low-frequency gain in dB) of a loop gain.
+
+    The crossover is the last fall through 0 dB, and the phase there is taken in (-360, 0]
+    degrees: OTA1's loop holds the filter's own integrators and starts near 180 degrees, so
+    an unwrapped phase from the lowest frequency would read a full turn off.
+    """
+    crossover = crossing(frequency, np.abs(loop), 1.0, last=True)
+    index = np.searchsorted(frequency, crossover)
+    pair = slice(index - 1, index + 1)
+    phase = np.degrees(np.unwrap(np.angle(loop[pair])))
+    at = float(np.interp(math.log(crossover), np.log(frequency[pair]), phase))
+    wrapped = -((-at) % 360.0)
+    return crossover, 180 + wrapped, db(abs(loop[0]))
 
 
 def cutoff(frequency, response):
@@ -179,11 +187,45 @@ def hd3_figure(time, output, fundamental, start, stop):
 
 
 CODES = (0, 8, 15)
+OTA_DEVICES = ("m.xcore.xota1.", "m.xcore.xota2.")
 
 
-def ota_figures(folder):
-    """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files."""
-    figures = []
+def headroom(log):
+    """Least Vds - Vdsat (V) over the closed filter's OTA and CMFB devices, from ngspice's
+    `show m : vds vdsat` tables. ngspice prints magnitudes for both polarities and cuts
+    device names to 21 characters, enough to tell the OTAs' devices from the others."""
+    margins, names = [], []
+    for line in log.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            names = words[1:]
+        elif words[0] in ("vds", "vdsat") and names:
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise MeasureError(f"an unreadable row of the device table: {line.strip()[:80]!r}") from None
+            if len(values) != len(names):
+                raise MeasureError(f"the device table's row {words[0]} has {len(values)} values for {len(names)} devices")
+            if words[0] == "vds":
+                drains = values
+            else:
+                margins += [vds - vdsat for name, vds, vdsat in zip(names, drains, values) if name.startswith(OTA_DEVICES)]
+                names = []
+    if not margins:
+        raise MeasureError("the log holds no Vds and Vdsat of the OTAs' devices")
+    return min(margins)
+
+
+def ota_figures(folder, log_name):
+    """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files;
+    and the headroom of the closed filter's operating point, from its log."""
+    log = folder / log_name
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    require_true_operating_point(log.read_text(), log)
+    figures = [("vdsat_margin_mv", "", 1000 * headroom(log.read_text()))]
     for code in CODES:
         frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)
         for ota, gain in enumerate(gains, 1):
@@ -202,7 +244,7 @@ def ota_figures(folder):
 
 
 def main(argv):
-    benches = {"func": func_figures, "ota": ota_figures}
+    benches = {"func": func_figures}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit("usage: jbmeas.py " + "|".join(benches))
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -1,12 +1,16 @@
 # ------------------------------------------------------------------
 # jbsearch.py  Trim search, noise and distortion benches
 # ------------------------------------------------------------------
-"""Command benches of jacbiquad: `python3 benches/jbsearch.py trim|noise|hd3`.
+"""Command benches of jacbiquad: `python3 benches/jbsearch.py ota|trim|noise|hd3`.
 
-Each writes one ngspice deck around the filter in $SIGNOFF_DIR, with the models of
-$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs it once, and prints figures.
+Each writes ngspice decks around the filter in $SIGNOFF_DIR, with the models of
+$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs them, and prints figures.
 The trim search sweeps every code in one ngspice process (alterparam and reset), so a
 mismatch sample keeps its draw across the codes.
+
+Newton's method alone does not find the whole filter's operating point at every corner,
+and ngspice's transient fallback leaves .noise without its MOS noise. So a deck without a
+transient first runs alone to its operating point, and runs again from there (.nodeset).
 """
 
 import os
@@ -47,7 +51,7 @@ def deck(title, body, wide, trim=-1):
     ])
 
 
-def simulate(folder, name, text):
+def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -57,6 +61,48 @@ def simulate(folder, name, text):
     if done.returncode != 0 or found:
         raise jbmeas.MeasureError(f"ngspice failed on {path}: {found[0].strip() if found else f'exit {done.returncode}'}")
     return log
+
+
+def simulate(folder, name, text):
+    """Run a deck; one with no transient starts from the operating point that a first run found."""
+    if not re.search(r"(?im)^\s*\.?tran\b", text):
+        control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b")
+        if not control.search(text):
+            raise jbmeas.MeasureError(f"the deck {name} has no .control block")
+        run(folder, f"{name}-op", control.sub(f".control\nop\nwrnodev {name}-op.ic\n.endc", text, count=1))
+        start = folder / f"{name}-op.ic"
+        if not start.exists():
+            raise jbmeas.MeasureError(f"the operating point run of {name} wrote no node voltages")
+        nodes = [line.replace(".ic ", ".nodeset ", 1) for line in start.read_text().splitlines() if line.startswith(".ic ")]
+        (folder / f"{name}-op.nodeset").write_text("\n".join(nodes) + "\n")
+        text = control.sub(lambda match: f".include {name}-op.nodeset\n" + match[0], text, count=1)
+    log = run(folder, name, text)
+    jbmeas.require_true_operating_point(log, folder / f"{name}.sp")
+    return log
+
+
+# ------------------------------------------------------------------
+# OTA: open loop, loop gains and operating point (benches/ota.sp)
+# ------------------------------------------------------------------
+
+def ota(folder):
+    text = (ROOT / "benches" / "ota.sp").read_text()
+    text = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{(ROOT / "benches" / match[1]).resolve()}"', text)
+    title, body = text.split("\n", 1)
+    wide = int(float(environment("wide", "1")))
+    head = [title, f'.include "{environment("header")}"', f'.include "{environment("netlist")}"']
+    body = body.replace("\n.control", f"\n.param wide={wide}\n.control", 1)
+    log = simulate(folder, "ota", "\n".join(head) + "\n" + body + "\n.end\n")
+    for name in ("vocm_err_mv", "offset_mv"):
+        values = re.findall(rf"(?m)^{name} = (\S+)", log)
+        if not values:
+            raise jbmeas.MeasureError(f"the ota run printed no {name}")
+        for value in values:
+            print(f"{name} = {float(value):.6g}")
+    for name, tag, value in jbmeas.ota_figures(folder, "ota.log"):
+        if tag:
+            print(f"{tag}{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 # ------------------------------------------------------------------
@@ -73,7 +119,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   ac dec 40 100k 200meg
   let h = (v(outp) - v(outn)) / (v(sp) - v(sn))
-  wrdata {prefix}-$code.txt h
+  wrdata {prefix}-{$code}.txt h
 end
 .endc
 """
@@ -100,7 +146,42 @@ def chosen_code(folder, wide):
     return (trim if trim >= 0 else jbmeas.best_code(cutoffs, TARGET_HZ[wide])), gains
 
 
+SWITCHES = {"jb_capbank": "xdut.xcore.xnet.xc1ap", "jb_modesw": "xdut.xcore.xnet.xs1p"}
+
+
+def switch_devices(netlist):
+    """(cell, device) of each switch: the lvt NMOS of jb_capbank and jb_modesw in the netlist."""
+    found, cell = [], None
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            cell = words[1].lower()
+        elif words[:1] == [".ends"]:
+            cell = None
+        elif cell in SWITCHES and words and words[0][0] in "Xx" and "nfet_01v8_lvt" in line:
+            found.append((cell, words[0].lower()))
+    if len(found) < 2:
+        raise jbmeas.MeasureError(f"{netlist} holds no switches of jb_capbank and jb_modesw")
+    return found
+
+
+def switch_resistance(folder):
+    """On-resistance 1/gds of each switch of one bank and of one mode switch, all closed."""
+    devices = switch_devices(environment("netlist"))
+    lines = ["Vsig s 0 dc 0", "Ehp sigp 0 s 0 0.5", "Ehn sign 0 s 0 -0.5", ".control", "op"]
+    for cell, device in devices:
+        lines.append(f"print 1 / @m.{SWITCHES[cell]}.{device}.msky130_fd_pr__nfet_01v8_lvt[gds]")
+    lines.append(".endc")
+    log = simulate(folder, "ron", deck("jacbiquad switch on-resistance, code 15, narrow", "\n".join(lines), 0, 15))
+    values = re.findall(r"(?m)^1 / @\S+ = (\S+)", log)
+    if len(values) != len(devices):
+        raise jbmeas.MeasureError(f"the switch run printed {len(values)} of {len(devices)} on-resistances")
+    for (cell, device), value in zip(devices, values):
+        print(f"ron_{cell.removeprefix('jb_')}_{device.removeprefix('x')}_ohm = {float(value):.5g}")
+
+
 def trim(folder):
+    switch_resistance(folder)
     for wide, mode in ((1, "wide"), (0, "narrow")):
         cutoffs, _ = search(folder, wide)
         code = jbmeas.best_code(cutoffs, TARGET_HZ[wide])
@@ -117,12 +198,16 @@ def trim(folder):
 # Noise
 # ------------------------------------------------------------------
 
+# The noise analysis finds its own operating point, ignoring the one just found; with a
+# 10 GOhm shunt on every node (negligible beside 3.3 kOhm) Newton's method converges there.
 NOISE = """
+.option rshunt=1e10
 Vsig s 0 dc 0 ac 1
 Ehp sigp 0 s 0 0.5
 Ehn sign 0 s 0 -0.5
 .control
 noise v(outp, outn) vsig dec 50 1k 20meg
+setplot noise1
 wrdata noise-density.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
@@ -173,7 +258,7 @@ def hd3(folder, output_vppd=0.8):
 
 
 def main(argv):
-    benches = {"trim": trim, "noise": noise, "hd3": hd3}
+    benches = {"ota": ota, "trim": trim, "noise": noise, "hd3": hd3}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit("usage: jbsearch.py " + "|".join(benches))
     try:

@@ -7,8 +7,10 @@
 *     operating point.
 * (b) The closed filter with Tian's probe between each OTA's drains and the
 *     nets they feed, differential and common mode, one probe at a time.
-* (c) The operating point of the closed filter.
-* Codes 0, 8 and 15. The post script turns the written ratios into figures.
+* (c) The operating point of the closed filter: each OTA's output CM error,
+*     the output offset, and every MOS's Vds and Vdsat for the headroom margin.
+* Codes 0, 8 and 15. benches/jbsearch.py runs this deck, from an operating point
+* found by a first run, and turns the written ratios into figures.
 
 .include ../cells/jb_core.spice
 .include fixture.spice
@@ -72,6 +74,7 @@ let vocm_err_mv = ((v(outp) + v(outn)) - v(vdda)) / 2 * 1000
 print vocm_err_mv
 let offset_mv = (v(outp) - v(outn)) * 1000
 print offset_mv
+show m : vds vdsat
 
 foreach code 0 8 15
   alterparam trim = $code
@@ -79,10 +82,10 @@ foreach code 0 8 15
   * (a) open loop
   alterparam ol = 1
   reset
-  ac dec 20 1k 10g
+  ac dec 10 10k 5g
   let a1 = (v(olx1p) - v(olx1n)) / (v(olg1p) - v(olg1n))
   let a2 = (v(olx2p) - v(olx2n)) / (v(olg2p) - v(olg2n))
-  wrdata ol-$code.txt a1 a2
+  wrdata ol-{$code}.txt a1 a2
   alterparam ol = 0
 
   * (b) Tian's probe, one OTA and one loop (dm = 1, cm = 0) at a time
@@ -101,7 +104,7 @@ foreach code 0 8 15
       alterparam vi = 1
       alterparam ii = 0
       reset
-      ac dec 20 1k 10g
+      ac dec 10 10k 5g
       if $ota = 1
         let va = v(ox1p) + (1 - 2 * $dm) * v(ox1n)
         let vb = v(o1p) + (1 - 2 * $dm) * v(o1n)
@@ -110,20 +113,20 @@ foreach code 0 8 15
         let vb = v(outp) + (1 - 2 * $dm) * v(outn)
       end
       let tv = -va / vb
-      wrdata tv-$code-$ota-$dm.txt tv
+      wrdata tv-{$code}-{$ota}-{$dm}.txt tv
 
       * current injection
       alterparam vi = 0
       alterparam ii = 1
       reset
-      ac dec 20 1k 10g
+      ac dec 10 10k 5g
       if $ota = 1
         let id = i(vt1p) + (1 - 2 * $dm) * i(vt1n)
       else
         let id = i(vt2p) + (1 - 2 * $dm) * i(vt2n)
       end
       let ti = id / (1 - id)
-      wrdata ti-$code-$ota-$dm.txt ti
+      wrdata ti-{$code}-{$ota}-{$dm}.txt ti
     end
   end
   alterparam vi = 0

@@ -14,7 +14,7 @@ XRINN inn vg1p vss sky130_fd_pr__res_high_po_2p85 l=27.54
 XRQP  o1p vg1n vss sky130_fd_pr__res_high_po_2p85 l=19.415
 XRQN  o1n vg1p vss sky130_fd_pr__res_high_po_2p85 l=19.415
 
-* First integrator: bank A, and bank B joined in narrow mode
+* First integrator: bank A, and bank B joined in narrow mode (mode low)
 XC1AP o1p vg1n t0 t1 t2 t3 vdd vss jb_capbank
 XC1AN o1n vg1p t0 t1 t2 t3 vdd vss jb_capbank
 XC1BP o1p vb1n t0 t1 t2 t3 vdd vss jb_capbank

@@ -81,7 +81,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
 
 def test_ota_post_fails_without_its_files(tmp_path):
     with pytest.raises(jbmeas.MeasureError, match="missing"):
-        jbmeas.ota_figures(tmp_path)
+        jbmeas.ota_figures(tmp_path, "ota.log")
 
 
 # loops
@@ -106,10 +106,30 @@ def test_loop_gain_of_a_known_loop(tmp_path):
     assert low == pytest.approx(20 * math.log10(50), abs=0.01)
 
 
-def test_positive_feedback_is_refused():
-    frequency = np.logspace(3, 9, 200)
-    with pytest.raises(jbmeas.MeasureError, match="positive feedback"):
-        jbmeas.loop_margin(frequency, -two_pole(frequency))
+def test_positive_feedback_reads_a_negative_margin():
+    frequency = np.logspace(3, 9, 400)
+    _, margin, _ = jbmeas.loop_margin(frequency, -two_pole(frequency))
+    exact = jbmeas.loop_margin(frequency, two_pole(frequency))[1]
+    assert margin == pytest.approx(exact - 180, abs=0.5)
+    assert margin < 0
+
+
+def test_loop_that_starts_at_180_degrees():
+    """A loop that starts near 180 degrees: the last crossover counts, and its
+    phase is read in (-360, 0]."""
+    frequency = np.logspace(3, 10, 1401)
+    s = 2j * np.pi * frequency
+    loop = 300 * (s / (2 * np.pi * 1e6) - 1) / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e9)))
+    crossover, margin, low = jbmeas.loop_margin(frequency, loop)
+    fine = np.logspace(8, 10, 200001)
+    sf = 2j * np.pi * fine
+    dense = 300 * (sf / (2 * np.pi * 1e6) - 1) / ((1 + sf / (2 * np.pi * 1e4)) * (1 + sf / (2 * np.pi * 1e9)))
+    exact = fine[np.flatnonzero(np.abs(dense) >= 1)[-1]]
+    assert crossover == pytest.approx(exact, rel=2e-3)
+    # the zero gives +90, the two poles about -90 and -74 there: about 106 deg of margin
+    phase = np.degrees(np.angle(dense[np.flatnonzero(np.abs(dense) >= 1)[-1]]))
+    assert margin == pytest.approx(180 - ((-phase) % 360), abs=0.5)
+    assert 90 < margin < 120
 
 
 def test_no_crossover_fails():
@@ -143,3 +163,34 @@ def test_best_code_in_both_orders():
 
 def test_ngspice_is_there():
     assert shutil.which("ngspice"), "ngspice is needed by every bench"
+
+
+# operating point
+
+TABLE = """
+     device m.xcore.xota1.xota.xm m.xol1.xota.xm1a.msky m.xcore.xota2.xcmfb.x
+      model x1.xm2:plowvt_model.6 x1.xm1:nlowvt_model.2 x1.xm1:nlowvt_model.2
+        vds                  {a}                 0.01                  {b}
+      vdsat                 0.30                 0.30                 0.30
+"""
+
+
+@pytest.mark.parametrize("a, b, worst", [(0.42, 0.37, 0.07), (0.37, 0.42, 0.07)])
+def test_headroom_takes_the_worst_otas_device_in_both_orders(a, b, worst):
+    """The open-loop copy's device (m.xol1...) in triode is not the closed filter's."""
+    assert jbmeas.headroom(TABLE.format(a=a, b=b)) == pytest.approx(worst)
+
+
+def test_headroom_fails_on_a_garbled_or_missing_table():
+    with pytest.raises(jbmeas.MeasureError, match="unreadable"):
+        jbmeas.headroom(TABLE.format(a="x", b=0.4))
+    with pytest.raises(jbmeas.MeasureError, match="values for"):
+        jbmeas.headroom(TABLE.format(a=0.4, b=""))
+    with pytest.raises(jbmeas.MeasureError, match="no Vds"):
+        jbmeas.headroom("no table here")
+
+
+def test_a_transient_operating_point_fails():
+    jbmeas.require_true_operating_point("Note: Starting dynamic gmin stepping\nop finished", "run.log")
+    with pytest.raises(jbmeas.MeasureError, match="transient fallback"):
+        jbmeas.require_true_operating_point("Warning: source stepping failed\nNote: Transient op started\n", "run.log")

@@ -118,11 +118,6 @@ class Sheet:
         attributes |= {"model": model, "spiceprefix": "X"}
         self._put(symbol, name, nets, attributes, note)
 
-    def diode(self, name, anode, cathode, model, area, perimeter, note):
-        """A kit diode (junction or well) on the kit's diode symbol; area in um^2, perimeter in um."""
-        attributes = {"model": model, "area": area, "perim": perimeter, "spiceprefix": "X"}
-        self._put(device_symbol("diode"), name, {"d0": anode, "d1": cathode}, attributes, note)
-
     def capacitor(self, name, plus, minus, value, note):
         """An estimated parasitic (wire load, bottom plate), never a circuit element of the design."""
         self._put(xschem_library() / "capa.sym", name, {"p": plus, "m": minus}, {"m": 1, "value": value}, note)

@@ -24,6 +24,12 @@ DNW_AREA, DNW_PERIMETER = 268, 69
 PW_CJ_FF_UM2 = 0.279
 PW_CJSW_FF_UM = 0.297
 
+# Kit ps2dn junction at zero bias. The kit's diode divides rs = 9e-10 Ohm by the area, a branch of
+# about 1e11 S between the supplies that wipes out every MOS noise source in a .noise run, so the
+# junction goes in as its estimated capacitance.
+DNW_CJ_FF_UM2 = 0.0774
+DNW_CJSW_FF_UM = 0.817
+
 
 sheet = Sheet("jb_capbank", "Binary-trimmed MIM bank with virtual-ground switches")
 for net in ("out", "vg", "t0", "t1", "t2", "t3"):
@@ -56,7 +62,7 @@ for bit in range(4):
 # microamps of KCL on vg, so the junction goes in as its estimated capacitance. ps2dn sits between supplies.
 sheet.capacitor("CPW", "vg", "vdd", f"{PWELL_AREA * PW_CJ_FF_UM2 + PWELL_PERIMETER * PW_CJSW_FF_UM:.0f}f",
                 note="estimated p-well to deep n-well junction, 145 um^2 and 53 um at 0.9 V reverse")
-sheet.diode("DNW", "vss", "vdd", "model__parasitic__diode_ps2dn", DNW_AREA, DNW_PERIMETER,
-           note="deep n-well to substrate, 268 um^2 estimated")
+sheet.capacitor("CDNW", "vdd", "vss", f"{DNW_AREA * DNW_CJ_FF_UM2 + DNW_PERIMETER * DNW_CJSW_FF_UM:.0f}f",
+                note="estimated deep n-well to substrate junction, 268 um^2 at zero bias")
 
 sheet.write("cells/jb_capbank.sch")

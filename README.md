@@ -1,0 +1,89 @@
+# jacbiquad
+
+jacbiquad is a fully differential second-order Butterworth low-pass filter for the channel-select
+baseband of a SKY130 radio receiver. Its cutoff is 20 MHz in wide mode and 10 MHz in narrow mode, and a
+4-bit capacitor trim brings it within 4% of that at every corner. Two identical operational
+transconductance amplifiers (OTAs) close a Tow-Thomas network. Each OTA is compensated by feedforward
+through current mirrors, with no Miller capacitor: a PMOS feedforward pair drives the output through
+NMOS mirrors and adds a left-half-plane zero near gm1*gm2/(gm3*C01).
+
+## 1. Block diagram
+
+```
+            R_in          C1 bank A (+ B), R_Q                         C2 bank A (+ B)
+  inp/inn --/\/\--+----+--||--/\/\--+                          +----+--||--+
+                  |    |            |                          |    |      |
+                  |    +--[ OTA1 ]--+-- o1 (band-pass) --R2----+----+-[ OTA2 ]--+-- outp/outn
+                  |       lossy integrator                          integrator  |
+                  +------------------------- R3, sides crossed -----------------+
+
+  jb_bias: beta multiplier with start-up, mode (wide/narrow), VCM = VDD/2
+  each OTA: its own common-mode loop (resistive sense, one-stage error amplifier)
+```
+
+R2 = R3 = R = 3.33 kOhm, R_Q = 0.707 R, R_in = R - 50 Ohm (the source's 50 Ohm a side makes up R3),
+so the DC gain is 0 dB, Q = 0.707 and w0 = 1/(RC). Each integrating capacitor is a bank of
+(0.7 + 0.04 code) x 2.5 pF; narrow mode joins a second, equal bank through the mode switch and halves
+every bias current.
+
+## 2. Cells
+
+The leaves are xschem schematics, typed out by the scripts in `cells/src/` through `tools/schgen.py`
+(edit a script, then `make schematics`). The levels above them are hand-written SPICE.
+
+| cell | kind | content |
+|---|---|---|
+| `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3); NMOS CM device; local n-well bias of the feedforward pair |
+| `jb_cmfb` | xschem | two 60 kOhm res_high_po sense resistors, mirror-loaded error amplifier, 2.6 pF MIM on `cmc` |
+| `jb_bias` | xschem | cascoded constant-gm beta multiplier, start-up, eight mode-switched current outputs, VCM divider |
+| `jb_capbank` | xschem | 0.7 C0 fixed plus 0.04/0.08/0.16/0.32 C0 switched by lvt NMOS in an isolated p-well |
+| `jb_modesw` | xschem | narrow-mode switch with its inverter |
+| `jb_otacm` | SPICE | one `jb_ota` and one `jb_cmfb`, drains and sense taps on separate ports |
+| `jb_ttnet` | SPICE | the eight resistors, eight banks and four mode switches |
+| `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads, OTA drains apart from the nets they feed |
+| `jb_filter` | SPICE | the IP: `jb_core` with the drains joined |
+
+The pins of `jb_filter` are listed in the table below.
+
+| pin | direction | function |
+|---|---|---|
+| `inp`, `inn` | in | differential input, common mode VDD/2, from a 50 Ohm source a side |
+| `outp`, `outn` | out | low-pass output, 1 pF a side of load |
+| `mode` | in | static CMOS: high for wide (20 MHz), low for narrow (10 MHz) |
+| `t0`..`t3` | in | static CMOS trim code, `t3` the most significant bit; a higher code lowers the cutoff |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+## 3. Results
+
+The figures below come from `signoff run signoff/jacbiquad.toml` on the schematic (every leaf netlisted
+by xschem, SPICE levels as written, the kit's models). No block is drawn yet, so no figure comes from an
+extracted layout. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R
+and C).
+
+RESULTS_TABLE
+
+## 4. Set-up
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make filter      # response, noise and 1 MHz distortion at tt; MODE=wide|narrow, TRIM=-1 (search) or 0..15
+make test        # the measurements' own tests, then every configuration in signoff/, as CI runs them
+```
+
+Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
+loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss),
+`make netlist`, `make schematics`. `make filter` writes small plots of the response, the noise density and
+the output spectrum into `docs/plots/`.
+
+The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy (the
+Makefile installs matplotlib and pytest into `build/venv`) and the sign-off command `signoff`. `signoff`
+runs every bench at every corner and judges each figure against the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+## 5. Documents
+
+- `docs/review.md`: the design review's findings and the run or test that guards each.
+- `doc/design_review.rst`: the review's failing cases, their severity and fixes.
+- `docs/failures.md`: design failures met on the way, with cause and fix.

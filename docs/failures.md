@@ -1,0 +1,50 @@
+# jacbiquad design failures
+
+Each entry is a failure met while designing, with its cause and fix. Figures come from schematic
+simulations (scratch benches around the cell named, or the sign-off benches where said).
+
+## 1. OTA (`jb_ota`, `jb_cmfb`)
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| O1 | First-stage CM at 0.71 V, second tail in triode, output CM 120 mV low with the CMFB railed | PMOS loads of 8/1 needed abs(Vgs) 1.09 V | loads 80/1 and a 4 uA sink at the load midpoint |
+| O2 | Bias mirror tails in triode at tt | mirror units of 2/1 per 20 uA ran at Vdsat 0.24 V | units of 10/0.5 (Vdsat 0.09 V) |
+| O3 | CM loop gain 12 dB, under the 20 dB that shows the probe opens the loop | diode-loaded error amplifier, gain about 4 | mirror-loaded error amplifier with a 2.6 pF MIM on `cmc`: 34-39 dB, PM at least 58 deg |
+| O4 | CM loop crossed 0 dB three times, +8 dB peak near 100 MHz | load gates fed through 75 kOhm into 1 pF of gate | 0.66 pF MIM across each load resistor (also part of C01) |
+| O5 | ss, 1.62 V, -20 C: second tail left 50 mV, output CM 77 mV low | first-stage CM at 0.74 V | the midpoint sink lifts the CM by 0.15 V; first pair 64/0.5 |
+| O6 | ss wide: OTA2 CM-loop PM 30 deg | feedforward tail at L = 0.5 let the input CM move the pull-down current (positive CM feedback) | tail L = 1, 440 um: PM 58 deg |
+| O7 | Outputs could latch at VDD at ss | CM device 4/0.5 sank 0.54 mA with `cmc` railed, under the 0.68 mA pull-up | CM device 6/0.5 sinks 0.78 mA |
+| O8 | ff, 1.62 V, 100 C: feedforward pair in triode (-54 mV) | pull-down mirror diode 8/0.25 set its drain too high | diode 16/0.25, output 48/0.25: +19 mV (still short of 50 mV, listed as open) |
+| O9 | Input noise 5.3 nV/rtHz | first pair at 0.14 mA gives 78% of the noise | first tail 15 to 18 units: 5.0 nV/rtHz |
+| O10 | ota_ugf, attempt 1 (the first cut): 168 MHz at ss, wide, OTA2 at codes 8 and 15 and OTA1 at code 15, against 200 MHz (`ota` bench, schematic); 218 MHz at tt | the constant-gm bias holds gm times R constant, so the UGF falls with 1/(R*C): R +11% and C +13% at ss; code 15 adds 30% of C; OTA2 also drives the 1 pF load | open; 20% more output-stage gm costs about 1.6 mW against the 1 mW left under 12 mW |
+
+## 2. Bias (`jb_bias`)
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| B1 | ngspice refused the netlist, "device already exists" | ngspice ignores case, so MN2C clashed with MN2c | cascodes renamed MCN2, MCP3, MCNR |
+| B2 | Outputs moved +-5.6% over 1.62-1.98 V at tt | channel-length modulation of the core's M2 and M3, amplified by the beta multiplier's loop | cascodes on M2 and M3: 0.44% over the range |
+| B3 | Sourcing outputs changed 2.5% over the pin range at ss | PMOS cascode bias left the mirror at Vds 0.17 V | cascode bias diode at W/L / 8 and cascode L = 1: 0.33% |
+| B4 | Output sigma 10%, vcm sigma 2 mV | small core, unit and divider devices, core offset amplified by the loop | four times the areas, vcm resistors 0p69 x 196 um: sigma 5%, vcm sigma 1.1 mV |
+| B5 | Every output moved +3.7% after a cascode bias change | the same bias sets the core's cascode and so M2's Vds | the core resistor is set again after any cascode change (L 27.9 to 28.6 um) |
+| B6 | A netlist typed without xschem differed by 0.1-0.2% | the kit's defaults for nrd, nrs, sa, sb, sd where left out | every MOS line writes them as 0, as the symbols do |
+
+## 3. Capacitor banks, switches and network (`jb_capbank`, `jb_modesw`, `jb_ttnet`)
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| N1 | Network .op did not converge; the transient fallback left vg 16 mV off and all 16 codes alike | the kit's pw2dn diode divides rs = 9e-10 Ohm by the area, a 1.6e11 S branch that loses microamps of KCL | the p-well junction is an estimated capacitor from the kit's junction capacitance; the ps2dn diode stays (it joins the two supplies only) |
+| N2 | Switch R_on over target at ss, 100 C, 1.62 V (MSB 161 Ohm, mode switch 80 Ohm), though met at ss cold (125 / 62 Ohm) | a body-tied LVT switch with 0.8 V of drive is mobility-limited, so hot is worst | open; 50 / 100 um would meet both |
+| N3 | Trim window full at the crossings of passives and temperature | RC spans 0.736 (low R and C, -20 C) to 1.337 (high R and C, 100 C), 1.82x, against a 1.86x trim range | open; the locked corners fit (codes 1 and 13 with ideal OTAs) |
+
+## 4. Benches and integration
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| I1 | Cutoff of a known Butterworth read 0.12% low | -3 dB taken as 10^(-3/20) rather than half power | half power, 1/sqrt(2) |
+| I2 | ngspice wrote no loop-gain files ("code.txt: no such variable") | `$code.txt` reads as one variable name | `{$code}` in file names |
+| I3 | Every code gave the narrow-mode cutoff in wide mode, and the other way round (`trim`, tt) | the mode switch closed with `mode` high, but `mode` high is wide | an inverter inside `jb_modesw`: the switch closes when `mode` is low |
+| I4 | Filter noise 41.5 uVrms, flat 14 nV/rtHz from 1 kHz, where the OTAs alone give about 90 uVrms (`noise`, tt) | the whole filter's operating point converged only by ngspice's transient fallback, after which .noise leaves out every MOS noise source | each AC and noise deck runs twice: alone to its operating point (`wrnodev`), then from there (`.nodeset`); `rshunt=1e12` among the simulator options; the benches now fail when the fallback is used |
+| I4b | With `rshunt=1e10` the `ota` deck's operating point failed at ss even by the transient fallback ("timestep too small") | a 10 GOhm shunt on every node of the open-loop fixture (1 GH, 1 F) | `rshunt=1e12` with the two-run start above |
+| I5 | The kit's ps2dn diode between the supplies (deep n-well to substrate) | same rs division as N1, a 1e11 S branch | an estimated 72-77 fF capacitor between vdd and vss |
+| I6 | `power_mw` not measured | `.meas ... avg par('-i(vsup)*v(vdda)')` is not accepted | the product is a vector in `.control`, averaged by `meas` there |

@@ -14,6 +14,7 @@ import sys
 import matplotlib
 
 matplotlib.use("Agg")
+matplotlib.rcParams["axes.titlesize"] = 9
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -87,7 +88,8 @@ def main(argv):
         raise SystemExit(__doc__)
     spec, out = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    title = only(spec, "noise/*/command.log").parent.name.replace("_", " ")
+    point = only(spec, "noise/*/command.log").parent.name
+    title = point.split("_")[0] + (", narrow" if "wide_0" in point else ", wide")
     response(spec, out, title)
     noise(spec, out, title)
     spectrum(spec, out, title)

@@ -27,6 +27,13 @@ KIT_SYMBOLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs
 XSCHEMRC = KIT_SYMBOLS.parent / "xschemrc"
 DIFFUSION_UM = 0.29  # source/drain extension used for junction areas, as the kit's symbols do
 
+# Isolated p-well junctions, fF/um^2 and fF/um: pw2dn at 0.9 V reverse and ps2dn at zero bias, typical.
+# The kit's own diodes divide rs = 9e-10 Ohm by the area, a branch of about 1e11 S that costs
+# ngspice microamps of KCL and wipes out every MOS noise source in .noise, so the junctions go in
+# as estimated capacitors.
+PWELL_CJ, PWELL_CJSW = 0.279, 0.297
+DNW_CJ, DNW_CJSW = 0.0774, 0.817
+
 # Grid of the drawing
 COLUMN = 360
 ROW = 160
@@ -121,6 +128,14 @@ class Sheet:
     def capacitor(self, name, plus, minus, value, note):
         """An estimated parasitic (wire load, bottom plate), never a circuit element of the design."""
         self._put(xschem_library() / "capa.sym", name, {"p": plus, "m": minus}, {"m": 1, "value": value}, note)
+
+    def isolated_well(self, body, pwell, deep):
+        """Estimated junctions of an isolated p-well tied to body, its deep n-well on vdd.
+        pwell and deep are (area in um^2, perimeter in um)."""
+        self.capacitor("CPW", body, "vdd", f"{pwell[0] * PWELL_CJ + pwell[1] * PWELL_CJSW:.0f}f",
+                       note=f"estimated p-well to deep n-well junction, {pwell[0]} um^2 and {pwell[1]} um at 0.9 V reverse")
+        self.capacitor("CDNW", "vdd", "vss", f"{deep[0] * DNW_CJ + deep[1] * DNW_CJSW:.0f}f",
+                       note=f"estimated deep n-well to substrate junction, {deep[0]} um^2 at zero bias")
 
     def write(self, path):
         lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]

@@ -20,15 +20,6 @@ LENGTH_UM = 0.35     # minimum for nfet_01v8_lvt
 PWELL_AREA, PWELL_PERIMETER = 145, 53
 DNW_AREA, DNW_PERIMETER = 268, 69
 
-# Kit pw2dn junction at 0.9 V reverse, typical (cj, cjsw with mj, mjsw)
-PW_CJ_FF_UM2 = 0.279
-PW_CJSW_FF_UM = 0.297
-
-# Kit ps2dn junction at zero bias. The kit's diode divides rs = 9e-10 Ohm by the area, a branch of
-# about 1e11 S between the supplies that wipes out every MOS noise source in a .noise run, so the
-# junction goes in as its estimated capacitance.
-DNW_CJ_FF_UM2 = 0.0774
-DNW_CJSW_FF_UM = 0.817
 
 
 sheet = Sheet("jb_capbank", "Binary-trimmed MIM bank with virtual-ground switches")
@@ -58,11 +49,6 @@ for bit in range(4):
                  note=f"R_on <= {ron} Ohm at ss, -20 C; body on vg in its own p-well, so Vth sees no body effect")
 
 # Isolated well
-# The kit's pw2dn model divides rs = 9e-10 Ohm by the area in um^2: a 1.6e11 S branch that costs ngspice
-# microamps of KCL on vg, so the junction goes in as its estimated capacitance. ps2dn sits between supplies.
-sheet.capacitor("CPW", "vg", "vdd", f"{PWELL_AREA * PW_CJ_FF_UM2 + PWELL_PERIMETER * PW_CJSW_FF_UM:.0f}f",
-                note="estimated p-well to deep n-well junction, 145 um^2 and 53 um at 0.9 V reverse")
-sheet.capacitor("CDNW", "vdd", "vss", f"{DNW_AREA * DNW_CJ_FF_UM2 + DNW_PERIMETER * DNW_CJSW_FF_UM:.0f}f",
-                note="estimated deep n-well to substrate junction, 268 um^2 at zero bias")
+sheet.isolated_well("vg", (PWELL_AREA, PWELL_PERIMETER), (DNW_AREA, DNW_PERIMETER))
 
 sheet.write("cells/jb_capbank.sch")

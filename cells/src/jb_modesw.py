@@ -12,16 +12,6 @@ from schgen import Sheet  # noqa: E402
 PWELL_AREA, PWELL_PERIMETER = 130, 49
 DNW_AREA, DNW_PERIMETER = 244, 65
 
-# Kit pw2dn junction at 0.9 V reverse, typical (cj, cjsw with mj, mjsw)
-PW_CJ_FF_UM2 = 0.279
-PW_CJSW_FF_UM = 0.297
-
-# Kit ps2dn junction at zero bias. The kit's diode divides rs = 9e-10 Ohm by the area, a branch of
-# about 1e11 S between the supplies that wipes out every MOS noise source in a .noise run, so the
-# junction goes in as its estimated capacitance.
-DNW_CJ_FF_UM2 = 0.0774
-DNW_CJSW_FF_UM = 0.817
-
 
 sheet = Sheet("jb_modesw", "Narrow-mode switch at the virtual ground")
 # en is the mode pin: the switch joins a and b when en is low (narrow mode)
@@ -42,11 +32,6 @@ sheet.device("M1", "nfet_01v8_lvt", D="a", G="gate", S="b", B="b", W=80, L=0.35,
              note="R_on <= 65 Ohm at ss, -20 C with 3.25 pF behind it; body on b in its own p-well")
 
 # Isolated well
-# The kit's pw2dn model divides rs = 9e-10 Ohm by the area in um^2: a 1.6e11 S branch that costs ngspice
-# microamps of KCL on b, so the junction goes in as its estimated capacitance. ps2dn sits between supplies.
-sheet.capacitor("CPW", "b", "vdd", f"{PWELL_AREA * PW_CJ_FF_UM2 + PWELL_PERIMETER * PW_CJSW_FF_UM:.0f}f",
-                note="estimated p-well to deep n-well junction, 130 um^2 and 49 um at 0.9 V reverse")
-sheet.capacitor("CDNW", "vdd", "vss", f"{DNW_AREA * DNW_CJ_FF_UM2 + DNW_PERIMETER * DNW_CJSW_FF_UM:.0f}f",
-                note="estimated deep n-well to substrate junction, 244 um^2 at zero bias")
+sheet.isolated_well("b", (PWELL_AREA, PWELL_PERIMETER), (DNW_AREA, DNW_PERIMETER))
 
 sheet.write("cells/jb_modesw.sch")

@@ -64,15 +64,32 @@ def run(folder, name, text):
 
 
 def simulate(folder, name, text):
-    """Run a deck; one with no transient starts from the operating point that a first run found."""
+    """Run a deck; one with no transient starts from the operating point that a first run found.
+
+    Where Newton's method, gmin and source stepping all fail (a few mismatch samples), the first
+    run powers the circuit up instead: a transient from 0 V with the fixture's supply ramp, whose
+    last time point is the start for the real deck's own operating point."""
     if not re.search(r"(?im)^\s*\.?tran\b", text):
         control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b")
         if not control.search(text):
             raise jbmeas.MeasureError(f"the deck {name} has no .control block")
-        run(folder, f"{name}-op", control.sub(f".control\nop\nwrnodev {name}-op.ic\n.endc", text, count=1))
         start = folder / f"{name}-op.ic"
-        if not start.exists():
-            raise jbmeas.MeasureError(f"the operating point run of {name} wrote no node voltages")
+        failures = []
+        for how, analysis in (("op", "op"), ("power-up", "tran 20n 30u uic")):
+            start.unlink(missing_ok=True)
+            try:
+                run(folder, f"{name}-{how}", control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1))
+            except jbmeas.MeasureError as error:
+                failures.append(f"{how}: {error}")
+                continue
+            if not start.exists() or re.search(r"(?i)\bnan\b", start.read_text()):
+                failures.append(f"{how}: no finite node voltages in {start.name}")
+                continue
+            break
+        else:
+            raise jbmeas.MeasureError(f"no operating point for {name}: " + "; ".join(failures))
+        for failure in failures:
+            print(f"note: {name}: the first operating point run failed ({failure}); started from a power-up transient", file=sys.stderr)
         nodes = [line.replace(".ic ", ".nodeset ", 1) for line in start.read_text().splitlines() if line.startswith(".ic ")]
         (folder / f"{name}-op.nodeset").write_text("\n".join(nodes) + "\n")
         text = control.sub(lambda match: f".include {name}-op.nodeset\n" + match[0], text, count=1)

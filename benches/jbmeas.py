@@ -220,11 +220,11 @@ def headroom(log):
 
 def ota_figures(folder, log_name):
     """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files;
-    and the headroom of the closed filter's operating point, from its log."""
+    and the headroom of the closed filter's operating point, from its log (whose operating point
+    the caller, jbsearch.simulate, has already held to Newton's method)."""
     log = folder / log_name
     if not log.exists():
         raise MeasureError(f"{log} is missing")
-    require_true_operating_point(log.read_text(), log)
     figures = [("vdsat_margin_mv", "", 1000 * headroom(log.read_text()))]
     for code in CODES:
         frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)

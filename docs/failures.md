@@ -48,4 +48,4 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | I4b | With `rshunt=1e10` the `ota` deck's operating point failed at ss even by the transient fallback ("timestep too small") | a 10 GOhm shunt on every node of the open-loop fixture (1 GH, 1 F) | `rshunt=1e12` with the two-run start above |
 | I5 | The kit's ps2dn diode between the supplies (deep n-well to substrate) | same rs division as N1, a 1e11 S branch | an estimated 72-77 fF capacitor between vdd and vss |
 | I6 | `power_mw` not measured | `.meas ... avg par('-i(vsup)*v(vdda)')` is not accepted | the product is a vector in `.control`, averaged by `meas` there |
-| I7 | One of 40 mismatch samples of `ota` (ss, 1.62 V, -20 C, wide, sample 8) gave no figures: its first operating-point run failed in Newton's method, gmin stepping, source stepping and the transient fallback, with every node voltage NaN | the two-run start of I4 had no way round a sample whose DC solution diverges from the all-zero start | when the first run fails, a power-up transient (supplies ramped from 0 V by the fixture, 30 us, `uic`) gives the node voltages from which the real deck finds its own operating point; the note goes to the bench's error output. 40 of 40 samples then ran (`signoff sim ... ota --corner ss --at wide=1 --samples 40`): mc_pm_dm 74.5 deg, mc_pm_cm 52.1 deg, mc_vocm 12.5 mV worst |
+| I7 | One of 40 mismatch samples of `ota` (ss, 1.62 V, -20 C, wide, sample 8) gave no figures: its first operating-point run failed in Newton's method, gmin stepping, source stepping and the transient fallback, with every node voltage NaN | the two-run start of I4 had no way round a sample whose DC solution diverges from the all-zero start | when the first run fails, a power-up transient (supplies ramped from 0 V by the fixture, 30 us, `uic`) gives the node voltages from which the real deck finds its own operating point; the note goes to the bench's error output. 40 of 40 samples then ran (`signoff sim signoff/jacbiquad.toml ota --corner ss --at wide=1 --samples 40`, schematic): mc_pm_dm 74.5 deg, mc_pm_cm 52.1 deg, mc_vocm 12.5 mV worst |

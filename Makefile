@@ -7,6 +7,8 @@ CONFIG   := signoff/jacbiquad.toml
 PYTHON   ?= python3
 VENV     := build/venv
 CELLS    := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 CORNER   ?= tt
 VDD      ?=
@@ -30,8 +32,12 @@ schematics:
 
 netlist: $(CELLS:%=build/cells/%.spice)
 
-build/cells/%.spice: cells/%.sch tools/schgen.py
-	$(PYTHON) tools/schgen.py --netlist $< build/cells
+# each leaf comes out as a .subckt of its pins; xschem needs a ~/.xschem folder
+build/cells/%.spice: cells/%.sch
+	mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/cells $*.sch
+	grep -qi '^\.subckt $* ' $@ || { echo "netlist: $@ holds no .subckt $*"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------
 # benches

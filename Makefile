@@ -2,42 +2,47 @@
 # Makefile  jacbiquad build, benches and tests
 # ------------------------------------------------------------------
 
-SIGNOFF  ?= signoff
-CONFIG   := signoff/jacbiquad.toml
-PYTHON   ?= python3
-VENV     := build/venv
-CELLS    := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw
-PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SIGNOFF   ?= signoff
+CONFIG    := signoff/jacbiquad.toml
+PYTHON    ?= python3
+VENV      := build/venv
+CELLS     := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM    := xschem -q -x --rcfile $(XSCHEMRC)
 
-CORNER   ?= tt
-VDD      ?=
-T        ?=
-MODE     ?= wide
-TRIM     ?= -1
-SAMPLES  ?= 40
+CORNER    ?= tt
+VDD       ?=
+T         ?=
+MODE      ?= wide
+TRIM      ?= -1
+SAMPLES   ?= 40
+CROSSINGS := ss_hot,ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
 
 WIDE      = $(if $(filter narrow,$(MODE)),0,1)
 CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all netlist schematics ota filter mc test pytest signoff venv clean
+.PHONY: all netlist schematics ota filter mc crossings test pytest signoff venv clean
 
 all: netlist
 
 # ------------------------------------------------------------------
-# schematics and netlists
+# netlists and schematic pictures
 # ------------------------------------------------------------------
-schematics:
-	for cell in $(CELLS); do $(PYTHON) cells/src/$$cell.py || exit 1; done
-
 netlist: $(CELLS:%=build/cells/%.spice)
 
 # each leaf comes out as a .subckt of its pins; xschem needs a ~/.xschem folder
 build/cells/%.spice: cells/%.sch
 	mkdir -p build/cells $(HOME)/.xschem
-	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/cells $*.sch
+	cd cells && $(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/cells $*.sch
 	grep -qi '^\.subckt $* ' $@ || { echo "netlist: $@ holds no .subckt $*"; rm -f $@; exit 1; }
+
+schematics: venv $(CELLS:%=doc/plots/%.png)
+
+doc/plots/%.png: cells/%.sch tools/schematic.tcl $(VENV)/done
+	mkdir -p build/plots $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set dark_colorscheme 0; set svg_out $(CURDIR)/build/plots/$*.svg' --script tools/schematic.tcl $<
+	$(VENV)/bin/python -c "import cairosvg, sys; cairosvg.svg2png(url=sys.argv[1], write_to=sys.argv[2], output_width=1400, background_color='white')" build/plots/$*.svg $@
 
 # ------------------------------------------------------------------
 # benches
@@ -47,10 +52,16 @@ ota: netlist
 
 filter: netlist venv
 	$(SIGNOFF) sim $(CONFIG) trim noise hd3 --corner $(CORNER) --at wide=$(WIDE) --at trim=$(TRIM) $(CONDITION) --samples 0
-	$(VENV)/bin/python tools/plots.py build/signoff/jacbiquad.sim.trim+noise+hd3/spec docs/plots
+	$(VENV)/bin/python tools/plots.py build/signoff/jacbiquad.sim.trim+noise+hd3/spec doc/plots
 
 mc: netlist
 	$(SIGNOFF) sim $(CONFIG) ota --corner ss --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD))
+
+# each block's shortest bench once at every crossing, outside CI
+crossings: netlist
+	$(SIGNOFF) sim benches/crossings.toml ota startup trim noise hd3 --corner $(CROSSINGS) --samples 0 \
+	  --out build/signoff/crossings
+	$(PYTHON) tools/crossings.py build/signoff/crossings/spec doc/crossings.md
 
 # ------------------------------------------------------------------
 # tests: the measurements' own, then every configuration as CI runs it
@@ -59,7 +70,7 @@ venv: $(VENV)/done
 
 $(VENV)/done:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy matplotlib pytest
+	$(VENV)/bin/pip install --quiet numpy matplotlib pytest cairosvg
 	touch $@
 
 test: pytest signoff

@@ -10,6 +10,7 @@ $SIGNOFF_DIR and prints its figures as `name = value`.
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -114,40 +115,54 @@ def middlebrook(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def crossing(frequency, magnitude, level, last=False):
-    """Frequency at which a falling magnitude crosses level (the first such crossing, or the last),
-    by a quadratic through the three nearest points in log-log."""
+def crossings(frequency, magnitude, level):
+    """Every frequency at which the magnitude passes through level, rising or falling, each by a
+    quadratic through the three nearest points in log-log."""
     above = magnitude >= level
-    if not above[0]:
+    found = []
+    for k in np.flatnonzero(above[:-1] != above[1:]) + 1:
+        low, high = math.log(frequency[k - 1]), math.log(frequency[k])
+        near = slice(max(k - 2, 0), k + 1) if k + 1 >= len(frequency) or k < 2 else slice(k - 1, k + 2)
+        curve = np.polyfit(np.log(frequency[near]), np.log(magnitude[near]) - math.log(level), min(2, len(frequency[near]) - 1))
+        roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-12 and low - 1e-12 <= root.real <= high + 1e-12]
+        if roots:
+            found.append(math.exp(roots[0]))
+        else:
+            share = (math.log(magnitude[k - 1]) - math.log(level)) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+            found.append(math.exp(low + share * (high - low)))
+    return found
+
+
+def crossing(frequency, magnitude, level, last=False):
+    """Frequency at which a falling magnitude crosses level (the first such crossing, or the last)."""
+    if magnitude[0] < level:
         raise MeasureError(f"the magnitude starts at {magnitude[0]:.4g}, under {level:.4g}")
-    falls = np.flatnonzero(above[:-1] & ~above[1:]) + 1
-    if not len(falls):
+    found = crossings(frequency, magnitude, level)
+    falls = found[0::2]
+    if not falls:
         raise MeasureError(f"the magnitude never falls under {level:.4g} up to {frequency[-1]:g} Hz")
-    k = falls[-1] if last else falls[0]
-    low, high = math.log(frequency[k - 1]), math.log(frequency[k])
-    near = slice(max(k - 2, 0), k + 1) if k + 1 >= len(frequency) or k < 2 else slice(k - 1, k + 2)
-    curve = np.polyfit(np.log(frequency[near]), np.log(magnitude[near]) - math.log(level), min(2, len(frequency[near]) - 1))
-    roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-12 and low - 1e-12 <= root.real <= high + 1e-12]
-    if not roots:
-        share = (math.log(magnitude[k - 1]) - math.log(level)) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-        return math.exp(low + share * (high - low))
-    return math.exp(roots[0])
+    return falls[-1] if last else falls[0]
 
 
 def loop_margin(frequency, loop):
-    """(crossover in Hz, phase margin in degrees, low-frequency gain in dB) of a loop gain.
+    """(crossover in Hz, least phase margin in degrees, low-frequency gain in dB, number of 0 dB
+    crossings) of a loop gain.
 
-    The crossover is the last fall through 0 dB, and the phase there is taken in (-360, 0]
-    degrees: OTA1's loop holds the filter's own integrators and starts near 180 degrees, so
-    an unwrapped phase from the lowest frequency would read a full turn off.
+    The margin is taken at every crossing of 0 dB, rising or falling, and the least one counts; the
+    crossover named is the last fall. Each phase is read in (-360, 0] degrees: OTA1's loop holds the
+    filter's own integrators and starts near 180 degrees, so an unwrapped phase from the lowest
+    frequency would read a full turn off.
     """
-    crossover = crossing(frequency, np.abs(loop), 1.0, last=True)
-    index = np.searchsorted(frequency, crossover)
-    pair = slice(index - 1, index + 1)
-    phase = np.degrees(np.unwrap(np.angle(loop[pair])))
-    at = float(np.interp(math.log(crossover), np.log(frequency[pair]), phase))
-    wrapped = -((-at) % 360.0)
-    return crossover, 180 + wrapped, db(abs(loop[0]))
+    magnitude = np.abs(loop)
+    crossover = crossing(frequency, magnitude, 1.0, last=True)
+    phase = np.unwrap(np.angle(loop))
+    margins = []
+    for each in crossings(frequency, magnitude, 1.0):
+        index = min(max(np.searchsorted(frequency, each), 1), len(frequency) - 1)
+        pair = slice(index - 1, index + 1)
+        at = math.degrees(float(np.interp(math.log(each), np.log(frequency[pair]), phase[pair])))
+        margins.append(180 + -((-at) % 360.0))
+    return crossover, min(margins), db(abs(loop[0])), len(margins)
 
 
 def cutoff(frequency, response):
@@ -218,6 +233,60 @@ def headroom(log):
     return min(margins)
 
 
+def subcircuits(paths):
+    """{name: [(instance, cell), ...]} of the X lines of every .subckt in the given netlists; the
+    first file that defines a name wins."""
+    found = {}
+    for path in paths:
+        path = pathlib.Path(path)
+        if not path.exists():
+            raise MeasureError(f"{path} is missing")
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends\b", text):
+            instances = []
+            for line in match[2].splitlines():
+                words = [word for word in line.split() if "=" not in word]
+                if len(words) >= 2 and words[0][0] in "Xx":
+                    instances.append((words[0].lower(), words[-1].lower()))
+            found.setdefault(match[1].lower(), instances)
+    return found
+
+
+def ota_devices(paths, prefixes, top="jb_otacm"):
+    """ngspice names (m.PREFIX.x...msky130_fd_pr__...) of every transistor inside each OTA instance
+    PREFIX, whose cell is `top`, found by walking the subcircuits of the netlists given."""
+    cells = subcircuits(paths)
+    if top not in cells:
+        raise MeasureError(f"no .subckt {top} in {', '.join(map(str, paths))}")
+
+    def walk(cell, path):
+        for instance, child in cells[cell]:
+            if child in cells:
+                yield from walk(child, f"{path}.{instance}")
+            elif re.match(r"sky130_fd_pr__[np]fet", child):
+                yield f"m.{path}.{instance}.m{child}"
+
+    devices = [device for prefix in prefixes for device in walk(top, prefix.lower())]
+    if not devices:
+        raise MeasureError(f"no transistor inside {top}")
+    return devices
+
+
+def swing_headroom(log, devices):
+    """(least Vds - Vdsat in V, its device) over the headroom_N values that the hd3 run printed,
+    one for each device in order."""
+    values = dict(re.findall(r"(?m)^headroom_(\d+) = (\S+)", log))
+    if len(values) != len(devices):
+        raise MeasureError(f"the run printed the headroom of {len(values)} of {len(devices)} devices")
+    try:
+        margins = [(float(values[str(index)]), device) for index, device in enumerate(devices)]
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"an unreadable headroom value: {error}") from None
+    if not all(math.isfinite(margin) for margin, _ in margins):
+        raise MeasureError("a headroom value is not finite")
+    return min(margins)
+
+
 def ota_figures(folder, log_name):
     """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files;
     and the headroom of the closed filter's operating point, from its log (whose operating point
@@ -226,6 +295,9 @@ def ota_figures(folder, log_name):
     if not log.exists():
         raise MeasureError(f"{log} is missing")
     figures = [("vdsat_margin_mv", "", 1000 * headroom(log.read_text()))]
+    frequency, gains = read_complex(folder / "ol-trimmed.txt", 2)
+    for ota, gain in enumerate(gains, 1):
+        figures.append(("ugf_trimmed_mhz", f"ota{ota}_", crossing(frequency, np.abs(gain), 1.0) / 1e6))
     for code in CODES:
         frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)
         for ota, gain in enumerate(gains, 1):
@@ -238,8 +310,9 @@ def ota_figures(folder, log_name):
                 other, (current_ratio,) = read_complex(folder / f"ti-{code}-{ota}-{dm}.txt", 1)
                 if len(other) != len(frequency) or np.any(other != frequency):
                     raise MeasureError(f"the two injections of OTA {ota}, code {code}, {kind} have other frequencies")
-                crossover, margin, low = loop_margin(frequency, middlebrook(voltage_ratio, current_ratio))
-                figures += [(f"pm_{kind}_deg", tag, margin), (f"fc_{kind}_mhz", tag, crossover / 1e6), (f"{kind}_loop_db", tag, low)]
+                crossover, margin, low, count = loop_margin(frequency, middlebrook(voltage_ratio, current_ratio))
+                figures += [(f"pm_{kind}_deg", tag, margin), (f"fc_{kind}_mhz", tag, crossover / 1e6),
+                            (f"{kind}_loop_db", tag, low), (f"{kind}_crossings", tag, count)]
     return figures
 
 

@@ -36,19 +36,20 @@ def environment(name, default=None):
     return value
 
 
-def deck(title, body, wide, trim=-1):
-    return "\n".join([
-        f"* {title}",
-        f'.include "{environment("header")}"',
-        f'.include "{environment("netlist")}"',
-        f'.include "{ROOT}/cells/jb_filter.spice"',
-        f'.include "{ROOT}/benches/fixture.spice"',
-        f".param wide={wide} trim={trim} tramp=1u",
-        "Xdut inp inn outp outn mode t0 t1 t2 t3 vdda 0 jb_filter",
-        body,
-        ".end",
-        "",
-    ])
+def deck(name, **parameters):
+    """The bench deck benches/NAME.sp with the corner's models and cells, its includes made absolute,
+    and the given parameters set after its own (the last .param of a name wins)."""
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise jbmeas.MeasureError(f"{path} is missing")
+    title, body = path.read_text().split("\n", 1)
+    body = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{(path.parent / match[1]).resolve()}"', body)
+    given = "".join(f".param {key}={value}\n" for key, value in parameters.items())
+    if given and "\n.control" not in body:
+        raise jbmeas.MeasureError(f"{path} has no .control block")
+    body = body.replace("\n.control", "\n" + given + ".control", 1)
+    head = [title, f'.include "{environment("header")}"', f'.include "{environment("netlist")}"']
+    return "\n".join(head) + "\n" + body
 
 
 def run(folder, name, text):
@@ -78,7 +79,9 @@ def simulate(folder, name, text):
         for how, analysis in (("op", "op"), ("power-up", "tran 20n 30u uic")):
             start.unlink(missing_ok=True)
             try:
-                run(folder, f"{name}-{how}", control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1))
+                log = run(folder, f"{name}-{how}", control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1))
+                if how == "op":
+                    jbmeas.require_true_operating_point(log, folder / f"{name}-op.sp")
             except jbmeas.MeasureError as error:
                 failures.append(f"{how}: {error}")
                 continue
@@ -99,17 +102,15 @@ def simulate(folder, name, text):
 
 
 # ------------------------------------------------------------------
-# OTA: open loop, loop gains and operating point (benches/ota.sp)
+# OTA: open loop, loop gains and operating point
 # ------------------------------------------------------------------
 
 def ota(folder):
-    text = (ROOT / "benches" / "ota.sp").read_text()
-    text = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{(ROOT / "benches" / match[1]).resolve()}"', text)
-    title, body = text.split("\n", 1)
     wide = int(float(environment("wide", "1")))
-    head = [title, f'.include "{environment("header")}"', f'.include "{environment("netlist")}"']
-    body = body.replace("\n.control", f"\n.param wide={wide}\n.control", 1)
-    log = simulate(folder, "ota", "\n".join(head) + "\n" + body + "\n.end\n")
+    cutoffs, _, _ = search(folder, wide)
+    trimmed = jbmeas.best_code(cutoffs, TARGET_HZ[wide])
+    log = simulate(folder, "ota", deck("ota", wide=wide, trimmed=trimmed))
+    print(f"code = {trimmed}")
     for name in ("vocm_err_mv", "offset_mv"):
         values = re.findall(rf"(?m)^{name} = (\S+)", log)
         if not values:
@@ -126,81 +127,42 @@ def ota(folder):
 # Trim search
 # ------------------------------------------------------------------
 
-SEARCH = """
-Vsig s 0 dc 0 ac 1
-Ehp sigp 0 s 0 0.5
-Ehn sign 0 s 0 -0.5
-.control
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam trim = $code
-  reset
-  ac dec 40 100k 200meg
-  let h = (v(outp) - v(outn)) / (v(sp) - v(sn))
-  wrdata {prefix}-{$code}.txt h
-end
-.endc
-"""
-
-
 def search(folder, wide):
-    """{code: cutoff in Hz} and {code: gain at 1 MHz} over every code, in one ngspice run."""
-    prefix = f"search{wide}"
-    simulate(folder, prefix, deck(f"jacbiquad trim search, wide = {wide}", SEARCH.replace("{prefix}", prefix), wide))
+    """{code: cutoff in Hz} and {code: gain at 1 MHz} over every code in one run of trim.sp, and its log."""
+    name = f"trim{wide}"
+    log = simulate(folder, name, deck("trim", wide=wide))
     cutoffs, gains = {}, {}
     for code in range(16):
-        frequency, (response,) = jbmeas.read_complex(folder / f"{prefix}-{code}.txt", 1)
+        frequency, (response,) = jbmeas.read_complex(folder / f"search-{code}.txt", 1)
         cutoffs[code] = jbmeas.cutoff(frequency, response)
         gains[code] = abs(np.interp(np.log(1e6), np.log(frequency), np.abs(response)))
-    return cutoffs, gains
+    return cutoffs, gains, log
 
 
 def chosen_code(folder, wide):
     """The code that a trim parameter of 0..15 names, else the best code of the search; and the gains."""
-    cutoffs, gains = search(folder, wide)
+    cutoffs, gains, _ = search(folder, wide)
     trim = int(float(environment("trim", "-1")))
     if trim > 15:
         raise jbmeas.MeasureError(f"trim = {trim} is no code (0..15, or -1 to search)")
     return (trim if trim >= 0 else jbmeas.best_code(cutoffs, TARGET_HZ[wide])), gains
 
 
-SWITCHES = {"jb_capbank": "xdut.xcore.xnet.xc1ap", "jb_modesw": "xdut.xcore.xnet.xs1p"}
-
-
-def switch_devices(netlist):
-    """(cell, device) of each switch: the lvt NMOS of jb_capbank and jb_modesw in the netlist."""
-    found, cell = [], None
-    for line in pathlib.Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            cell = words[1].lower()
-        elif words[:1] == [".ends"]:
-            cell = None
-        elif cell in SWITCHES and words and words[0][0] in "Xx" and "nfet_01v8_lvt" in line:
-            found.append((cell, words[0].lower()))
-    if len(found) < 2:
-        raise jbmeas.MeasureError(f"{netlist} holds no switches of jb_capbank and jb_modesw")
-    return found
-
-
-def switch_resistance(folder):
-    """On-resistance 1/gds of each switch of one bank and of one mode switch, all closed."""
-    devices = switch_devices(environment("netlist"))
-    lines = ["Vsig s 0 dc 0", "Ehp sigp 0 s 0 0.5", "Ehn sign 0 s 0 -0.5", ".control", "op"]
-    for cell, device in devices:
-        lines.append(f"print 1 / @m.{SWITCHES[cell]}.{device}.msky130_fd_pr__nfet_01v8_lvt[gds]")
-    lines.append(".endc")
-    log = simulate(folder, "ron", deck("jacbiquad switch on-resistance, code 15, narrow", "\n".join(lines), 0, 15))
-    values = re.findall(r"(?m)^1 / @\S+ = (\S+)", log)
-    if len(values) != len(devices):
-        raise jbmeas.MeasureError(f"the switch run printed {len(values)} of {len(devices)} on-resistances")
-    for (cell, device), value in zip(devices, values):
-        print(f"ron_{cell.removeprefix('jb_')}_{device.removeprefix('x')}_ohm = {float(value):.5g}")
+def switch_resistances(log, wide):
+    """The on-resistances that trim.sp printed: four bits of two banks, and in narrow mode the two
+    mode switches."""
+    values = re.findall(r"(?m)^(ron_\w+_ohm) = (\S+)", log)
+    expected = 8 + 2 * (wide == 0)
+    if len(values) != expected:
+        raise jbmeas.MeasureError(f"the trim run printed {len(values)} of {expected} switch on-resistances")
+    return [(name, float(value)) for name, value in values]
 
 
 def trim(folder):
-    switch_resistance(folder)
     for wide, mode in ((1, "wide"), (0, "narrow")):
-        cutoffs, _ = search(folder, wide)
+        cutoffs, _, log = search(folder, wide)
+        for name, value in switch_resistances(log, wide):
+            print(f"{name} = {value:.5g}")
         code = jbmeas.best_code(cutoffs, TARGET_HZ[wide])
         for each in sorted(cutoffs):
             print(f"fc_{mode}_code{each}_mhz = {cutoffs[each] / 1e6:.6g}")
@@ -215,28 +177,10 @@ def trim(folder):
 # Noise
 # ------------------------------------------------------------------
 
-# The noise analysis finds its own operating point, ignoring the one just found; with a
-# 10 GOhm shunt on every node (negligible beside 3.3 kOhm) Newton's method converges there.
-NOISE = """
-.option rshunt=1e10
-Vsig s 0 dc 0 ac 1
-Ehp sigp 0 s 0 0.5
-Ehn sign 0 s 0 -0.5
-.control
-noise v(outp, outn) vsig dec 50 1k 20meg
-setplot noise1
-wrdata noise-density.txt onoise_spectrum
-setplot noise2
-let noise_uvrms = onoise_total * 1e6
-print noise_uvrms
-.endc
-"""
-
-
 def noise(folder):
     wide = int(float(environment("wide", "1")))
     code, _ = chosen_code(folder, wide)
-    log = simulate(folder, "noise", deck(f"jacbiquad noise, wide = {wide}, code {code}", NOISE, wide, code))
+    log = simulate(folder, "noise", deck("noise", wide=wide, trim=code))
     value = re.findall(r"(?m)^noise_uvrms = (\S+)", log)
     if len(value) != 1:
         raise jbmeas.MeasureError("the noise run printed no noise_uvrms")
@@ -245,33 +189,28 @@ def noise(folder):
 
 
 # ------------------------------------------------------------------
-# Third harmonic
+# Third harmonic and headroom
 # ------------------------------------------------------------------
-
-HD3 = """
-Vsig s 0 dc 0 SIN(0 {amplitude} 1meg 1.5u)
-Ehp sigp 0 s 0 0.5
-Ehn sign 0 s 0 -0.5
-.save v(outp) v(outn)
-.tran 50p 4.5u 0 50p
-.control
-run
-let output = v(outp) - v(outn)
-wrdata hd3-wave.txt output
-.endc
-"""
-
 
 def hd3(folder, output_vppd=0.8):
     wide = int(float(environment("wide", "1")))
     code, gains = chosen_code(folder, wide)
     amplitude = output_vppd / 2 / gains[code]
-    simulate(folder, "hd3", deck(f"jacbiquad HD3, wide = {wide}, code {code}", HD3.replace("{amplitude}", f"{amplitude:.6g}"), wide, code))
+    devices = jbmeas.ota_devices([environment("netlist"), ROOT / "cells" / "jb_otacm.spice"], ("xdut.xcore.xota1", "xdut.xcore.xota2"))
+    saves = "".join(f".save @{device}[vds] @{device}[vdsat]\n" for device in devices)
+    prints = "".join(f"let headroom_{index} = vecmin(abs(@{device}[vds]) - abs(@{device}[vdsat]))\nprint headroom_{index}\n"
+                     for index, device in enumerate(devices))
+    text = deck("hd3", wide=wide, trim=code, amplitude=f"{amplitude:.6g}")
+    text = text.replace("\n.tran", "\n" + saves + ".tran", 1).replace("\n.endc", "\n" + prints + ".endc", 1)
+    log = simulate(folder, "hd3", text)
     time, (output,) = jbmeas.read_wave(folder / "hd3-wave.txt", 1)
-    value, swing = jbmeas.hd3_figure(time, output, 1e6, time[-1] - 2e-6, time[-1])
+    value, swing = jbmeas.hd3_figure(time, output, 1e6, time[-1] - 1e-6, time[-1])
+    worst, device = jbmeas.swing_headroom(log, devices)
     print(f"code = {code}")
     print(f"out_vppd = {swing:.6g}")
     print(f"hd3_dbc = {value:.6g}")
+    print(f"note: the least headroom over the period is in {device}")
+    print(f"headroom_mv = {1000 * worst:.6g}")
 
 
 def main(argv):

@@ -9,14 +9,17 @@
 *     nets they feed, differential and common mode, one probe at a time.
 * (c) The operating point of the closed filter: each OTA's output CM error,
 *     the output offset, and every MOS's Vds and Vdsat for the headroom margin.
-* Codes 0, 8 and 15. benches/jbsearch.py runs this deck, from an operating point
-* found by a first run, and turns the written ratios into figures.
+* Codes 0, 8 and 15, and (a) again at the corner's best code, which
+* benches/jbsearch.py finds with trim.sp and sets as trimmed. It runs this deck
+* from an operating point found by a first run and turns the ratios into figures.
 
 .include ../cells/jb_core.spice
 .include fixture.spice
+.include probe.spice
 
 .param wide=1 trim=8 tramp=1u
-.param vi=0 ii=0 p1=0 p2=0 dm=1 ol=0
+.param vi=0 ii=0 p1=0 p2=0 dm=1 ol=0 trimmed=8
+.csparam trimmed={trimmed}
 
 * quiet inputs
 Vsigp sigp 0 dc 0
@@ -27,14 +30,8 @@ Vsign sign 0 dc 0
 * ------------------------------------------------------------------
 Xcore inp inn outp outn ox1p ox1n o1p o1n ox2p ox2n mode t0 t1 t2 t3 vdda 0 jb_core
 
-Vt1p o1p ox1p dc 0 ac {vi*p1*(dm ? 0.5 : 1)}
-Vt1n o1n ox1n dc 0 ac {vi*p1*(dm ? -0.5 : 1)}
-It1p 0 o1p dc 0 ac {ii*p1*0.5}
-It1n 0 o1n dc 0 ac {ii*p1*(dm ? -0.5 : 0.5)}
-Vt2p outp ox2p dc 0 ac {vi*p2*(dm ? 0.5 : 1)}
-Vt2n outn ox2n dc 0 ac {vi*p2*(dm ? -0.5 : 1)}
-It2p 0 outp dc 0 ac {ii*p2*0.5}
-It2n 0 outn dc 0 ac {ii*p2*(dm ? -0.5 : 0.5)}
+Xprobe1 ox1p ox1n o1p o1n tian_probe vi={vi*p1} ii={ii*p1} dm={dm}
+Xprobe2 ox2p ox2n outp outn tian_probe vi={vi*p2} ii={ii*p2} dm={dm}
 
 * ------------------------------------------------------------------
 * (a) open loop, each OTA into a copy of its load
@@ -121,9 +118,9 @@ foreach code 0 8 15
       reset
       ac dec 10 10k 5g
       if $ota = 1
-        let id = i(vt1p) + (1 - 2 * $dm) * i(vt1n)
+        let id = i(v.xprobe1.vtp) + (1 - 2 * $dm) * i(v.xprobe1.vtn)
       else
-        let id = i(vt2p) + (1 - 2 * $dm) * i(vt2n)
+        let id = i(v.xprobe2.vtp) + (1 - 2 * $dm) * i(v.xprobe2.vtn)
       end
       let ti = id / (1 - id)
       wrdata ti-{$code}-{$ota}-{$dm}.txt ti
@@ -132,4 +129,14 @@ foreach code 0 8 15
   alterparam vi = 0
   alterparam ii = 0
 end
+
+* (a) open loop again at the corner's own trim code
+alterparam trim = $&trimmed
+alterparam ol = 1
+reset
+ac dec 10 10k 5g
+let a1 = (v(olx1p) - v(olx1n)) / (v(olg1p) - v(olg1n))
+let a2 = (v(olx2p) - v(olx2n)) / (v(olg2p) - v(olg2n))
+wrdata ol-trimmed.txt a1 a2
 .endc
+.end

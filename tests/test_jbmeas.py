@@ -98,7 +98,8 @@ def test_loop_gain_of_a_known_loop(tmp_path):
     _, (current_ratio,) = jbmeas.read_complex(tmp_path / "ti.txt", 1)
     loop = jbmeas.middlebrook(voltage_ratio, current_ratio)
     assert np.max(np.abs(loop / two_pole(frequency) - 1)) < 1e-6
-    crossover, margin, low = jbmeas.loop_margin(frequency, loop)
+    crossover, margin, low, count = jbmeas.loop_margin(frequency, loop)
+    assert count == 1
     fine = np.logspace(6, 9, 200001)
     exact = fine[np.argmin(np.abs(np.abs(two_pole(fine)) - 1))]
     assert crossover == pytest.approx(exact, rel=2e-3)
@@ -108,7 +109,7 @@ def test_loop_gain_of_a_known_loop(tmp_path):
 
 def test_positive_feedback_reads_a_negative_margin():
     frequency = np.logspace(3, 9, 400)
-    _, margin, _ = jbmeas.loop_margin(frequency, -two_pole(frequency))
+    _, margin, _, _ = jbmeas.loop_margin(frequency, -two_pole(frequency))
     exact = jbmeas.loop_margin(frequency, two_pole(frequency))[1]
     assert margin == pytest.approx(exact - 180, abs=0.5)
     assert margin < 0
@@ -120,7 +121,8 @@ def test_loop_that_starts_at_180_degrees():
     frequency = np.logspace(3, 10, 1401)
     s = 2j * np.pi * frequency
     loop = 300 * (s / (2 * np.pi * 1e6) - 1) / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e9)))
-    crossover, margin, low = jbmeas.loop_margin(frequency, loop)
+    crossover, margin, low, count = jbmeas.loop_margin(frequency, loop)
+    assert count == 1
     fine = np.logspace(8, 10, 200001)
     sf = 2j * np.pi * fine
     dense = 300 * (sf / (2 * np.pi * 1e6) - 1) / ((1 + sf / (2 * np.pi * 1e4)) * (1 + sf / (2 * np.pi * 1e9)))
@@ -130,6 +132,60 @@ def test_loop_that_starts_at_180_degrees():
     phase = np.degrees(np.angle(dense[np.flatnonzero(np.abs(dense) >= 1)[-1]]))
     assert margin == pytest.approx(180 - ((-phase) % 360), abs=0.5)
     assert 90 < margin < 120
+
+
+def exact_margin(loop, fine):
+    """Least phase margin over every 0 dB crossing of an analytic loop on a fine grid."""
+    values = loop(fine)
+    edges = np.flatnonzero((np.abs(values[:-1]) >= 1) != (np.abs(values[1:]) >= 1))
+    phases = np.degrees(np.unwrap(np.angle(values)))[edges]
+    return [180 - ((-phase) % 360) for phase in phases]
+
+
+def dm_loop(frequency):
+    return two_pole(frequency)
+
+
+def cm_loop(frequency):
+    s = 2j * np.pi * frequency
+    return 20 / ((1 + s / (2 * np.pi * 2e6)) * (1 + s / (2 * np.pi * 10e6)))
+
+
+def test_differential_and_common_mode_loops_through_one_probe(tmp_path):
+    """The ota bench's probe subcircuit in a differential loop whose DM and CM margins differ."""
+    (tmp_path / "probe.spice").write_text((ROOT / "benches" / "probe.spice").read_text())
+    text = (CASES / "tian_differential.sp").read_text().replace("../../benches/probe.spice", "probe.spice")
+    (tmp_path / "tian_differential.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "tian_differential.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    fine = np.logspace(5, 9, 400001)
+    for dm, exact in ((1, dm_loop), (0, cm_loop)):
+        frequency, (voltage_ratio,) = jbmeas.read_complex(tmp_path / f"tv-{dm}.txt", 1)
+        _, (current_ratio,) = jbmeas.read_complex(tmp_path / f"ti-{dm}.txt", 1)
+        _, margin, low, count = jbmeas.loop_margin(frequency, jbmeas.middlebrook(voltage_ratio, current_ratio))
+        assert count == 1
+        assert margin == pytest.approx(exact_margin(exact, fine)[0], abs=1.0)
+        assert low == pytest.approx(20 * math.log10(abs(exact(frequency[:1])[0])), abs=0.05)
+    # the two loops' margins differ by far more than the tolerance, so a swapped DM and CM fails
+    assert abs(exact_margin(dm_loop, fine)[0] - exact_margin(cm_loop, fine)[0]) > 5
+
+
+def resonant_loop(frequency):
+    """Three 0 dB crossings: a fall near 20 MHz, then a resonant peak near 100 MHz rises above
+    0 dB and falls again."""
+    s = 2j * np.pi * frequency
+    resonance = 2 * np.pi * 1e8
+    return 2e3 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (10 * resonance) + (s / resonance) ** 2))
+
+
+def test_least_margin_over_three_crossings():
+    frequency = np.logspace(3, 9.5, 1301)
+    crossover, margin, _, count = jbmeas.loop_margin(frequency, resonant_loop(frequency))
+    margins = exact_margin(resonant_loop, np.logspace(6, 9.5, 700001))
+    assert count == len(margins) == 3
+    assert margin == pytest.approx(min(margins), abs=0.5)
+    assert margin < margins[0] - 20
+    assert crossover > 1e8
 
 
 def test_no_crossover_fails():

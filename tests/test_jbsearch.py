@@ -12,31 +12,84 @@ import jbmeas  # noqa: E402
 import jbsearch  # noqa: E402
 
 NETLIST = """
-.subckt jb_capbank out vg t0 t1 t2 t3 vdd vss
-XCB1 vg out sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-XM0 top0 t0 vg vg sky130_fd_pr__nfet_01v8_lvt L=0.35 W=5 nf=1
-XM3 top3 t3 vg vg sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=8
-XMI tb t0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-.ends
 .subckt jb_ota inp inn oxp oxn cmc ib1 ib2 ib3 vdd vss
 XM1A x1a inp t1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=8
+XMUPA oxp d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48
++ nf=12
+XRW t3 nw vss sky130_fd_pr__res_high_po_0p35 L=64 mult=1
+CWP oxp vss 30f m=1
 .ends
-.subckt jb_modesw a b en vdd vss
-XM1 a gate b b sky130_fd_pr__nfet_01v8_lvt L=0.35 W=80 nf=16
+.subckt jb_cmfb senp senn vcm cmc ibc vdd vss
+XME1 e1 sm te vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2
 .ends
 """
 
+OTACM = """
+.subckt jb_otacm inp inn oxp oxn senp senn vcm ib1 ib2 ib3 ibc vdd vss
+XOTA  inp inn oxp oxn cmc ib1 ib2 ib3 vdd vss  jb_ota
+XCMFB senp senn vcm cmc ibc vdd vss            jb_cmfb
+.ends jb_otacm
+"""
 
-def test_switches_are_the_lvt_nmos_of_the_banks_and_mode_switch(tmp_path):
+
+def test_ota_devices_walk_the_hierarchy(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST)
-    assert jbsearch.switch_devices(tmp_path / "cells.spice") == [
-        ("jb_capbank", "xm0"), ("jb_capbank", "xm3"), ("jb_modesw", "xm1")]
+    (tmp_path / "otacm.spice").write_text(OTACM)
+    devices = jbmeas.ota_devices([tmp_path / "cells.spice", tmp_path / "otacm.spice"], ("xdut.xcore.xota1", "xdut.xcore.xota2"))
+    assert devices == [
+        "m.xdut.xcore.xota1.xota.xm1a.msky130_fd_pr__nfet_01v8_lvt",
+        "m.xdut.xcore.xota1.xota.xmupa.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xdut.xcore.xota1.xcmfb.xme1.msky130_fd_pr__nfet_01v8_lvt",
+        "m.xdut.xcore.xota2.xota.xm1a.msky130_fd_pr__nfet_01v8_lvt",
+        "m.xdut.xcore.xota2.xota.xmupa.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xdut.xcore.xota2.xcmfb.xme1.msky130_fd_pr__nfet_01v8_lvt",
+    ]
 
 
-def test_a_netlist_without_switches_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(".subckt jb_ota a b\n.ends\n")
-    with pytest.raises(jbmeas.MeasureError, match="no switches"):
-        jbsearch.switch_devices(tmp_path / "cells.spice")
+def test_ota_devices_fail_without_the_block(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    with pytest.raises(jbmeas.MeasureError, match="no .subckt jb_otacm"):
+        jbmeas.ota_devices([tmp_path / "cells.spice"], ("x1",))
+    with pytest.raises(jbmeas.MeasureError, match="missing"):
+        jbmeas.ota_devices([tmp_path / "none.spice"], ("x1",))
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.05), (0.05, 0.12)])
+def test_swing_headroom_takes_the_least_in_both_orders(first, second):
+    log = f"headroom_0 = {first}\nheadroom_1 = {second}\n"
+    worst, device = jbmeas.swing_headroom(log, ["a", "b"])
+    assert worst == pytest.approx(0.05)
+    assert device == ("b" if second < first else "a")
+
+
+def test_swing_headroom_fails_on_a_missing_or_garbled_value():
+    with pytest.raises(jbmeas.MeasureError, match="1 of 2"):
+        jbmeas.swing_headroom("headroom_0 = 0.1\n", ["a", "b"])
+    with pytest.raises(jbmeas.MeasureError, match="unreadable"):
+        jbmeas.swing_headroom("headroom_0 = 0.1\nheadroom_1 = x\n", ["a", "b"])
+    with pytest.raises(jbmeas.MeasureError, match="not finite"):
+        jbmeas.swing_headroom("headroom_0 = 0.1\nheadroom_1 = nan\n", ["a", "b"])
+
+
+def test_switch_resistances_count_by_mode():
+    wide = "".join(f"ron_xc1ap_bit{bit}_ohm = {100 + bit}\nron_xc2ap_bit{bit}_ohm = 1{bit}0\n" for bit in range(4))
+    assert len(jbsearch.switch_resistances(wide, 1)) == 8
+    with pytest.raises(jbmeas.MeasureError, match="8 of 10"):
+        jbsearch.switch_resistances(wide, 0)
+    narrow = wide + "ron_xs1p_ohm = 50\nron_xs2p_ohm = 51\n"
+    assert jbsearch.switch_resistances(narrow, 0)[-1] == ("ron_xs2p_ohm", 51.0)
+
+
+def test_deck_sets_parameters_after_its_own(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = jbsearch.deck("noise", wide=0, trim=11)
+    lines = text.splitlines()
+    assert lines[0].startswith("* jacbiquad noise")
+    assert lines[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
+    assert f'.include "{ROOT / "cells" / "jb_filter.spice"}"' in lines
+    assert lines.index(".param wide=0") > lines.index(".param wide=1 trim=8 tramp=1u")
+    assert lines.index(".param trim=11") < lines.index(".control")
 
 
 def test_outside_signoff_the_benches_refuse_to_run(monkeypatch):
@@ -46,6 +99,6 @@ def test_outside_signoff_the_benches_refuse_to_run(monkeypatch):
 
 def test_a_trim_code_out_of_range_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TRIM", "16")
-    monkeypatch.setattr(jbsearch, "search", lambda folder, wide: ({code: 20e6 for code in range(16)}, {}))
+    monkeypatch.setattr(jbsearch, "search", lambda folder, wide: ({code: 20e6 for code in range(16)}, {}, ""))
     with pytest.raises(jbmeas.MeasureError, match="no code"):
         jbsearch.chosen_code(tmp_path, 1)

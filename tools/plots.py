@@ -70,7 +70,7 @@ def read_real(path):
 
 def spectrum(spec, out, title):
     time, (output,) = jbmeas.read_wave(only(spec, "hd3/*/hd3-wave.txt"), 1)
-    start, stop = time[-1] - 2e-6, time[-1]
+    start, stop = time[-1] - 1e-6, time[-1]
     grid = np.linspace(start, stop, 4096, endpoint=False)
     values = np.interp(grid, time, output)
     amplitude = 2 * np.abs(np.fft.rfft(values)) / len(values)

@@ -32,7 +32,7 @@ foreach bank xc1ap xc2ap
 end
 if wide = 0
   foreach switch xs1p xs2p
-    let ron_{$switch}_ohm = 1 / (@m.xdut.xcore.xnet.{$switch}.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xnet.{$switch}.xmp.msky130_fd_pr__pfet_01v8_lvt[gds])
+    let ron_{$switch}_ohm = 1 / (@m.xdut.xcore.xnet.{$switch}.xmn1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xnet.{$switch}.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds])
     print ron_{$switch}_ohm
   end
 end

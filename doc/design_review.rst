@@ -5,84 +5,169 @@
 jacbiquad design review
 =======================
 
-The plan was reviewed twice before circuits were drawn, each time by reading the requirements and the
-plan and working concrete cases through them. The first round found DR1 to DR11; the second found R1
-and R2. Each finding below is one that held for the plan. The status of each guard on the schematic is
-kept in ``docs/review.md``.
+The plan was reviewed before circuits were drawn by reading the requirements and the plan and working
+concrete cases through them (DR1 to DR11). A second review of the plan found R1 and R2, and a review of
+the netlists and benches of the first transistor-level filter found RV1 to RV11. The table below keeps
+every finding with its failing case, its fix, the row, run or test that guards it, and its status on the
+schematic. Figures are quoted in the README with the run that made them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 36 8 28 22
+   :widths: 5 30 7 24 20 14
 
    * - id
      - failing case
      - severity
      - fix
-     - covered by
+     - guard
+     - status
    * - DR1
      - A resistively loaded first stage at 2 mS puts the zero gm1*gm2/(gm3*C01) at 4-8 GHz, about 20 deg of PM
      - high
      - PMOS loads with resistive CM sense, C01 shunt MIM on the first-stage outputs
-     - rows pm_dm, ota_gain; fault ``feedforward_mirror_swapped``
+     - rows pm_dm, ota_gain; fault ``feedforward_mirror_swapped`` (fails pm_dm)
+     - STATUS_DR1
    * - DR2
      - A probe at ``jb_otacm``'s ports opens only the outer CM path
      - high
-     - separate drain (``ox*``) and sense (``o*``) ports
-     - row pm_cm; project row cm_loop_gain
+     - separate drain (``ox*``) and sense (``o*``) ports in ``jb_otacm`` and ``jb_core``
+     - row pm_cm; project row cm_loop_gain (CM loop gain above 20 dB)
+     - STATUS_DR2
    * - DR3
      - UGF read as v(out)/v(in) in the closed filter reads the capacitor's feedthrough
      - medium
-     - open loop into a copy of the load, DC held by a 1 GH / 1 F fixture
-     - rows ota_gain, ota_ugf; fc_dm_mhz printed beside the UGF
+     - open loop into a copy of the load, operating point held by a 1 GH / 1 F fixture
+     - rows ota_gain, ota_ugf; the DM loop crossover (fc_dm_mhz) printed beside the UGF
+     - STATUS_DR3
    * - DR4
      - Halved current through a fixed load resistor turns off a direct output device in narrow mode
      - high
      - three drains per output, first-stage CM set by the PMOS loads
      - rows pm_dm, pm_cm, hd3 at wide = 0
+     - STATUS_DR4
    * - DR5
      - ngspice ``fourier`` aliases 100 MHz onto its Nyquist bin
      - high
      - product integrals over whole periods, 50 ps steps
-     - ``tests/cases/two_tones.sp`` in both orders
+     - test case ``tests/cases/two_tones.sp`` in both orders
+     - met; the test passes
    * - DR6
      - Input stack needs 1.69 V at ss, 1.62 V, -20 C
      - high
-     - feedforward n-well 0.27 V below its source
-     - ``ota`` prints vdsat_margin_mv at every corner and mode
+     - feedforward n-well biased below its source
+     - ``ota`` prints vdsat_margin_mv at rest; project row headroom_swing (RV5) over the swing
+     - STATUS_DR6
    * - DR7
      - Bulk-tied switches at the virtual ground barely conduct at ss cold
      - high
-     - lvt NMOS in an isolated p-well, body on the virtual-ground side
-     - ``trim`` prints R_on of each switch; rows fc_wide, fc_narrow
+     - transmission gates: lvt NMOS in an isolated p-well beside an lvt PMOS (RV2)
+     - ``trim`` prints R_on of every switch; rows fc_wide, fc_narrow; pm_* at code 15, narrow
+     - STATUS_DR7
    * - DR8
      - Trim window off-centre against the kit's RC spread
      - high
      - R set so tt lands near the middle code
-     - ``trim`` prints the code and flags 0 and 15
+     - ``trim`` prints the code and flags 0 and 15 (``code_*_at_end``); the crossings table
+     - STATUS_DR8
    * - DR9
      - PM judged only at the corner's best code
      - medium
-     - codes 0, 8 and 15 in both modes
-     - rows pm_dm, pm_cm, mc_pm_*
+     - codes 0, 8 and 15 in both modes, and the UGF also at the corner's own code
+     - rows pm_dm, pm_cm, mc_pm_*, ota_ugf at every code
+     - STATUS_DR9
    * - DR10
      - 24 dB from the output stage needs 6 mA with 1:1 mirrors
      - medium
      - high-gain first stage, mirror ratio 3
      - rows ota_gain, power
+     - STATUS_DR10
    * - DR11
      - Unequal loads of the two OTAs cost OTA1 about 30 deg
      - medium
      - both loads budgeted
-     - each OTA's figures printed apart
+     - each OTA's figures printed apart (``ota1_*``, ``ota2_*``)
+     - STATUS_DR11
    * - R1
-     - At ss, -20 C and a 100 us ramp a bias that stays in its zero-current state passes the start-up
-       row: the network ties every output to the source's VDD/2 through about 6 kOhm
+     - At ss, -20 C and a 100 us ramp a bias that stays in its zero-current state passes the start-up row,
+       since the network ties every output to the source's VDD/2
      - high
      - ``startup`` also prints the settled supply current after each ramp
-     - project rows startup_idd, startup_idd_narrow (within 20% of the running values at ss and ff)
+     - project rows startup_idd, startup_idd_narrow; fault ``startup_device_removed`` (RV6)
+     - STATUS_R1
    * - R2
-     - With all outputs near VDD the PMOS feedforward pairs and the pull-down mirrors cut off; only the
-       CM device can pull down, so a weak or PMOS CM device latches the filter
+     - With all outputs near VDD the feedforward pairs and pull-down mirrors cut off; only the CM device
+       can pull down, so a weak or PMOS CM device latches the filter
      - high
-     - CM device an NMOS (6/0.5) that sinks 0.78 mA at ss with ``cmc`` railed, above the 0.68 mA pull-up
-     - project rows startup_release, startup_release_narrow (outputs released from VDD and from VSS)
+     - CM device an NMOS that sinks more than the pull-up with ``cmc`` railed
+     - project rows startup_release, startup_release_narrow
+     - STATUS_R2
+   * - RV1
+     - The leaves were a generated grid of devices with a label on every pin, which no designer can read
+     - medium
+     - every leaf drawn in xschem with wires, supplies at top and bottom, the reason for each size beside
+       the device; the writer and its scripts removed
+     - ``tests/test_schematics.py`` (pins in order, junction areas, no writer); ``make schematics`` pictures
+     - STATUS_RV1
+   * - RV2
+     - NMOS-only switches where the specification asks for transmission gates
+     - high
+     - transmission gates in ``jb_capbank`` and ``jb_modesw``, complement made in the cell
+     - ``trim`` prints each switch's R_on at every corner; rows fc_*, pm_* at code 15
+     - STATUS_RV2
+   * - RV3
+     - OTA UGF under 200 MHz at ss (168 MHz) and at fast, hot, 1.62 V, high R and C (148 MHz)
+     - high
+     - ATTEMPTS_RV3
+     - row ota_ugf at codes 0, 8, 15; ``ugf_trimmed_mhz`` at the corner's code; the crossings table
+     - STATUS_RV3
+   * - RV4
+     - Feedforward pair in triode at ff, 1.62 V, 100 C (-39 mV), OTA gain 40.4 dB
+     - high
+     - FIX_RV4
+     - project row ota_gain_low_supply (``ota.gain_db`` >= 40 dB at 1.62 V at every corner)
+     - STATUS_RV4
+   * - RV5
+     - Headroom printed at the rest point only
+     - medium
+     - ``hd3`` prints headroom_mv, the least Vds - Vdsat of any OTA or CMFB device over a whole period of
+       the 0.8 Vppd swing
+     - project row headroom_swing (>= 0 at every corner, both modes); ``tests/test_jbsearch.py``
+     - STATUS_RV5
+   * - RV6
+     - A dead bias passes the locked start-up row (0.07 mV)
+     - high
+     - a planted fault removes the start-up device
+     - fault ``startup_device_removed`` (fails startup_idd)
+     - STATUS_RV6
+   * - RV7
+     - The DM/CM probe code was tested only in a single-ended case
+     - medium
+     - Tian's probe is one subcircuit (``benches/probe.spice``) used by ``ota.sp`` and by a test case
+     - ``tests/cases/tian_differential.sp``: DM and CM loops with different analytic margins, each read within 1 deg
+     - met; the test passes
+   * - RV8
+     - ``loop_margin`` judged only the last 0 dB crossing
+     - medium
+     - the least margin over every crossing, rising or falling, and the count printed (``*_crossings``)
+     - ``tests/test_jbmeas.py``: a loop with three crossings
+     - met; the test passes
+   * - RV9
+     - How the UGF is taken was not said
+     - low
+     - the README says it: open loop, load branches returned to AC ground at VCM
+     - README, section 3
+     - done
+   * - RV10
+     - Two review tables, two document folders, decks as strings inside Python
+     - low
+     - one ``doc/`` folder, this one table; ``trim.sp``, ``noise.sp``, ``hd3.sp`` are plain decks in ``benches/``
+     - ``tests/test_jbsearch.py`` (the deck loader)
+     - done
+   * - RV11
+     - The noise bench found no operating point at slow transistors with low R and C, -20 C, and stopped
+     - high
+     - a first op run that needs ngspice's transient fallback counts as failed, so the power-up start is used;
+       the noise analysis's own op gets a 10 GOhm shunt; every bench exits non-zero where no true operating
+       point is found
+     - crossing ss_low_rc in ``make crossings``; ``tests/test_jbmeas.py`` (fallback fails)
+     - STATUS_RV11

@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 950 -400 0 1 {name=l4 sig_type=std_logic lab=en}
 T {MN1  80/0.35, 16 fingers of 5 um, body on b in its own p-well.} 480 -760 0 0 0.25 0.25 {}
 T {MP1  98/0.35, 14 fingers of 7 um (the model stops at 100 um),} 480 -736 0 0 0.25 0.25 {}
 T {body on b in its own n-well: no body effect, and it holds R_on} 480 -712 0 0 0.25 0.25 {}
-T {where MN1 is mobility-limited, hot. Together 58 Ohm at ss,} 480 -688 0 0 0.25 0.25 {}
-T {1.62 V, 100 C and 50 Ohm at -20 C (at most 65 Ohm,} 480 -664 0 0 0.25 0.25 {}
+T {where MN1 is mobility-limited, hot. In the filter 54 Ohm at ss,} 480 -688 0 0 0.25 0.25 {}
+T {1.62 V, 100 C and 49 Ohm at -20 C (at most 65 Ohm,} 480 -664 0 0 0.25 0.25 {}
 T {with 3.25 pF of bank B behind it).} 480 -640 0 0 0.25 0.25 {}
 
 C {devices/capa.sym} 1100 -650 2 0 {name=CPW m=1 value=51f}

@@ -34,7 +34,9 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | # | what failed | cause | fix |
 |---|---|---|---|
 | N1 | Network .op did not converge; the transient fallback left vg 16 mV off and all 16 codes alike | the kit's pw2dn diode divides rs = 9e-10 Ohm by the area, a 1.6e11 S branch that loses microamps of KCL | the p-well junction is an estimated capacitor from the kit's junction capacitance; the ps2dn diode stays (it joins the two supplies only) |
-| N2 | Switch R_on over target at ss, 100 C, 1.62 V (MSB 161 Ohm, mode switch 80 Ohm), though met at ss cold (125 / 62 Ohm) | a body-tied LVT switch with 0.8 V of drive is mobility-limited, so hot is worst | open; 50 / 100 um would meet both |
+| N2 | Switch R_on over target at ss, 100 C, 1.62 V (MSB 161 Ohm, mode switch 80 Ohm), though met at ss cold (125 / 62 Ohm) | a body-tied LVT switch with 0.8 V of drive is mobility-limited, so hot is worst | transmission gates: an lvt PMOS beside each NMOS, its n-well on the virtual-ground side (no body effect: 412 Ohm against 798 Ohm with the well on vdd for the bit-3 PMOS alone at ss, -20 C). In the filter (`trim` operating point, code 15, narrow, schematic) MSB 93.7 / 103.2 Ohm and mode switch 48.7 / 54.4 Ohm at ss, 1.62 V, -20 C / 100 C |
+| N4 | Mode-switch PMOS of 112 and 120 um at L = 0.35 stopped ngspice ("could not find a valid modelname") in a scratch deck on the kit's binned models | the binned pfet_01v8_lvt models end near 100 um of total width; the sign-off's continuous models do not | 98 um in 14 fingers of 7 um |
+| N5 | A scratch deck of the switch on-resistance stopped at ss with "Fatal: Pclm = -0.00102 is not positive" in the bias start-up PMOS | ngspice's BSIM4 parameter check, which the sign-off's own start-up file turns off (`set ng_nomodcheck`, `ngbehavior=hsa`) | scratch decks run with the same start-up file |
 | N3 | Trim window full at the crossings of passives and temperature | RC spans 0.736 (low R and C, -20 C) to 1.337 (high R and C, 100 C), 1.82x, against a 1.86x trim range | open; the locked corners fit (codes 1 and 13 with ideal OTAs) |
 
 ## 4. Benches and integration

@@ -28,16 +28,16 @@ every bias current.
 
 ## 2. Cells
 
-The leaves are xschem schematics, typed out by the scripts in `cells/src/` through `tools/schgen.py`
-(edit a script, then `make schematics`). The levels above them are hand-written SPICE.
+The leaves are xschem schematics drawn by hand, each with the reason for every size beside the device;
+`make schematics` exports each to a picture in `doc/plots/`. The levels above them are hand-written SPICE.
 
 | cell | kind | content |
 |---|---|---|
 | `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3); NMOS CM device; local n-well bias of the feedforward pair |
 | `jb_cmfb` | xschem | two 60 kOhm res_high_po sense resistors, mirror-loaded error amplifier, 2.6 pF MIM on `cmc` |
 | `jb_bias` | xschem | cascoded constant-gm beta multiplier, start-up, eight mode-switched current outputs, VCM divider |
-| `jb_capbank` | xschem | 0.7 C0 fixed plus 0.04/0.08/0.16/0.32 C0 switched by lvt NMOS in an isolated p-well |
-| `jb_modesw` | xschem | narrow-mode switch with its inverter |
+| `jb_capbank` | xschem | 0.7 C0 fixed plus 0.04/0.08/0.16/0.32 C0 switched by transmission gates (lvt NMOS in an isolated p-well, lvt PMOS in an n-well on the virtual-ground side), an inverter per bit |
+| `jb_modesw` | xschem | narrow-mode transmission gate with its inverter |
 | `jb_otacm` | SPICE | one `jb_ota` and one `jb_cmfb`, drains and sense taps on separate ports |
 | `jb_ttnet` | SPICE | the eight resistors, eight banks and four mode switches |
 | `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads, OTA drains apart from the nets they feed |
@@ -103,18 +103,27 @@ make test        # the measurements' own tests, then every configuration in sign
 ```
 
 Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
-loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss),
-`make netlist`, `make schematics`. `make filter` writes small plots of the response, the noise density and
-the output spectrum into `docs/plots/`.
+loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss), `make crossings`
+(each block's shortest bench once at the corners beyond the locked three, written to `doc/crossings.md`),
+`make netlist` and `make schematics`. `make filter` writes small plots of the response, the noise density
+and the output spectrum into `doc/plots/`.
+
+The OTA's unity-gain frequency is taken open loop: each OTA drives a copy of its own load in the filter
+(its bank at codes 0, 8 and 15, the network's resistors, the sense taps and, for the second OTA, the 1 pF
+next stage), with every far end of those branches returned to AC ground at VCM and the operating point held
+by a DC-only feedback fixture (1 GH, 1 F). `ota` also prints the UGF at the corner's own trim code
+(`ugf_trimmed_mhz`). The phase margins come from Tian's probe inside the closed filter, and each is the
+least margin over every 0 dB crossing of its loop.
 
 The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy (the
-Makefile installs matplotlib and pytest into `build/venv`) and the sign-off command `signoff`. `signoff`
-runs every bench at every corner and judges each figure against the specification. Its last line is the
-verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints.
+Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sign-off command `signoff`.
+`signoff` runs every bench at every corner and judges each figure against the specification. Its last line
+is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which CI prints.
 
 ## 5. Documents
 
-- `docs/review.md`: the design review's findings and the run or test that guards each.
-- `doc/design_review.rst`: the review's failing cases, their severity and fixes.
-- `docs/failures.md`: design failures met on the way, with cause and fix.
+- `doc/design_review.rst`: the design review's findings, their fixes, the row, run or test that guards
+  each, and its status.
+- `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/crossings.md`: the benches at the crossings, written by `make crossings`.

@@ -15,10 +15,10 @@ device ro} 200 -1110 0 0 0.25 0.25 {}
 T {CFFA, CFFB: 0.66 pF across each load
 resistor; steadies the load's CM loop
 and adds to C01} 200 -980 0 0 0.25 0.25 {}
-T {C01A, C01B: C01 as two 0.98 pF halves,
+T {C01A, C01B: C01 as two 0.30 pF halves,
 mirrored so each side gets one bottom
-plate; p1 2.4 MHz, zero gm1*gm2/(gm3*C01)
-near 120 MHz} 200 -650 0 0 0.25 0.25 {}
+plate; zero gm1*gm2/(gm3*C01) near the
+UGF, for 200 MHz at ss, code 15} 200 -650 0 0 0.25 0.25 {}
 T {CBA, CBB: estimated MIM bottom plates
 of C01B and C01A} 200 -520 0 0 0.25 0.25 {}
 T {M1A, M1B: 0.17 mA, gm 2.7 mS (gm/Id 16)
@@ -56,12 +56,14 @@ tracks with the constant-gm
 bias} 3270 -560 0 0 0.25 0.25 {}
 T {CNW: estimated n-well to
 substrate, about 450 um^2} 3270 -470 0 0 0.25 0.25 {}
-T {MN3A, MN3B: mirror diodes,
-0.21 mA; wide so M3 keeps
-its Vds at ff} 3280 -330 0 0 0.25 0.25 {}
-T {MDNA, MDNB: pull-down,
-ratio 3: 0.65 mA; 3 x gm3
-= 6.7 mS sets the UGF} 2700 -200 0 0 0.25 0.25 {}
+T {MN3A, MN3B: lvt mirror diodes,
+0.21 mA; lvt and wide so M3
+keeps its Vds at ff, 1.62 V} 3280 -330 0 0 0.25 0.25 {}
+T {MDNA, MDNB: pull-down, lvt,
+46/16: 0.65 mA; 2.9 x gm3 sets
+the UGF. The lvt diode sits at
+lower Vds, so the ratio is cut
+to keep 90 uA in MCM at ss} 2700 -200 0 0 0.25 0.25 {}
 T {MCMA, MCMB: 0.16 mA; 0.78 mA
 at ss with cmc at 1.45 V, over
 the 0.68 mA pull-up (no latch
@@ -237,12 +239,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 770 -1080 3 0 {name=RL1A L=80 mult=1 model
 C {sky130_fd_pr/res_high_po_0p35.sym} 1030 -1080 1 1 {name=RL1B L=80 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 770 -940 3 0 {name=CFFA W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1030 -940 1 1 {name=CFFB W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -660 3 0 {name=C01A W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 1 0 {name=C01B W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -660 3 0 {name=C01A W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 1 0 {name=C01B W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -800 0 0 {name=MLS L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 980 -840 0 0 {name=CBM m=1 value=26.4f}
-C {devices/capa.sym} 580 -440 0 0 {name=CBA m=1 value=19.6f}
-C {devices/capa.sym} 1220 -440 0 0 {name=CBB m=1 value=19.6f}
+C {devices/capa.sym} 580 -440 0 0 {name=CBA m=1 value=5.9f}
+C {devices/capa.sym} 1220 -440 0 0 {name=CBB m=1 value=5.9f}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -170 0 1 {name=MB1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -262,10 +264,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=32 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=32 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3500 -690 0 0 {name=CNW m=1 value=100f}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=48 nf=12 ad=6.96 pd=51.48 as=8.12 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=48 nf=12 ad=6.96 pd=51.48 as=8.12 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=46 nf=12 ad=6.67 pd=49.48 as=7.78167 ps=57.7267 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=46 nf=12 ad=6.67 pd=49.48 as=7.78167 ps=57.7267 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 4120 -350 0 0 {name=CWP m=1 value=30f}

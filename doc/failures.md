@@ -31,6 +31,8 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | B4 | Output sigma 10%, vcm sigma 2 mV | small core, unit and divider devices, core offset amplified by the loop | four times the areas, vcm resistors 0p69 x 196 um: sigma 5%, vcm sigma 1.1 mV |
 | B5 | Every output moved +3.7% after a cascode bias change | the same bias sets the core's cascode and so M2's Vds | the core resistor is set again after any cascode change (L 27.9 to 28.6 um) |
 | B6 | A netlist typed without xschem differed by 0.1-0.2% | the kit's defaults for nrd, nrs, sa, sb, sd where left out | every MOS line writes them as 0, as the symbols do |
+| B7 | After the redraw the mismatch figures of `ota` at tt moved (mc_pm_dm 71.44 to 71.25 deg, mc_pm_cm 57.88 to 58.37 deg), though every device and net was the same | xschem writes instances in the sheet's order and ngspice draws mismatch in netlist order, so each device got another draw | the sheet lists its instances in the former netlist order; the figures are then equal to the last digit |
+| B8 | The halving between modes is off by up to 2.7% at tt (3.7% at ss) in mismatch samples, though within 0.15% at tt, ss and ff without mismatch (a scratch deck of the bias block into diode loads, schematic) | narrow mode keeps only the always-on half of each output, so the ratio is the mismatch of the two halves, about 1.2% (one sigma) for the PMOS outputs and 1.8% for the NMOS ones | open: halving it needs four times the gate area of all sixteen halves; no row depends on the ratio |
 
 ## 3. Capacitor banks, switches and network (`jb_capbank`, `jb_modesw`, `jb_ttnet`)
 

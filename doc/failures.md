@@ -20,6 +20,8 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | O11 | ota_ugf, attempt 2: see O10; also 148 MHz at ff transistors, 1.62 V, 100 C, high R and C (OTA2, code 15), and the feedforward pair in triode at ff, 1.62 V (O8) | C01 put the zero lower than needed; the nfet_01v8 pull-down mirror diode sat at Vgs 0.83 V hot at 1.62 V, leaving M3 at Vds 0.20 V against Vdsat 0.24 V, which cut gm3 | C01 halves 22 to 12 um (bottom-plate estimates follow), pull-down mirrors nfet_01v8_lvt (diode 16/0.25, output 46/0.25): OTA2 at code 15 reaches 205 MHz at ss, 269 MHz at tt, 344 MHz at ff and 206 MHz at that crossing; vdsat_margin_mv -39.6 to +66.0 mV at ff, 1.62 V; pm_dm worst 48.5 deg (ff, OTA2, code 15). `ota` at tt, ss, ff and the crossing, wide, schematic |
 | O12 | Moving the CM device's standing current into the pull-down mirror (MDN 48 to 51 um, lvt): 12 of 40 mismatch samples at ss gave no figures, "the magnitude starts at 0.0049, under 1" (`ota --corner ss --samples 40 --at wide=1`, schematic) | the CM device's standing current fell to 36 uA at ss, under the mismatch between pull-up and pull-down currents, so it shut off and the CM loop opened | the standing current kept: the +7-20% of gm from this lever is not taken |
 | O13 | With the pull-down mirror lvt at 48 um, 3 of 80 mismatch samples lost the CM loop, one with its output CM 42 mV off | the lvt diode sits at a lower Vds than the output, and DIBL raised the output's current, so the CM device's current at ss fell from 83 to 70 uA | output 48 to 46 um: 92 uA at ss |
+| O14 | ota_ugf, attempt 3 (the margin, and 199.8 MHz at fast, hot, 1.62 V, high R and C): pull-up mirror ratio 3 to 2.4 (MP2 16 to 20 um, second tail 27 to 34 units) gave ota_gain_low_supply 39.36 dB at ff, 1.62 V and 198.3 MHz at ss | the ratio times gm2 fell, and the higher mirror pole bought about 0.2 deg | second pair 24 to 32 um restored 40.62 dB; then the feedforward pair 160 to 400 um (gm/Id 10.5 to 13 at the same current) and C01 halves 12.5 um gave 217.7 MHz at ss, 216.6 MHz at that crossing, pm_dm 51.5 deg at ff, 11.49 mW at tt, noise 139.4 uVrms at ff (`ota`, `func`, `noise`, `hd3`, schematic) |
+| O15 | Attempt 3 under mismatch (`ota --corner ss --samples 40`, schematic): in wide mode two samples did not finish (one still in its first operating-point run after 25 minutes, one in its main deck after 18 minutes from the power-up start); with the wide feedforward pair alone one narrow-mode sample lost its loop ("the magnitude starts at 0.1518") | not found: the failing samples move with every netlist change | attempt 3 not taken; the OTA stays at attempt 2, whose 80 samples at ss run clean (wide 4.9 min, narrow 5.9 min on 6 and 4 cores) |
 
 ## 2. Bias (`jb_bias`)
 
@@ -42,7 +44,7 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | N2 | Switch R_on over target at ss, 100 C, 1.62 V (MSB 161 Ohm, mode switch 80 Ohm), though met at ss cold (125 / 62 Ohm) | a body-tied LVT switch with 0.8 V of drive is mobility-limited, so hot is worst | transmission gates: an lvt PMOS beside each NMOS, its n-well on the virtual-ground side (no body effect: 412 Ohm against 798 Ohm with the well on vdd for the bit-3 PMOS alone at ss, -20 C). In the filter (`trim` operating point, code 15, narrow, schematic) MSB 93.7 / 103.2 Ohm and mode switch 48.7 / 54.4 Ohm at ss, 1.62 V, -20 C / 100 C |
 | N4 | Mode-switch PMOS of 112 and 120 um at L = 0.35 stopped ngspice ("could not find a valid modelname") in a scratch deck on the kit's binned models | the binned pfet_01v8_lvt models end near 100 um of total width; the sign-off's continuous models do not | 98 um in 14 fingers of 7 um |
 | N5 | A scratch deck of the switch on-resistance stopped at ss with "Fatal: Pclm = -0.00102 is not positive" in the bias start-up PMOS | ngspice's BSIM4 parameter check, which the sign-off's own start-up file turns off (`set ng_nomodcheck`, `ngbehavior=hsa`) | scratch decks run with the same start-up file |
-| N3 | Trim window full at the crossings of passives and temperature | RC spans 0.736 (low R and C, -20 C) to 1.337 (high R and C, 100 C), 1.82x, against a 1.86x trim range | open; the locked corners fit (codes 1 and 13 with ideal OTAs) |
+| N3 | Trim window full at the crossings of passives and temperature | RC spans 0.736 (low R and C, -20 C) to 1.337 (high R and C, 100 C), 1.82x, against a 1.86x trim range | the locked corners fit; with the transmission gates every crossing of `make crossings` (schematic) also lands inside the window: codes from 1 at slow, hot, high R and C to 14 at fast, low R and C, fc_wide 19.8-20.3 MHz, fc_narrow 9.95-10.12 MHz |
 
 ## 4. Benches and integration
 
@@ -56,3 +58,13 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | I5 | The kit's ps2dn diode between the supplies (deep n-well to substrate) | same rs division as N1, a 1e11 S branch | an estimated 72-77 fF capacitor between vdd and vss |
 | I6 | `power_mw` not measured | `.meas ... avg par('-i(vsup)*v(vdda)')` is not accepted | the product is a vector in `.control`, averaged by `meas` there |
 | I7 | One of 40 mismatch samples of `ota` (ss, 1.62 V, -20 C, wide, sample 8) gave no figures: its first operating-point run failed in Newton's method, gmin stepping, source stepping and the transient fallback, with every node voltage NaN | the two-run start of I4 had no way round a sample whose DC solution diverges from the all-zero start | when the first run fails, a power-up transient (supplies ramped from 0 V by the fixture, 30 us, `uic`) gives the node voltages from which the real deck finds its own operating point; the note goes to the bench's error output. 40 of 40 samples then ran (`signoff sim signoff/jacbiquad.toml ota --corner ss --at wide=1 --samples 40`, schematic): mc_pm_dm 74.5 deg, mc_pm_cm 52.1 deg, mc_vocm 12.5 mV worst |
+
+## 5. Crossings (`make crossings`, schematic)
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| X1 | `noise` stopped at slow transistors with low R and C, -20 C: no operating point but ngspice's transient fallback | the first operating-point run itself converged only by the fallback, whose node voltages (all near 0 V at time 0) made a useless nodeset; with it the noise analysis's own op also fell back | a first run that needs the fallback counts as failed, so the power-up transient gives the start; the noise analysis's own op gets a 10 GOhm shunt: 113.2 uVrms there |
+| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left |
+| X3 | ota_ugf 199.8 MHz at fast, hot, 1.62 V, high R and C (OTA2, code 15) | high R lowers the constant-gm bias current and high C adds load; the transmission gates added about 2% of load | see the OTA's attempt 3 |
+| X4 | pm_dm 43.8 deg at fast, cold, 1.98 V, low R and C (wide mode) | the fastest devices and the lightest load push the crossover up against the PMOS mirror pole | see the OTA's attempt 3 |
+

@@ -26,25 +26,25 @@ schematic. Figures are quoted in the README with the run that made them.
      - high
      - PMOS loads with resistive CM sense, C01 shunt MIM on the first-stage outputs
      - rows pm_dm, ota_gain; fault ``feedforward_mirror_swapped`` (fails pm_dm)
-     - STATUS_DR1
+     - met at tt, ss, ff, both modes, codes 0, 8, 15; the fault is caught
    * - DR2
      - A probe at ``jb_otacm``'s ports opens only the outer CM path
      - high
      - separate drain (``ox*``) and sense (``o*``) ports in ``jb_otacm`` and ``jb_core``
      - row pm_cm; project row cm_loop_gain (CM loop gain above 20 dB)
-     - STATUS_DR2
+     - met
    * - DR3
      - UGF read as v(out)/v(in) in the closed filter reads the capacitor's feedthrough
      - medium
      - open loop into a copy of the load, operating point held by a 1 GH / 1 F fixture
      - rows ota_gain, ota_ugf; the DM loop crossover (fc_dm_mhz) printed beside the UGF
-     - STATUS_DR3
+     - met; the method is described in the README
    * - DR4
      - Halved current through a fixed load resistor turns off a direct output device in narrow mode
      - high
      - three drains per output, first-stage CM set by the PMOS loads
      - rows pm_dm, pm_cm, hd3 at wide = 0
-     - STATUS_DR4
+     - met
    * - DR5
      - ngspice ``fourier`` aliases 100 MHz onto its Nyquist bin
      - high
@@ -56,89 +56,89 @@ schematic. Figures are quoted in the README with the run that made them.
      - high
      - feedforward n-well biased below its source
      - ``ota`` prints vdsat_margin_mv at rest; project row headroom_swing (RV5) over the swing
-     - STATUS_DR6
+     - met: least margin over the swing 39 mV at ff, 84 mV at ss; 9.6 mV at fast, hot, 1.62 V (crossings)
    * - DR7
      - Bulk-tied switches at the virtual ground barely conduct at ss cold
      - high
      - transmission gates: lvt NMOS in an isolated p-well beside an lvt PMOS (RV2)
      - ``trim`` prints R_on of every switch; rows fc_wide, fc_narrow; pm_* at code 15, narrow
-     - STATUS_DR7
+     - met: MSB 93.7 / 103.2 Ohm, mode switch 48.7 / 54.4 Ohm at ss, -20 C / 100 C
    * - DR8
      - Trim window off-centre against the kit's RC spread
      - high
      - R set so tt lands near the middle code
      - ``trim`` prints the code and flags 0 and 15 (``code_*_at_end``); the crossings table
-     - STATUS_DR8
+     - met at the corners and at every crossing (codes 1 to 14)
    * - DR9
      - PM judged only at the corner's best code
      - medium
      - codes 0, 8 and 15 in both modes, and the UGF also at the corner's own code
      - rows pm_dm, pm_cm, mc_pm_*, ota_ugf at every code
-     - STATUS_DR9
+     - met at the corners; ota_ugf at fast, hot, 1.62 V, high R and C, and pm_dm at fast, cold, low R and C missed (pending)
    * - DR10
      - 24 dB from the output stage needs 6 mA with 1:1 mirrors
      - medium
      - high-gain first stage, mirror ratio 3
      - rows ota_gain, power
-     - STATUS_DR10
+     - met
    * - DR11
      - Unequal loads of the two OTAs cost OTA1 about 30 deg
      - medium
      - both loads budgeted
      - each OTA's figures printed apart (``ota1_*``, ``ota2_*``)
-     - STATUS_DR11
+     - printed
    * - R1
      - At ss, -20 C and a 100 us ramp a bias that stays in its zero-current state passes the start-up row,
        since the network ties every output to the source's VDD/2
      - high
      - ``startup`` also prints the settled supply current after each ramp
      - project rows startup_idd, startup_idd_narrow; fault ``startup_device_removed`` (RV6)
-     - STATUS_R1
+     - met; the fault is caught at ss (0.008 mA), though at ff with a 100 us ramp leakage starts the core without it
    * - R2
      - With all outputs near VDD the feedforward pairs and pull-down mirrors cut off; only the CM device
        can pull down, so a weak or PMOS CM device latches the filter
      - high
      - CM device an NMOS that sinks more than the pull-up with ``cmc`` railed
      - project rows startup_release, startup_release_narrow
-     - STATUS_R2
+     - met
    * - RV1
      - The leaves were a generated grid of devices with a label on every pin, which no designer can read
      - medium
      - every leaf drawn in xschem with wires, supplies at top and bottom, the reason for each size beside
        the device; the writer and its scripts removed
      - ``tests/test_schematics.py`` (pins in order, junction areas, no writer); ``make schematics`` pictures
-     - STATUS_RV1
+     - done
    * - RV2
      - NMOS-only switches where the specification asks for transmission gates
      - high
      - transmission gates in ``jb_capbank`` and ``jb_modesw``, complement made in the cell
      - ``trim`` prints each switch's R_on at every corner; rows fc_*, pm_* at code 15
-     - STATUS_RV2
+     - met
    * - RV3
      - OTA UGF under 200 MHz at ss (168 MHz) and at fast, hot, 1.62 V, high R and C (148 MHz)
      - high
-     - ATTEMPTS_RV3
+     - attempt 2: C01 halves 22 to 12 um and lvt pull-down mirrors; attempt 3 (wider feedforward pair, pull-up ratio 2.4) not taken, since some mismatch samples then found no operating point
      - row ota_ugf at codes 0, 8, 15; ``ugf_trimmed_mhz`` at the corner's code; the crossings table
-     - STATUS_RV3
+     - met at the corners (201.97 MHz worst, ss); 199.8 MHz at fast, hot, 1.62 V, high R and C (pending after three attempts)
    * - RV4
      - Feedforward pair in triode at ff, 1.62 V, 100 C (-39 mV), OTA gain 40.4 dB
      - high
-     - FIX_RV4
+     - lvt pull-down mirror diodes: the pair keeps 66 mV of Vds - Vdsat at rest there
      - project row ota_gain_low_supply (``ota.gain_db`` >= 40 dB at 1.62 V at every corner)
-     - STATUS_RV4
+     - met: 40.36 dB at ff, 1.62 V
    * - RV5
      - Headroom printed at the rest point only
      - medium
      - ``hd3`` prints headroom_mv, the least Vds - Vdsat of any OTA or CMFB device over a whole period of
        the 0.8 Vppd swing
      - project row headroom_swing (>= 0 at every corner, both modes); ``tests/test_jbsearch.py``
-     - STATUS_RV5
+     - met at every corner and crossing
    * - RV6
      - A dead bias passes the locked start-up row (0.07 mV)
      - high
      - a planted fault removes the start-up device
      - fault ``startup_device_removed`` (fails startup_idd)
-     - STATUS_RV6
+     - the fault is caught
    * - RV7
      - The DM/CM probe code was tested only in a single-ended case
      - medium
@@ -170,4 +170,4 @@ schematic. Figures are quoted in the README with the run that made them.
        the noise analysis's own op gets a 10 GOhm shunt; every bench exits non-zero where no true operating
        point is found
      - crossing ss_low_rc in ``make crossings``; ``tests/test_jbmeas.py`` (fallback fails)
-     - STATUS_RV11
+     - met: 113.2 uVrms there; noise misses at the two hot, high R and C crossings (pending)

@@ -56,42 +56,50 @@ The pins of `jb_filter` are listed in the table below.
 ## 3. Results
 
 The figures below come from `signoff run signoff/jacbiquad.toml` on the schematic (every leaf netlisted
-by xschem, SPICE levels as written, the kit's models). No block is drawn yet, so no figure comes from an
-extracted layout. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R
-and C).
+by xschem, the SPICE levels as written, the kit's models), run by `.ci/run` on a clean clone on
+2026-12-25. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V,
+27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C).
 
-The run, of 2026-12-24, ended SIGNOFF OPEN. The worst figure over every corner, mode and run of its row is shown; `signoff/pending` says
-why each open row is open. tramp is the supply ramp of the start-up bench in seconds, release its start
-with every OTA output at VDD (1) or VSS (-1).
+The run ended SIGNOFF OPEN, with the lock and both planted faults passing and every row met but the
+model's, which is not built yet. The worst figure over every corner, mode and run of each row is shown;
+`signoff/pending` says why each open item is open. tramp is the supply ramp of the start-up bench in
+seconds, release its start with every OTA output at VDD (1) or VSS (-1).
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.02612 dB | tt | met on the schematic |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.33 dB | tt | met on the schematic |
-| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.08112 dB | ff | met on the schematic |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.57 dB | ff | met on the schematic |
-| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.72 dB | ff wide=1 | met on the schematic |
-| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 168.2 MHz | ss wide=1 | missed on the schematic |
-| OTA unity-gain frequency, stretch | at least 350 MHz | 168.2 MHz | ss wide=1 | missed on the schematic (stretch) |
-| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 69.59 deg | ff wide=1 | met on the schematic |
-| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 57.63 deg | ss wide=1 | met on the schematic |
-| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | 3.478 mV | ss tramp=0.0001 | met on the schematic |
-| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.28 MHz | ff | met on the schematic |
-| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 10.17 MHz | ss | met on the schematic |
-| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 142.3 uVrms | ff | met on the schematic |
-| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -78.35 dBc | ss wide=0 | met on the schematic |
-| idle supply power in wide mode, from a transient | at most 12 mW | 10.95 mW | tt | met on the schematic |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 74.47 deg | ss wide=1 sample 11 | met on the schematic |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 52.09 deg | ss wide=1 sample 33 | met on the schematic |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.51 mV | ss wide=1 sample 20 | met on the schematic |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit | 5.264 mV | ss wide=1, sigma of 40 samples | measured on the schematic (stretch) |
+| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.028498 dB | tt | met on the schematic |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.033 dB | tt | met on the schematic |
+| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.083909 dB | ff | met on the schematic |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.826 dB | ff | met on the schematic |
+| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.581 dB | ff wide=1 | met on the schematic |
+| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 201.97 MHz | ss wide=1 | met on the schematic |
+| OTA unity-gain frequency, stretch | at least 350 MHz | 201.97 MHz | ss wide=1 | missed on the schematic (stretch) |
+| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 46.252 deg | ff wide=1 | met on the schematic |
+| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 55.44 deg | ss wide=1 | met on the schematic |
+| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | 3.7261 mV | ss tramp=0.0001 | met on the schematic |
+| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.366 MHz | ss | met on the schematic |
+| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 9.7675 MHz | ss | met on the schematic |
+| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 140.02 uVrms | ff | met on the schematic |
+| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc | ss wide=0 | met on the schematic |
+| idle supply power in wide mode, from a transient | at most 12 mW | 10.951 mW | tt | met on the schematic |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg | ss wide=1 sample 3 | met on the schematic |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg | ss wide=1 sample 10 | met on the schematic |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV | ss wide=1 sample 19 | met on the schematic |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV | ss wide=1, sigma of 40 samples | measured on the schematic (stretch) |
 | model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none | - | not measured |
 | IM3 of the model's long two-tone record, stretch | at most -60 dBc | none | - | not measured (stretch) |
-| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.943 mA | ss tramp=1e-07 | met on the schematic |
-| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.088 mA | ss tramp=0.0001 wide=0 | met on the schematic |
-| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 3.478 mV | ss release=1 tramp=1e-07 | met on the schematic |
-| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -6.836 mV | ff release=1 tramp=1e-07 wide=0 | met on the schematic |
-| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 34.53 dB | ff wide=1 | met on the schematic |
+| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA | ss tramp=1e-07 | met on the schematic |
+| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.089 mA | ss tramp=0.0001 wide=0 | met on the schematic |
+| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 3.7261 mV | ss release=1 tramp=1e-07 | met on the schematic |
+| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -6.7818 mV | ff release=1 tramp=1e-07 wide=0 | met on the schematic |
+| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 40.363 dB | ff vdd=1.62 | met on the schematic |
+| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 39.056 mV | ff wide=1 | met on the schematic |
+| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 34.294 dB | ff wide=1 | met on the schematic |
+
+The same benches at the corners beyond the locked three (`make crossings`, schematic) are in
+`doc/crossings.md`. There the UGF reads 199.8 MHz at fast, hot, 1.62 V, high R and C, the differential
+phase margin 43.8 deg at fast, cold, low R and C, and the noise 165.6 uVrms at slow, hot, high R and C;
+these three stand in `signoff/pending`.
 
 ## 4. Set-up
 

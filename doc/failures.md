@@ -17,7 +17,7 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | O8 | ff, 1.62 V, 100 C: feedforward pair in triode (-54 mV) | pull-down mirror diode 8/0.25 set its drain too high | diode 16/0.25, output 48/0.25. A later rerun (`ota --corner ff --at vdd=1.62`, schematic) showed that this left the pair at -39.6 mV of Vds - Vdsat, not the +19 mV first noted here, with ota_gain 40.4 dB; mended in O11 |
 | O9 | Input noise 5.3 nV/rtHz | first pair at 0.14 mA gives 78% of the noise | first tail 15 to 18 units: 5.0 nV/rtHz |
 | O10 | ota_ugf, attempt 1 (the first cut): 168 MHz at ss, wide, OTA2 at codes 8 and 15 and OTA1 at code 15, against 200 MHz (`ota` bench, schematic); 218 MHz at tt | the constant-gm bias holds gm times R constant, so the UGF falls with 1/(R*C): R +11% and C +13% at ss; code 15 adds 30% of C; OTA2 also drives the 1 pF load | open; 20% more output-stage gm costs about 1.6 mW against the 1 mW left under 12 mW |
-| O11 | ota_ugf, attempt 2: see O10; also 148 MHz at ff transistors, 1.62 V, 100 C, high R and C (OTA2, code 15), and the feedforward pair in triode at ff, 1.62 V (O8) | C01 put the zero lower than needed; the nfet_01v8 pull-down mirror diode sat at Vgs 0.83 V hot at 1.62 V, leaving M3 at Vds 0.20 V against Vdsat 0.24 V, which cut gm3 | C01 halves 22 to 12 um (bottom-plate estimates follow), pull-down mirrors nfet_01v8_lvt (diode 16/0.25, output 46/0.25): OTA2 at code 15 reaches 205 MHz at ss, 269 MHz at tt, 344 MHz at ff and 206 MHz at that crossing; vdsat_margin_mv -39.6 to +66.0 mV at ff, 1.62 V; pm_dm worst 48.5 deg (ff, OTA2, code 15). `ota` at tt, ss, ff and the crossing, wide, schematic |
+| O11 | ota_ugf, attempt 2: see O10; also 148 MHz at ff transistors, 1.62 V, 100 C, high R and C (OTA2, code 15), and the feedforward pair in triode at ff, 1.62 V (O8) | C01 put the zero lower than needed; the nfet_01v8 pull-down mirror diode sat at Vgs 0.83 V hot at 1.62 V, leaving M3 at Vds 0.20 V against Vdsat 0.24 V, which cut gm3 | C01 halves 22 to 12 um (bottom-plate estimates follow), pull-down mirrors nfet_01v8_lvt (diode 16/0.25, output 46/0.25): OTA2 at code 15 reaches 205 MHz at ss, 269 MHz at tt, 344 MHz at ff and 206 MHz at that crossing; vdsat_margin_mv -39.6 to +66.0 mV at ff, 1.62 V; pm_dm worst 48.5 deg (ff, OTA2, code 15). `ota` at tt, ss, ff and the crossing, wide, schematic, with the former NMOS switches; with the transmission gates the sign-off run gives 201.97 MHz at ss and pm_dm 46.25 deg at ff, and `make crossings` 199.8 MHz at that crossing |
 | O12 | Moving the CM device's standing current into the pull-down mirror (MDN 48 to 51 um, lvt): 12 of 40 mismatch samples at ss gave no figures, "the magnitude starts at 0.0049, under 1" (`ota --corner ss --samples 40 --at wide=1`, schematic) | the CM device's standing current fell to 36 uA at ss, under the mismatch between pull-up and pull-down currents, so it shut off and the CM loop opened | the standing current kept: the +7-20% of gm from this lever is not taken |
 | O13 | With the pull-down mirror lvt at 48 um, 3 of 80 mismatch samples lost the CM loop, one with its output CM 42 mV off | the lvt diode sits at a lower Vds than the output, and DIBL raised the output's current, so the CM device's current at ss fell from 83 to 70 uA | output 48 to 46 um: 92 uA at ss |
 | O14 | ota_ugf, attempt 3 (the margin, and 199.8 MHz at fast, hot, 1.62 V, high R and C): pull-up mirror ratio 3 to 2.4 (MP2 16 to 20 um, second tail 27 to 34 units) gave ota_gain_low_supply 39.36 dB at ff, 1.62 V and 198.3 MHz at ss | the ratio times gm2 fell, and the higher mirror pole bought about 0.2 deg | second pair 24 to 32 um restored 40.62 dB; then the feedforward pair 160 to 400 um (gm/Id 10.5 to 13 at the same current) and C01 halves 12.5 um gave 217.7 MHz at ss, 216.6 MHz at that crossing, pm_dm 51.5 deg at ff, 11.49 mW at tt, noise 139.4 uVrms at ff (`ota`, `func`, `noise`, `hd3`, schematic) |

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 """Command benches of jacbiquad: `python3 benches/jbsearch.py ota|trim|noise|hd3`.
 
-Each writes ngspice decks around the filter in $SIGNOFF_DIR, with the models of
-$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, runs them, and prints figures.
+Each runs the plain decks of benches/ (ota.sp, trim.sp, noise.sp, hd3.sp) in $SIGNOFF_DIR,
+with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, and prints figures.
 The trim search sweeps every code in one ngspice process (alterparam and reset), so a
 mismatch sample keeps its draw across the codes.
 

@@ -19,15 +19,16 @@ CONFIGS = ("signoff/jacbiquad.limits.toml", "signoff/jacbiquad.toml", "benches/c
 
 
 def configuration():
-    """(rows by name, crossings as {name: corner}) of the crossings configuration and its includes."""
-    rows, corners, locked = {}, {}, set()
+    """(rows by name, crossings as {name: corner}): the rows of every file, the corners that
+    benches/crossings.toml adds to the locked ones."""
+    rows, corners = {}, {}
     for name in CONFIGS:
         data = tomllib.loads((ROOT / name).read_text())
         for row in data.get("spec", []):
             rows[row["name"]] = row
-        for corner in data.get("corner", []):
-            (locked.add(corner["name"]) if name.endswith("limits.toml") else corners.setdefault(corner["name"], corner))
-    return rows, {name: corner for name, corner in corners.items() if name not in locked}
+        if name == "benches/crossings.toml":
+            corners = {corner["name"]: corner for corner in data.get("corner", [])}
+    return rows, corners
 
 
 def margin(row, value):

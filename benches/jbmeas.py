@@ -205,10 +205,11 @@ CODES = (0, 8, 15)
 OTA_DEVICES = ("m.xcore.xota1.", "m.xcore.xota2.")
 
 
-def headroom(log):
+def headroom(log, skip=frozenset()):
     """Least Vds - Vdsat (V) over the closed filter's OTA and CMFB devices, from ngspice's
     `show m : vds vdsat` tables. ngspice prints magnitudes for both polarities and cuts
-    device names to 21 characters, enough to tell the OTAs' devices from the others."""
+    device names to 21 characters, enough to tell the OTAs' devices from the others. Names in
+    `skip` (cut the same way: the drawn block's dummies, drain tied to source) are left out."""
     margins, names = [], []
     for line in log.splitlines():
         words = line.split()
@@ -226,7 +227,8 @@ def headroom(log):
             if words[0] == "vds":
                 drains = values
             else:
-                margins += [vds - vdsat for name, vds, vdsat in zip(names, drains, values) if name.startswith(OTA_DEVICES)]
+                margins += [vds - vdsat for name, vds, vdsat in zip(names, drains, values)
+                            if name.startswith(OTA_DEVICES) and name not in skip]
                 names = []
     if not margins:
         raise MeasureError("the log holds no Vds and Vdsat of the OTAs' devices")
@@ -234,8 +236,8 @@ def headroom(log):
 
 
 def subcircuits(paths):
-    """{name: [(instance, cell), ...]} of the X lines of every .subckt in the given netlists; the
-    first file that defines a name wins."""
+    """{name: [(instance, cell, nodes), ...]} of the X lines of every .subckt in the given netlists;
+    the first file that defines a name wins."""
     found = {}
     for path in paths:
         path = pathlib.Path(path)
@@ -247,27 +249,29 @@ def subcircuits(paths):
             for line in match[2].splitlines():
                 words = [word for word in line.split() if "=" not in word]
                 if len(words) >= 2 and words[0][0] in "Xx":
-                    instances.append((words[0].lower(), words[-1].lower()))
+                    instances.append((words[0].lower(), words[-1].lower(), [word.lower() for word in words[1:-1]]))
             found.setdefault(match[1].lower(), instances)
     return found
 
 
-def ota_devices(paths, prefixes, top="jb_otacm"):
+def ota_devices(paths, prefixes, top="jb_otacm", dummies=False):
     """ngspice names (m.PREFIX.x...msky130_fd_pr__...) of every transistor inside each OTA instance
-    PREFIX, whose cell is `top`, found by walking the subcircuits of the netlists given."""
+    PREFIX, whose cell is `top`, found by walking the subcircuits of the netlists given (the
+    schematic's hierarchy or the extracted block's flat list). A transistor whose drain is its
+    source is a dummy of the drawn block: it is left out, or with dummies=True the only kind given."""
     cells = subcircuits(paths)
     if top not in cells:
         raise MeasureError(f"no .subckt {top} in {', '.join(map(str, paths))}")
 
     def walk(cell, path):
-        for instance, child in cells[cell]:
+        for instance, child, nodes in cells[cell]:
             if child in cells:
                 yield from walk(child, f"{path}.{instance}")
-            elif re.match(r"sky130_fd_pr__[np]fet", child):
+            elif re.match(r"sky130_fd_pr__[np]fet", child) and (len(nodes) >= 3 and nodes[0] == nodes[2]) == dummies:
                 yield f"m.{path}.{instance}.m{child}"
 
     devices = [device for prefix in prefixes for device in walk(top, prefix.lower())]
-    if not devices:
+    if not devices and not dummies:
         raise MeasureError(f"no transistor inside {top}")
     return devices
 
@@ -287,14 +291,14 @@ def swing_headroom(log, devices):
     return min(margins)
 
 
-def ota_figures(folder, log_name):
+def ota_figures(folder, log_name, skip=frozenset()):
     """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files;
     and the headroom of the closed filter's operating point, from its log (whose operating point
     the caller, jbsearch.simulate, has already held to Newton's method)."""
     log = folder / log_name
     if not log.exists():
         raise MeasureError(f"{log} is missing")
-    figures = [("vdsat_margin_mv", "", 1000 * headroom(log.read_text()))]
+    figures = [("vdsat_margin_mv", "", 1000 * headroom(log.read_text(), skip))]
     frequency, gains = read_complex(folder / "ol-trimmed.txt", 2)
     for ota, gain in enumerate(gains, 1):
         figures.append(("ugf_trimmed_mhz", f"ota{ota}_", crossing(frequency, np.abs(gain), 1.0) / 1e6))

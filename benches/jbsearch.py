@@ -117,7 +117,10 @@ def ota(folder):
             raise jbmeas.MeasureError(f"the ota run printed no {name}")
         for value in values:
             print(f"{name} = {float(value):.6g}")
-    for name, tag, value in jbmeas.ota_figures(folder, "ota.log"):
+    # the drawn block's dummies (drain on source) have no headroom to hold: leave them out
+    paths = [environment("netlist"), ROOT / "cells" / "jb_otacm.spice"]
+    dummies = jbmeas.ota_devices(paths, ("xcore.xota1", "xcore.xota2"), dummies=True)
+    for name, tag, value in jbmeas.ota_figures(folder, "ota.log", frozenset(device[:21] for device in dummies)):
         if tag:
             print(f"{tag}{name} = {value:.6g}")
         print(f"{name} = {value:.6g}")

@@ -4,7 +4,8 @@
 * Each OTA's drains (ox*) and the nets they feed (o*) are separate ports, so a
 * bench can put a loop-gain probe between them; jb_filter joins them.
 
-.include jb_otacm.spice
+* jb_otacm is a leaf block of the sign-off: each deck gets it from the sign-off netlist
+* (the extracted layout, or with --schematic cells/jb_otacm.spice and its leaves)
 .include jb_ttnet.spice
 
 .subckt jb_core inp inn o2p o2n ox1p ox1n o1p o1n ox2p ox2n mode t0 t1 t2 t3 vdd vss

@@ -46,6 +46,22 @@ def test_ota_devices_walk_the_hierarchy(tmp_path):
     ]
 
 
+FLAT = """
+.subckt jb_otacm inp inn oxp oxn senp senn vcm ib1 ib2 ib3 ibc vdd vss
+X0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.29 as=2.32 ps=16.58 w=8 l=0.5
+X1 xota_x1a inp xota_t1 vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.29 as=2.32 ps=16.58 w=8 l=0.5
+X2 senn xcmfb_sm sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+.ends
+"""
+
+
+def test_ota_devices_of_a_flat_extracted_block_leave_the_dummies_out(tmp_path):
+    (tmp_path / "extracted.spice").write_text(FLAT)
+    paths = [tmp_path / "extracted.spice", tmp_path / "missing-but-not-read.spice"]
+    assert jbmeas.ota_devices(paths[:1], ("xcore.xota1",)) == ["m.xcore.xota1.x1.msky130_fd_pr__nfet_01v8_lvt"]
+    assert jbmeas.ota_devices(paths[:1], ("xcore.xota1",), dummies=True) == ["m.xcore.xota1.x0.msky130_fd_pr__nfet_01v8_lvt"]
+
+
 def test_ota_devices_fail_without_the_block(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST)
     with pytest.raises(jbmeas.MeasureError, match="no .subckt jb_otacm"):

@@ -10,6 +10,7 @@ CELLS     := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    := xschem -q -x --rcfile $(XSCHEMRC)
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CORNER    ?= tt
 VDD       ?=
@@ -22,7 +23,7 @@ CROSSINGS := ss_hot,ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
 WIDE      = $(if $(filter narrow,$(MODE)),0,1)
 CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all netlist schematics ota filter mc crossings test pytest signoff venv clean
+.PHONY: all netlist schematics layout ota filter mc crossings test pytest signoff venv clean
 
 all: netlist
 
@@ -43,6 +44,21 @@ doc/plots/%.png: cells/%.sch tools/schematic.tcl $(VENV)/done
 	mkdir -p build/plots $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set dark_colorscheme 0; set svg_out $(CURDIR)/build/plots/$*.svg' --script tools/schematic.tcl $<
 	$(VENV)/bin/python -c "import cairosvg, sys; cairosvg.svg2png(url=sys.argv[1], write_to=sys.argv[2], output_width=1400, background_color='white')" build/plots/$*.svg $@
+
+# ------------------------------------------------------------------
+# layout of the OTA with its common-mode loop (not in make test yet)
+# ------------------------------------------------------------------
+# layout/jb_otacm.tcl writes build/layout/jb_otacm.gds itself; magic's exit code does not
+# tell a failed script, so the GDS is removed first and must be there afterwards.
+# PYTHON_EXE is a Python with KLayout's module.
+layout: netlist
+	test -n "$(PYTHON_EXE)" || { echo "layout: set PYTHON_EXE to a Python with KLayout's module"; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/jb_otacm.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jb_otacm.tcl </dev/null
+	test -s build/layout/jb_otacm.gds || { echo "layout: layout/jb_otacm.tcl wrote no build/layout/jb_otacm.gds"; exit 1; }
+	$(SIGNOFF) extract signoff/jb_otacm.toml jb_otacm
+	$(PYTHON_EXE) tools/layout_png.py build/layout/jb_otacm.gds doc/plots/jb_otacm_layout.png
 
 # ------------------------------------------------------------------
 # benches

@@ -10,14 +10,14 @@ T {RSA, RSB: about 60 kOhm; load each
 output with under 2% of R_Q} 120 -770 0 0 0.25 0.25 {}
 T {CSA, CSB: 55 fF; keep the sense
 pole above 300 MHz} 120 -700 0 0 0.25 0.25 {}
-T {CBS: estimated MIM bottom plates
-of CSA and CSB} 120 -330 0 0 0.25 0.25 {}
 T {MEP1, MEP2: mirror load, 1:1; balanced cmc
 sits at vdd - Vsg, near the CM devices'
 need at tt} 1000 -775 0 0 0.25 0.25 {}
 T {CCMC: 2.6 pF, dominant CM pole;
 crossover 8-17 MHz, PM 58-76 deg
-over corners and modes} 1160 -665 0 0 0.25 0.25 {}
+over corners and modes; four 18 x 18
+units (m = 4), as the kit's MIM
+generator draws 30 um at most} 1160 -665 0 0 0.25 0.25 {}
 T {ME1, ME2: 18 uA, gm 0.25 mS; L = 1
 for gain 35 dB; cmc rises when the
 sensed CM rises} 1160 -470 0 0 0.25 0.25 {}
@@ -82,18 +82,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 -540 0 0 {name=RSA L=64 mult=1 model=r
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -540 0 0 {name=CSA W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 -420 2 1 {name=RSB L=64 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -420 2 1 {name=CSB W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/capa.sym} 580 -450 0 0 {name=CBS m=1 value=2.2f}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -480 0 0 {name=ME1 L=1 W=8 nf=2 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -480 0 1 {name=ME2 L=1 W=8 nf=2 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -680 0 1 {name=MEP1 L=1 W=4 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -680 0 0 {name=MEP2 L=1 W=4 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 1 {name=MBC L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -200 0 0 {name=MTC L=0.5 W=20 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -550 0 0 {name=CCMC W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -550 0 0 {name=CCMC W=18 L=18 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -540 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -480 0 1 {name=l3 sig_type=std_logic lab=sm}
-C {devices/lab_pin.sym} 580 -420 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -480 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -480 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -320 0 1 {name=l7 sig_type=std_logic lab=te}

@@ -19,15 +19,11 @@ T {C01A, C01B: C01 as two 0.30 pF halves,
 mirrored so each side gets one bottom
 plate; zero gm1*gm2/(gm3*C01) near the
 UGF, for 200 MHz at ss, code 15} 200 -650 0 0 0.25 0.25 {}
-T {CBA, CBB: estimated MIM bottom plates
-of C01B and C01A} 200 -520 0 0 0.25 0.25 {}
 T {M1A, M1B: 0.17 mA, gm 2.7 mS (gm/Id 16)
 for 5 nV/rtHz; 32 um^2 for an 80 kHz
 flicker corner} 200 -450 0 0 0.25 0.25 {}
 T {MB1: reference diode, 20 uA} 200 -120 0 0 0.25 0.25 {}
 T {MT1: first tail, 18 units: 0.33 mA} 1040 -190 0 0 0.25 0.25 {}
-T {CBM: estimated MIM bottom plates
-of CFFA and CFFB} 1240 -900 0 0 0.25 0.25 {}
 T {MLS: 4 uA through the load resistors
 lifts the first-stage CM 0.15 V
 (M2 tail room at ss)} 1240 -830 0 0 0.25 0.25 {}
@@ -54,8 +50,6 @@ T {M3A, M3B: 0.21 mA, gm 2.2 mS (gm/Id
 T {MW: 4 uA well sink; I*R
 tracks with the constant-gm
 bias} 3270 -560 0 0 0.25 0.25 {}
-T {CNW: estimated n-well to
-substrate, about 450 um^2} 3270 -470 0 0 0.25 0.25 {}
 T {MN3A, MN3B: lvt mirror diodes,
 0.21 mA; lvt and wide so M3
 keeps its Vds at ff, 1.62 V} 3280 -330 0 0 0.25 0.25 {}
@@ -68,7 +62,6 @@ T {MCMA, MCMB: 0.16 mA; 0.78 mA
 at ss with cmc at 1.45 V, over
 the 0.68 mA pull-up (no latch
 at vdd)} 4540 -230 0 0 0.25 0.25 {}
-T {CWP, CWN: estimated wire load} 4560 -370 0 0 0.25 0.25 {}
 N 200 -1300 4860 -1300 {lab=vdd}
 N 200 0 4860 0 {lab=vss}
 N 640 -1300 640 -1210 {lab=vdd}
@@ -83,7 +76,6 @@ N 900 -1080 900 -940 {lab=xm}
 N 800 -940 900 -940 {lab=xm}
 N 900 -940 1000 -940 {lab=xm}
 N 900 -940 900 -870 {lab=xm}
-N 900 -870 980 -870 {lab=xm}
 N 900 -870 900 -830 {lab=xm}
 N 900 -800 900 -770 {lab=vss}
 N 640 -1150 640 -1080 {lab=x1a}
@@ -95,7 +87,6 @@ N 640 -660 870 -660 {lab=x1a}
 N 640 -660 640 -520 {lab=x1a}
 N 640 -520 870 -520 {lab=x1a}
 N 640 -520 640 -470 {lab=x1a}
-N 640 -470 580 -470 {lab=x1a}
 N 640 -470 640 -390 {lab=x1a}
 N 1160 -1150 1160 -1080 {lab=x1b}
 N 1060 -1080 1160 -1080 {lab=x1b}
@@ -106,7 +97,6 @@ N 930 -660 1160 -660 {lab=x1b}
 N 1160 -660 1160 -520 {lab=x1b}
 N 930 -520 1160 -520 {lab=x1b}
 N 1160 -520 1160 -470 {lab=x1b}
-N 1160 -470 1220 -470 {lab=x1b}
 N 1160 -470 1160 -390 {lab=x1b}
 N 520 -360 600 -360 {lab=inp}
 N 1200 -360 1280 -360 {lab=inn}
@@ -183,7 +173,6 @@ N 3400 -910 3400 -860 {lab=nw}
 N 3260 -860 3400 -860 {lab=nw}
 N 3400 -860 3540 -860 {lab=nw}
 N 3400 -860 3400 -720 {lab=nw}
-N 3400 -720 3500 -720 {lab=nw}
 N 3400 -720 3400 -690 {lab=nw}
 N 3400 -660 3400 -630 {lab=vss}
 N 3400 -630 3400 -600 {lab=vss}
@@ -218,11 +207,9 @@ N 4300 -200 4300 -120 {lab=cmc}
 N 4200 -230 4200 -380 {lab=oxp}
 N 4200 -380 4200 -520 {lab=oxp}
 N 4200 -520 4620 -520 {lab=oxp}
-N 4200 -380 4120 -380 {lab=oxp}
 N 4400 -230 4400 -380 {lab=oxn}
 N 4400 -380 4400 -440 {lab=oxn}
 N 4400 -440 4620 -440 {lab=oxn}
-N 4400 -380 4480 -380 {lab=oxn}
 C {devices/ipin.sym} 520 -360 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 1280 -360 2 0 {name=p2 lab=inn}
 C {devices/opin.sym} 4620 -520 0 0 {name=p3 lab=oxp}
@@ -242,9 +229,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1030 -940 1 1 {name=CFFB W=18 L=18 MF=1 model=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -660 3 0 {name=C01A W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 1 0 {name=C01B W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -800 0 0 {name=MLS L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 980 -840 0 0 {name=CBM m=1 value=26.4f}
-C {devices/capa.sym} 580 -440 0 0 {name=CBA m=1 value=5.9f}
-C {devices/capa.sym} 1220 -440 0 0 {name=CBB m=1 value=5.9f}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -170 0 1 {name=MB1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -263,25 +247,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=64 mult=1 model=r
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=32 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=32 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 3500 -690 0 0 {name=CNW m=1 value=100f}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=46 nf=12 ad=6.67 pd=49.48 as=7.78167 ps=57.7267 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=46 nf=12 ad=6.67 pd=49.48 as=7.78167 ps=57.7267 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 4120 -350 0 0 {name=CWP m=1 value=30f}
-C {devices/capa.sym} 4480 -350 0 0 {name=CWN m=1 value=30f}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l1 sig_type=std_logic lab=x1a}
 C {devices/lab_pin.sym} 1160 -600 0 1 {name=l2 sig_type=std_logic lab=x1b}
 C {devices/lab_pin.sym} 900 -1130 0 1 {name=l3 sig_type=std_logic lab=xm}
-C {devices/lab_pin.sym} 980 -810 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -800 0 0 {name=l5 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 900 -770 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 770 -1060 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1030 -1060 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 -410 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -410 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -360 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -360 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 -250 0 1 {name=l13 sig_type=std_logic lab=t1}
@@ -299,12 +277,9 @@ C {devices/lab_pin.sym} 3380 -940 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3400 -790 0 1 {name=l25 sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 3360 -660 0 0 {name=l26 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 3400 -600 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3500 -660 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3160 -860 0 0 {name=l29 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 3640 -860 0 1 {name=l30 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 3260 -380 0 1 {name=l31 sig_type=std_logic lab=d3a}
 C {devices/lab_pin.sym} 3540 -380 0 0 {name=l32 sig_type=std_logic lab=d3b}
 C {devices/lab_pin.sym} 3040 -300 0 0 {name=l33 sig_type=std_logic lab=oxp}
 C {devices/lab_pin.sym} 3760 -300 0 1 {name=l34 sig_type=std_logic lab=oxn}
-C {devices/lab_pin.sym} 4120 -320 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4480 -320 0 1 {name=l36 sig_type=std_logic lab=vss}

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_schematics.py  Leaf netlists: pins, junction areas, no writer
+# test_schematics.py  Leaf netlists: pins, junction areas, no writer, drawable leaves
 # ------------------------------------------------------------------
 import pathlib
 import re
@@ -47,3 +47,33 @@ def test_every_transistor_carries_its_junctions(cell):
             value = re.search(rf"\b{key}\s*=\s*(\S+)", line)
             assert value, f"{line.split()[0]} of {cell} has no {key}"
             assert value[1] not in ("0", "0.0"), f"{line.split()[0]} of {cell} has {key} = 0"
+
+
+# the leaves of the drawn block jb_otacm: the kit's LVS fails on ideal elements, and the
+# kit's MIM generator draws 30 um a side at most
+DRAWN = ("jb_ota", "jb_cmfb")
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_drawn_leaves_hold_only_kit_devices(cell):
+    body = re.search(rf"(?ims)^\.subckt {cell} .*?$(.*?)^\.ends", netlist(cell))[1]
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        assert words[0][0] in "Xx" and any(word.startswith("sky130_fd_pr__") for word in words), \
+            f"{words[0]} of {cell} is no kit device"
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_mim_units_fit_the_generator(cell):
+    mims = [line for line in netlist(cell).splitlines() if "sky130_fd_pr__cap_mim_m3_1" in line]
+    assert mims, f"{cell} holds no MIM"
+    for line in mims:
+        for key in ("W", "L"):
+            assert float(re.search(rf"\b{key}=(\S+)", line)[1]) <= 30, f"{line.split()[0]} of {cell} has {key} over 30 um"
+
+
+def test_cm_capacitor_is_four_units():
+    line = next(line for line in netlist("jb_cmfb").splitlines() if line.startswith("XCCMC "))
+    assert re.search(r"\bW=18 L=18\b", line) and re.search(r"\bm=4\b", line), line

@@ -33,12 +33,12 @@ The leaves are xschem schematics drawn by hand, each with the reason for every s
 
 | cell | kind | content |
 |---|---|---|
-| `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3); NMOS CM device; local n-well bias of the feedforward pair |
-| `jb_cmfb` | xschem | two 60 kOhm res_high_po sense resistors, mirror-loaded error amplifier, 2.6 pF MIM on `cmc` |
+| `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3); NMOS CM device; local n-well bias of the feedforward pair; no estimated parasitic capacitors, which the extraction of the drawn block gives |
+| `jb_cmfb` | xschem | two 60 kOhm res_high_po sense resistors, mirror-loaded error amplifier, 2.6 pF on `cmc` as four 18 x 18 um MIM units (one instance, m = 4); no estimated parasitic capacitors |
 | `jb_bias` | xschem | cascoded constant-gm beta multiplier, start-up, eight mode-switched current outputs, VCM divider |
 | `jb_capbank` | xschem | 0.7 C0 fixed plus 0.04/0.08/0.16/0.32 C0 switched by transmission gates (lvt NMOS in an isolated p-well, lvt PMOS in an n-well on the virtual-ground side), an inverter per bit |
 | `jb_modesw` | xschem | narrow-mode transmission gate with its inverter |
-| `jb_otacm` | SPICE | one `jb_ota` and one `jb_cmfb`, drains and sense taps on separate ports |
+| `jb_otacm` | SPICE | one `jb_ota` and one `jb_cmfb`, drains and sense taps on separate ports; the block to be drawn, with its own configuration `signoff/jb_otacm.toml` |
 | `jb_ttnet` | SPICE | the eight resistors, eight banks and four mode switches |
 | `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads, OTA drains apart from the nets they feed |
 | `jb_filter` | SPICE | the IP: `jb_core` with the drains joined |
@@ -113,8 +113,11 @@ make test        # the measurements' own tests, then every configuration in sign
 Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
 loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss), `make crossings`
 (each block's shortest bench once at the corners beyond the locked three, written to `doc/crossings.md`),
-`make netlist` and `make schematics`. `make filter` writes small plots of the response, the noise density
-and the output spectrum into `doc/plots/`.
+`make netlist`, `make schematics` and `make layout` (runs `layout/jb_otacm.tcl` in Magic, which writes
+`build/layout/jb_otacm.gds`, then `signoff extract signoff/jb_otacm.toml jb_otacm`, then draws
+`doc/plots/jb_otacm_layout.png` with KLayout's Python module from `$PYTHON_EXE`; the drawing script is
+not written yet). `make filter` writes small plots of the response, the noise density and the output
+spectrum into `doc/plots/`.
 
 The OTA's unity-gain frequency is taken open loop: each OTA drives a copy of its own load in the filter
 (its bank at codes 0, 8 and 15, the network's resistors, the sense taps and, for the second OTA, the 1 pF

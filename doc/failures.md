@@ -22,6 +22,8 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | O13 | With the pull-down mirror lvt at 48 um, 3 of 80 mismatch samples lost the CM loop, one with its output CM 42 mV off | the lvt diode sits at a lower Vds than the output, and DIBL raised the output's current, so the CM device's current at ss fell from 83 to 70 uA | output 48 to 46 um: 92 uA at ss |
 | O14 | ota_ugf, attempt 3 (the margin, and 199.8 MHz at fast, hot, 1.62 V, high R and C): pull-up mirror ratio 3 to 2.4 (MP2 16 to 20 um, second tail 27 to 34 units) gave ota_gain_low_supply 39.36 dB at ff, 1.62 V and 198.3 MHz at ss | the ratio times gm2 fell, and the higher mirror pole bought about 0.2 deg | second pair 24 to 32 um restored 40.62 dB; then the feedforward pair 160 to 400 um (gm/Id 10.5 to 13 at the same current) and C01 halves 12.5 um gave 217.7 MHz at ss, 216.6 MHz at that crossing, pm_dm 51.5 deg at ff, 11.49 mW at tt, noise 139.4 uVrms at ff (`ota`, `func`, `noise`, `hd3`, schematic) |
 | O15 | Attempt 3 under mismatch (`ota --corner ss --samples 40`, schematic): in wide mode two samples did not finish (one still in its first operating-point run after 25 minutes, one in its main deck after 18 minutes from the power-up start); with the wide feedforward pair alone one narrow-mode sample lost its loop ("the magnitude starts at 0.1518") | not found: the failing samples move with every netlist change | attempt 3 not taken; the OTA stays at attempt 2, whose 80 samples at ss run clean (wide 4.9 min, narrow 5.9 min on 6 and 4 cores) |
+| O16 | CCMC, one 36 x 36 um MIM, can't be drawn by the kit's MIM generator | the generator draws 30 um a side at most | four 18 x 18 um units, one instance with MF = 4, which xschem writes as `MF=4 m=4` (the LVS multiplies by m alone): 2.639 pF against 2.616 pF at tt (a scratch AC deck on the kit's models), the more perimeter |
+| O17 | The kit's LVS fails on ideal elements, and the leaves held estimated parasitic capacitors (CBM, CBA, CBB, CNW, CWP, CWN in `jb_ota`, CBS in `jb_cmfb`) | bottom plates, n-well and the OTA's own output wiring were estimated on the schematic before any layout | taken out; the extraction of the drawn block gives them. On the schematic, `ota` (ss, wide) then reads 202.85 MHz against 201.97 MHz for OTA2 at code 15, pm_dm 54.59 against 54.46 deg, pm_cm 55.90 against 55.44 deg, so until the block is drawn the schematic reads a little high |
 
 ## 2. Bias (`jb_bias`)
 
@@ -58,6 +60,8 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | I5 | The kit's ps2dn diode between the supplies (deep n-well to substrate) | same rs division as N1, a 1e11 S branch | an estimated 72-77 fF capacitor between vdd and vss |
 | I6 | `power_mw` not measured | `.meas ... avg par('-i(vsup)*v(vdda)')` is not accepted | the product is a vector in `.control`, averaged by `meas` there |
 | I7 | One of 40 mismatch samples of `ota` (ss, 1.62 V, -20 C, wide, sample 8) gave no figures: its first operating-point run failed in Newton's method, gmin stepping, source stepping and the transient fallback, with every node voltage NaN | the two-run start of I4 had no way round a sample whose DC solution diverges from the all-zero start | when the first run fails, a power-up transient (supplies ramped from 0 V by the fixture, 30 us, `uic`) gives the node voltages from which the real deck finds its own operating point; the note goes to the bench's error output. 40 of 40 samples then ran (`signoff sim signoff/jacbiquad.toml ota --corner ss --at wide=1 --samples 40`, schematic): mc_pm_dm 74.5 deg, mc_pm_cm 52.1 deg, mc_vocm 12.5 mV worst |
+| I8 | Magic exited 0 with `layout/jb_otacm.tcl` missing, so `make layout` can't stop on Magic's exit code | `magic -dnull -noconsole` exits 0 when its script can't be read, and after an error in it (a scratch script with an unknown command stopped there, exit 0) | the target removes `build/layout/jb_otacm.gds` first and stops unless the script wrote it again |
+| I9 | `signoff run signoff/jb_otacm.toml` fails otacm_ugf with "jb_bias, jb_otacm has no layout yet", and will still name jb_bias once jb_otacm is drawn | signoff judges a row on the schematic while any cell that its bench instantiates has no layout, and the bench's bias is the cell jb_bias with layout "" | open, listed pending (`jb_otacm:spec:otacm_ugf`): keep that row until jb_bias is drawn too, or take jb_bias out of the configuration's cells and include its netlist in the deck as part of the fixture |
 
 ## 5. Crossings (`make crossings`, schematic)
 

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------
 * otacm.sp  Open-loop gain, UGF and phase margin of jb_otacm
 * ------------------------------------------------------------------
-* One jb_otacm (extracted once drawn) biased by jb_bias, both supplied by
-* signoff/jb_otacm.toml. The load is OTA2's in the wide-mode filter at trim
+* One jb_otacm, extracted from its layout and supplied by signoff/jb_otacm.toml,
+* biased by the jb_bias schematic, which the deck includes as part of the bench. The load is OTA2's in the wide-mode filter at trim
 * code 15, the heaviest one (ota_ugf was least for OTA2 at code 15): the
 * network jb_ttnet on its o2 nets, with every other net at VCM as in (a) of
 * ota.sp, so bank 2A at code 15, bank 2B through its open mode switch, R3 and
@@ -22,6 +22,7 @@
 .include ../cells/jb_ttnet.spice
 .include ../build/cells/jb_capbank.spice
 .include ../build/cells/jb_modesw.spice
+.include ../build/cells/jb_bias.spice
 
 .param wide=1 trim=15
 .param bit0='floor(trim/1) - 2*floor(trim/2)'

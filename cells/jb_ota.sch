@@ -220,37 +220,37 @@ C {devices/ipin.sym} 2000 -260 0 0 {name=p7 lab=ib2}
 C {devices/ipin.sym} 3100 -1120 0 0 {name=p8 lab=ib3}
 C {devices/iopin.sym} 200 -1300 0 1 {name=p9 lab=vdd}
 C {devices/iopin.sym} 200 0 0 1 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -1180 0 1 {name=ML1A L=1 W=80 nf=16 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -1180 0 0 {name=ML1B L=1 W=80 nf=16 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -1180 0 1 {name=ML1A L=1 W=80 nf=8 ad=11.6 pd=82.32 as=14.5 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -1180 0 0 {name=ML1B L=1 W=80 nf=8 ad=11.6 pd=82.32 as=14.5 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 770 -1080 3 0 {name=RL1A L=80 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1030 -1080 1 1 {name=RL1B L=80 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 770 -940 3 0 {name=CFFA W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1030 -940 1 1 {name=CFFB W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -660 3 0 {name=C01A W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 1 0 {name=C01B W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 770 -940 3 0 {name=CFFA W=17.5 L=17.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1030 -940 1 1 {name=CFFB W=17.5 L=17.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -660 3 0 {name=C01A W=11.6 L=11.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 1 0 {name=C01B W=11.6 L=11.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -800 0 0 {name=MLS L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -170 0 1 {name=MB1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=180 nf=18 ad=26.1 pd=185.22 as=29 ps=205.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1180 0 1 {name=MUPA L=0.35 W=48 nf=12 ad=6.96 pd=51.48 as=8.12 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -1180 0 0 {name=MP2A L=0.35 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -1180 0 1 {name=MP2B L=0.35 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=48 nf=12 ad=6.96 pd=51.48 as=8.12 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=180 nf=9 ad=29 pd=202.9 as=29 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1180 0 1 {name=MUPA L=0.35 W=50.4 nf=6 ad=7.308 pd=52.14 as=9.744 ps=69.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -1180 0 0 {name=MP2A L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -1180 0 1 {name=MP2B L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=50.4 nf=6 ad=7.308 pd=52.14 as=9.744 ps=69.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -480 0 0 {name=M2A L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -480 0 1 {name=M2B L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 1 {name=MB2 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=270 nf=27 ad=40.6 pd=288.12 as=40.6 ps=288.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=440 nf=44 ad=63.8 pd=452.76 as=66.7 ps=473.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=270 nf=18 ad=39.15 pd=275.22 as=43.5 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=440 nf=22 ad=63.8 pd=446.38 as=69.6 ps=486.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=64 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=32 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=32 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=46 nf=12 ad=6.67 pd=49.48 as=7.78167 ps=57.7267 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=46 nf=12 ad=6.67 pd=49.48 as=7.78167 ps=57.7267 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=52.8 nf=6 ad=7.656 pd=54.54 as=10.208 ps=72.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=52.8 nf=6 ad=7.656 pd=54.54 as=10.208 ps=72.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l1 sig_type=std_logic lab=x1a}

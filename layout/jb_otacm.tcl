@@ -138,73 +138,11 @@ proc pin {name layer x y} {
 }
 
 # ------------------------------------------------------------------
+# ------------------------------------------------------------------
 load jb_otacm -silent
 snap internal
 drc off
 box 0 0 0 0
-
-# ------------------------------------------------------------------
-# R1: NMOS bias and tails. Diffusions bottom-aligned so every source runs straight down in m1 to the
-# ring; gate contacts on top only. Diodes share their gate bar with the tail they set (MB1-MT1,
-# MB2-MT2). MCMA and MCMB at the two ends, mirrored, since they drive oxp and oxn.
-# ------------------------------------------------------------------
-set YB1 1.3
-set devs1 {
-    MCMA 2 3  MB1 10 1  MT1 10 18  MLS 2 1  MW 2.5 1  MB2 10 1  MT2 10 27  MCMB 2 3
-}
-set wsum 0.0
-foreach {n w nf} $devs1 { set wsum [expr {$wsum + $nf*0.79 + 0.29 + 0.8}] }
-set x [expr {-($wsum-0.8)/2.0}]
-foreach {n w nf} $devs1 {
-    set wd [expr {$nf*0.79+0.29}]
-    dev $n sky130_fd_pr__nfet_01v8 $w 0.5 $nf [expr {$x+$wd/2.0}] [expr {$YB1+$w/2.0}] {botc 0}
-    set x [expr {$x+$wd+0.8}]
-    srcto $n 0.5
-}
-set R1L [expr {[xl MCMA]-1.3}]
-set R1R [expr {[xr MCMB]+1.3}]
-ring p $R1L 0 $R1R 0.6
-ring p $R1L 0 [expr {$R1L+0.6}] 12.9
-ring p [expr {$R1R-0.6}] 0 $R1R 12.9
-ring p $R1L 12.3 $R1R 12.9
-
-# channel C1 lines, bottom to top
-set C1 [dict create cmc 13.5 oxp 14.3 oxn 15.1 ib1 15.9 ib2 16.7 xm 17.5 nw 18.3 t2 19.1 t1 19.9]
-
-# MCMA / MCMB: drains to oxp / oxn, gates (cmc) through a via beside the device, outboard
-foreach {n side net} {MCMA l oxp MCMB r oxn} {
-    sdvia $n 1 [dv $n cy]
-    hl [dv $n cy] [sx $n 1] [sx $n 3] 0.32
-    drop [sx $n 2] [dv $n cy] [dict get $C1 $net]
-    if {$side eq "l"} { set gxv [expr {[sx $n 0]-0.35}]; gbar $n t [expr {$gxv-0.13}] } \
-    else { set gxv [expr {[sx $n 3]+0.35}]; gbar $n t {} [expr {$gxv+0.13}] }
-    drop $gxv [gvia $n t $gxv] [dict get $C1 cmc]
-}
-# diodes: drain stripe up into the gate bar; bar shared with the tail
-foreach {d t} {MB1 MT1 MB2 MT2} {
-    rect m1 [expr {[sx $d 1]-0.115}] [expr {[ytop $d]-0.1}] [expr {[sx $d 1]+0.115}] [pady $d t]
-    gbar $d t {} [expr {[sx $t [dv $t nf]]-0.1}]
-}
-# tails: drains on a rail at mid-height, one drop into C1 per five stripes
-foreach {n net} {MT1 t1 MT2 t2} {
-    set y [dv $n cy]
-    sdvia $n 1 $y 1.0
-    hl $y [sx $n 1] [sx $n [expr {[dv $n nf] - 1 + [dv $n nf]%2}]] 1.2
-    for {set k 3} {$k < [dv $n nf]} {incr k 6} { drop [sx $n $k] $y [dict get $C1 $net] }
-}
-# the bias gate drops sit in the gap between each diode and its tail
-set gib1 [expr {([xr MB1]+[xl MT1])/2.0}]
-drop $gib1 [gvia MB1 t $gib1] [dict get $C1 ib1]
-set gib2 [expr {([xr MB2]+[xl MT2])/2.0}]
-drop $gib2 [gvia MB2 t $gib2] [dict get $C1 ib2]
-# MLS (xm) and MW (nw): single fingers, gate via outboard on the left
-foreach {n net} {MLS xm MW nw} {
-    v1 [sx $n 1] [dv $n cy]
-    drop [sx $n 1] [dv $n cy] [dict get $C1 $net]
-    set gxv [expr {[sx $n 0]-0.35}]
-    gbar $n t [expr {$gxv-0.13}]
-    drop $gxv [gvia $n t $gxv] [dict get $C1 ib1]
-}
 
 # side channels: trunk i of the A half at x = TL(i), of the B half at the mirrored TR(i)
 proc TL {i} { expr {-28.0 - 0.8*$i} }
@@ -214,286 +152,330 @@ set TKL [dict create inp 0 x1a 1 d2a 2 d3a 3 oxp 4 xm 5 nw 6 t3 7 vdd 8]
 set TKR [dict create inn 0 x1b 1 d2b 2 d3b 3 oxn 4 t2 5 cmc 6 xm 7 vss 8]
 proc xL {net} { global TKL; TL [dict get $TKL $net] }
 proc xR {net} { global TKR; TR [dict get $TKR $net] }
-
-# ------------------------------------------------------------------
-# R2: first pair M1A/M1B, W 64 = 8 units of 8 um (2 fingers), in common centroid: row a D A B B A D,
-# row b D B A A B D, so both devices share one centroid at (0, middle of the rows); dummies at the ends
-# keep the outer units' surroundings equal to the inner ones'. A gates contact on the side away from
-# the B gates so inp and inn get lines of their own: inn between the rows, inp below and above.
-# ------------------------------------------------------------------
-set cya 25.9
-set cyb [expr {$cya + 9.38}]
-set M1units {}
-foreach {row cy pat} [list a $cya {D A B B A D} b $cyb {D B A A B D}] {
-    for {set i 0} {$i < 6} {incr i} {
-        set t [lindex $pat $i]
-        set n M1${t}_$row$i
-        dev $n sky130_fd_pr__nfet_01v8_lvt 8 0.5 2 [expr {($i-2.5)*2.67}] $cy
-        lappend M1units $n $t $row
-    }
-}
-set R2L -8.91
-set R2R 8.91
-ring p $R2L 20.5 $R2R 21.1
-ring p $R2L 20.5 [expr {$R2L+0.6}] 40.66
-ring p [expr {$R2R-0.6}] 20.5 $R2R 40.66
-ring p $R2L 40.06 $R2R 40.66
-foreach {n t row} $M1units {
-    set cy [dv $n cy]
-    if {$t eq "D"} {
-        # dummy: drain, gate and source shorted in m1 to the ring beside it
-        # (row b's dummy reaches down into row a's, so no narrow m1 notch is left between them)
-        set a [expr {[xl $n] < 0 ? $R2L+0.3 : [xl $n]}]
-        set b [expr {[xl $n] < 0 ? [xr $n] : $R2R-0.3}]
-        rect m1 $a [expr {$row eq "b" ? $cya : [pady $n b]-0.115}] $b [expr {[pady $n t]+0.115}]
-        continue
-    }
-    sdvia $n 0 $cy 1.0
-    if {$t eq "A"} { sdvia $n 1 [expr {$cy+2.4}] 0.6 } else { sdvia $n 1 [expr {$cy-2.4}] 0.6 }
-    # gate side: A below in row a and above in row b; B the other way
-    set side [expr {($t eq "A") == ($row eq "a") ? "b" : "t"}]
-    gbar $n $side
-    gvia $n $side [dv $n cx]
-}
-foreach cy [list $cya $cyb] {
-    hl $cy -6.41 6.41 1.2
-    hl [expr {$cy+2.4}] [xL x1a] 6.41 0.8
-    hl [expr {$cy-2.4}] -6.41 [xR x1b] 0.8
-}
-# gate lines: inp below row a and above row b, inn between the rows
-set yinp1 [expr {$cya-4.32}]
-set yinp2 [expr {$cyb+4.32}]
-hl $yinp1 [xL inp] 4.0 0.4
-hl $yinp2 [xL inp] 4.0 0.4
-rect m2 -4.2 [expr {$cya+4.19}] [expr {[xR inn]+0.2}] [expr {$cyb-4.19}]
-# t1: row b to row a, row a down to C1
-foreach x {-4.005 4.005} { drop $x $cyb $cya }
-foreach x {-1.335 1.335} { drop $x $cya [dict get $C1 t1] }
-
-# trunk taps: each rail or line that reaches a trunk records its height; the trunks are drawn last
+# trunk taps: each rail or line that reaches a trunk records its height (and whether it lands in m2);
+# the trunks are drawn last
 proc tap {side net y {via 1}} { global TAPS; dict lappend TAPS $side:$net [list $y $via] }
 set TAPS [dict create]
 proc toL {net y {w 0.4} {x 0.0}} { hl $y [xL $net] $x $w; tap L $net $y }
 proc toR {net y {w 0.4} {x 0.0}} { hl $y $x [xR $net] $w; tap R $net $y }
-tap L x1a [expr {$cya+2.4}]; tap L x1a [expr {$cyb+2.4}]
-tap R x1b [expr {$cya-2.4}]; tap R x1b [expr {$cyb-2.4}]
-tap L inp $yinp1; tap L inp $yinp2; tap R inn [expr {($cya+$cyb)/2.0}]
-foreach {net y} [list oxp [dict get $C1 oxp] xm [dict get $C1 xm] nw [dict get $C1 nw]] { toL $net $y }
-foreach {net y} [list oxn [dict get $C1 oxn] t2 [dict get $C1 t2]] { toR $net $y }
-toR cmc [dict get $C1 cmc] 0.4 [expr {[sx MCMA 0]-0.35}]
-# lines that stay in C1: t1 between the tails and the pair, the bias gates out to their pins
+# a ring given by its four sides
+proc ring4 {kind x0 y0 x1 y1} {
+    ring $kind $x0 $y0 $x1 [expr {$y0+0.6}]
+    ring $kind $x0 [expr {$y1-0.6}] $x1 $y1
+    ring $kind $x0 $y0 [expr {$x0+0.6}] $y1
+    ring $kind [expr {$x1-0.6}] $y0 $x1 $y1
+}
+# a dummy unit: drain, gate and source shorted in m1, out to the ring side at x
+proc dummy {n x {ylo {}} {yhi {}}} {
+    if {$ylo eq {}} { set ylo [expr {[pady $n b]-0.115}] }
+    if {$yhi eq {}} { set yhi [expr {[pady $n t]+0.115}] }
+    set a [expr {$x < [dv $n cx] ? $x : [xl $n]}]
+    set b [expr {$x < [dv $n cx] ? [xr $n] : $x}]
+    rect m1 $a $ylo $b $yhi
+}
+
+# ------------------------------------------------------------------
+# R1: NMOS bias and tails. Diffusions bottom-aligned so every source runs straight down in m1 to the
+# ring; gate contacts on top only, each gate taken up into C1 beside its device. MCMA and MCMB at the
+# two ends, mirrored, since they drive oxp and oxn. Wide fingers (MT1 9 x 20 um, MT2 18 x 15 um) keep
+# the number of extracted devices, and so the filter's simulation time, down.
+# ------------------------------------------------------------------
+set YB1 1.3
+set devs1 {
+    MCMA 2 3  MB1 10 1  MT1 20 9  MLS 2 1  MW 2.5 1  MB2 10 1  MT2 15 18  MCMB 2 3
+}
+set wsum 0.0
+foreach {n w nf} $devs1 { set wsum [expr {$wsum + $nf*0.79 + 0.29 + 0.8}] }
+set x [expr {-($wsum-0.8)/2.0}]
+foreach {n w nf} $devs1 {
+    set wd [expr {$nf*0.79+0.29}]
+    dev $n sky130_fd_pr__nfet_01v8 $w 0.5 $nf [expr {$x+$wd/2.0}] [expr {$YB1+$w/2.0}] {botc 0}
+    set x [expr {$x+$wd+0.8}]
+    srcto $n 0.3
+}
+set R1L [expr {[xl MCMA]-1.3}]
+set R1R [expr {[xr MCMB]+1.3}]
+set R1T [expr {[pady MT1 t]+0.205+0.3}]
+ring4 p $R1L 0 $R1R [expr {$R1T+0.6}]
+
+# channel C1 lines, bottom to top
+set C1 [dict create]
+set y [expr {$R1T+1.2}]
+foreach net {cmc oxp oxn ib1 ib2 xm nw t2 t1} { dict set C1 $net $y; set y [expr {$y+0.8}] }
+set C1T [expr {$y-0.8}]
+
+# gates: a via beside each device (outboard of MCMB on the right), dropped to the device's gate line
+foreach {n net} {MCMA cmc MB1 ib1 MT1 ib1 MLS ib1 MW ib1 MB2 ib2 MT2 ib2} {
+    set gxv($n) [expr {[sx $n 0]-0.35}]
+    gbar $n t [expr {$gxv($n)-0.13}]
+    drop $gxv($n) [gvia $n t $gxv($n)] [dict get $C1 $net]
+}
+set gxv(MCMB) [expr {[sx MCMB 3]+0.35}]
+gbar MCMB t {} [expr {$gxv(MCMB)+0.13}]
+drop $gxv(MCMB) [gvia MCMB t $gxv(MCMB)] [dict get $C1 cmc]
+# diodes: the drain stripe up into the gate bar
+foreach d {MB1 MB2} {
+    rect m1 [expr {[sx $d 1]-0.115}] [expr {[ytop $d]-0.1}] [expr {[sx $d 1]+0.115}] [expr {[pady $d t]+0.115}]
+}
+# drains: MCMA / MCMB to oxp / oxn; the tails on a rail at mid-height with a few drops; MLS, MW
+foreach {n net} {MCMA oxp MCMB oxn} {
+    sdvia $n 1 [dv $n cy]
+    hl [dv $n cy] [sx $n 1] [sx $n 3] 0.32
+    drop [sx $n 2] [dv $n cy] [dict get $C1 $net]
+}
+foreach {n net ks} {MT1 t1 {3 7} MT2 t2 {3 9 15}} {
+    set y [dv $n cy]
+    sdvia $n 1 $y 2.0
+    hl $y [sx $n 1] [sx $n [expr {[dv $n nf] - 1 + [dv $n nf]%2}]] 2.2
+    foreach k $ks { drop [sx $n $k] $y [dict get $C1 $net] }
+}
+foreach {n net} {MLS xm MW nw} {
+    v1 [sx $n 1] [dv $n cy]
+    drop [sx $n 1] [dv $n cy] [dict get $C1 $net]
+}
+# C1: lines that stay in the channel, and those that go to a trunk or a pin
 hl [dict get $C1 t1] [sx MT1 3] 1.335
-hl [dict get $C1 ib1] [expr {$R1L-0.5}] [expr {[sx MW 0]-0.35}]
-hl [dict get $C1 ib2] $gib2 [expr {$R1R+0.5}]
+hl [dict get $C1 ib1] [expr {$R1L-0.5}] $gxv(MW)
+hl [dict get $C1 ib2] $gxv(MB2) [expr {$R1R+0.5}]
+toL oxp [dict get $C1 oxp] 0.4 [sx MCMA 2]
+toR oxn [dict get $C1 oxn] 0.4 [sx MCMB 2]
+toL xm [dict get $C1 xm] 0.4 [sx MLS 1]
+toL nw [dict get $C1 nw] 0.4 [sx MW 1]
+toR t2 [dict get $C1 t2] 0.4 [sx MT2 3]
+toR cmc [dict get $C1 cmc] 0.4 $gxv(MCMA)
+
+# ------------------------------------------------------------------
+# R2: first pair M1A/M1B, W 64 = 8 units of 8 um (2 fingers), in common centroid: row a D A B B A D,
+# row b D B A A B D, so both devices share one centroid at (0, middle of the rows); a dummy finger at
+# each end keeps the outer units' surroundings like the inner ones'. A gates contact on the side away
+# from the B gates, so inp and inn get lines of their own: inn between the rows, inp below and above.
+# ------------------------------------------------------------------
+set R2B [expr {$C1T+0.6}]
+set cya [expr {$R2B+0.6+0.3+4.48}]
+set cyb [expr {$cya + 9.38}]
+set R2T [expr {$cyb+5.38}]
+set R2X 8.12
+foreach {row cy pat} [list a $cya {A B B A} b $cyb {B A A B}] {
+    for {set i 0} {$i < 4} {incr i} {
+        set t [lindex $pat $i]
+        set n M1${t}_$row$i
+        dev $n sky130_fd_pr__nfet_01v8_lvt 8 0.5 2 [expr {($i-1.5)*2.67}] $cy
+        sdvia $n 0 $cy 1.0
+        if {$t eq "A"} { sdvia $n 1 [expr {$cy+2.4}] 0.6 } else { sdvia $n 1 [expr {$cy-2.4}] 0.6 }
+        set side [expr {($t eq "A") == ($row eq "a") ? "b" : "t"}]
+        gbar $n $side
+        gvia $n $side [dv $n cx]
+    }
+    foreach s {-1 1} {
+        set n M1D_$row[expr {$s < 0 ? "l" : "r"}]
+        dev $n sky130_fd_pr__nfet_01v8_lvt 8 0.5 1 [expr {$s*(4.005+0.935+0.8+0.54)}] $cy
+        # (row b's dummy reaches down into row a's: no narrow m1 notch is left between them)
+        dummy $n [expr {$s*($R2X-0.3)}] [expr {$row eq "b" ? $cya : [pady $n b]-0.115}]
+    }
+    hl $cy [sx M1[lindex $pat 0]_${row}0 0] [sx M1[lindex $pat 3]_${row}3 2] 1.2
+    hl [expr {$cy+2.4}] [xL x1a] 4.8 0.8
+    hl [expr {$cy-2.4}] -4.8 [xR x1b] 0.8
+    tap L x1a [expr {$cy+2.4}]
+    tap R x1b [expr {$cy-2.4}]
+}
+ring4 p -$R2X $R2B $R2X $R2T
+# gate lines: inp below row a and above row b, inn between the rows
+toL inp [expr {$cya-4.32}] 0.4 4.0
+toL inp [expr {$cyb+4.32}] 0.4 4.0
+rect m2 -4.2 [expr {$cya+4.19}] [expr {[xR inn]+0.2}] [expr {$cyb-4.19}]
+tap R inn [expr {($cya+$cyb)/2.0}]
+# t1: row b to row a, row a down to C1
+foreach x {-4.005 4.005} { drop $x $cyb $cya }
+foreach x {-1.335 1.335} { drop $x $cya [dict get $C1 t1] }
+# the NMOS rings of R1 and R2 joined in m1 across C1
+rect m1 -$R2X $R1T [expr {-$R2X+0.6}] $R2B
+rect m1 [expr {$R2X-0.6}] $R1T $R2X $R2B
 
 # ------------------------------------------------------------------
 # R3: second pair M2A/M2B, 6 fingers of 4 um each as three 2-finger units, interdigitated A B A B A B
-# (the pattern maps onto itself when mirrored about x = 0 with A and B exchanged), a dummy at each end.
-# M2A's gate is x1b and M2B's is x1a: A gates contact below, B gates above.
+# (the pattern maps onto itself when mirrored about x = 0 with A and B exchanged). M2A's gate is x1b
+# and M2B's is x1a: A gates contact below, B gates above; both rows get a bar, since a lone contact
+# pad is under m1's minimum area.
 # ------------------------------------------------------------------
-set cy3 43.44
-set pat {D A B A B A B D}
-for {set i 0} {$i < 8} {incr i} {
+set cy3 [expr {$R2T-0.6+3.38}]
+set R3T [expr {$cy3+3.38}]
+set pat {A B A B A B}
+for {set i 0} {$i < 6} {incr i} {
     set t [lindex $pat $i]
     set n M2${t}_$i
-    dev $n sky130_fd_pr__nfet_01v8_lvt 4 0.35 2 [expr {($i-3.5)*2.37}] $cy3
-    if {$t eq "D"} {
-        set a [expr {$i == 0 ? -9.78 : [xl $n]}]
-        set b [expr {$i == 0 ? [xr $n] : 9.78}]
-        rect m1 $a [expr {[pady $n b]-0.115}] $b [expr {[pady $n t]+0.115}]
-        continue
-    }
+    dev $n sky130_fd_pr__nfet_01v8_lvt 4 0.35 2 [expr {($i-2.5)*2.37}] $cy3
     sdvia $n 0 $cy3 0.6
-    # both contact rows get a bar: a lone contact pad is under m1's minimum area
     gbar $n b; gbar $n t
     if {$t eq "A"} { sdvia $n 1 [expr {$cy3+1.3}]; gvia $n b [dv $n cx] } \
     else           { sdvia $n 1 [expr {$cy3-1.3}]; gvia $n t [dv $n cx] }
 }
-ring p -10.38 40.06 10.38 40.66
-ring p -10.38 40.06 -9.78 46.82
-ring p 9.78 40.06 10.38 46.82
-ring p -10.38 46.22 10.38 46.82
+ring4 p -$R2X [expr {$R2T-0.6}] $R2X $R3T
 toR t2 $cy3 0.8 -6.5
-toL d2a [expr {$cy3+1.3}] 0.4 6.5
-toR d2b [expr {$cy3-1.3}] 0.4 -6.5
-toR x1b [expr {$cy3-2.32}] 0.4 -6.5
-toL x1a [expr {$cy3+2.32}] 0.4 6.5
+toL d2a [expr {$cy3+1.3}] 0.4 4.0
+toR d2b [expr {$cy3-1.3}] 0.4 -4.0
+toR x1b [expr {$cy3-2.32}] 0.4 -6.2
+toL x1a [expr {$cy3+2.32}] 0.4 6.2
 
 # ------------------------------------------------------------------
-# R4: NMOS mirrors. Each side: diode MN3 (2 units of 2 x 4 um) between two groups of three output units
-# of MDN (2 x 3.835 um: 46 um in 12 fingers), so diode and output share a centroid; the B side is the
-# mirror image of the A side about x = 0; a dummy at each end. L = 0.25: the kit staggers the gate
-# contacts, so every unit has a bar above and below, both on the diode's drain line.
+# R4: NMOS mirrors, L 0.25. Each side: the diode MN3 (one 2 x 8 um unit) between the two halves of
+# its output MDN (two 3 x 8.8 um units: 52.8 um in 6 fingers), so diode and output share a centroid;
+# the B side the mirror image of the A side about x = 0. The kit staggers L = 0.25 gate contacts, so
+# every unit has a bar above and below, both on the diode's drain line.
 # ------------------------------------------------------------------
-set cy4 49.6
-set half {D O O O M M O O O}
-for {set i 0} {$i < 18} {incr i} {
-    set t [lindex $half [expr {$i < 9 ? $i : 17-$i}]]
-    set s [expr {$i < 9 ? "A" : "B"}]
-    set n MN${t}${s}_$i
-    set w [expr {$t eq "M" ? 4 : 3.835}]
-    dev $n sky130_fd_pr__nfet_01v8_lvt $w 0.25 2 [expr {($i-8.5)*2.17}] $cy4
-    if {$t eq "D"} {
-        set a [expr {$i == 0 ? -19.83 : [xl $n]}]
-        set b [expr {$i == 0 ? [xr $n] : 19.83}]
-        rect m1 $a [expr {[pady $n b]-0.115}] $b [expr {[pady $n t]+0.115}]
-        continue
+set cy4 [expr {$R3T-0.6+5.78}]
+set R4T [expr {$cy4+5.78}]
+set R4X 8.49
+foreach {s sg} {A -1 B 1} {
+    foreach {t nf w x} {o 3 8.8 6.235  M 2 8 3.795  i 3 8.8 1.355} {
+        set n MN${t}$s
+        dev $n sky130_fd_pr__nfet_01v8_lvt $w 0.25 $nf [expr {$sg*$x}] $cy4
+        sdvia $n 0 $cy4 1.0
+        if {$t eq "M"} { sdvia $n 1 [expr {$cy4+2.5}] } else { sdvia $n 1 [expr {$cy4-2.5}] }
+        gbar $n t; gvia $n t [dv $n cx]
+        gbar $n b; gvia $n b [dv $n cx]
     }
-    sdvia $n 0 $cy4 0.5
-    if {$t eq "M"} { sdvia $n 1 [expr {$cy4+1.25}] } else { sdvia $n 1 [expr {$cy4-1.25}] }
-    gbar $n t; gvia $n t [dv $n cx]
-    gbar $n b; gvia $n b [dv $n cx]
 }
-ring p -20.43 46.22 20.43 46.82
-ring p -20.43 46.22 -19.83 52.98
-ring p 19.83 46.22 20.43 52.98
-ring p -20.43 52.38 20.43 52.98
+ring4 p -$R4X [expr {$R3T-0.6}] $R4X $R4T
 # sources: one rail across both halves, down to the ring at each end
-hl $cy4 -19.53 19.53 0.7
-foreach x {-19.53 19.53} { v1 $x $cy4 0.5 }
-set ytg [expr {$cy4+2.0+0.275+0.045-0.04}]
-set ybg [expr {$cy4-2.0-0.275-0.045+0.04}]
-toL d3a [expr {$cy4+1.25}] 0.4 -0.8
-toR d3b [expr {$cy4+1.25}] 0.4 0.8
-toL oxp [expr {$cy4-1.25}] 0.4 -0.8
-toR oxn [expr {$cy4-1.25}] 0.4 0.8
-toL d3a $ytg 0.5 -0.8
-toR d3b $ytg 0.5 0.8
-toL d3a $ybg 0.5 -0.8
-toR d3b $ybg 0.5 0.8
-
-# ------------------------------------------------------------------
-# R5: PMOS mirrors. Each side: diode MP2 (2 units of 2 x 4 um) between two groups of three output units
-# of MUP (12 x 4 um), mirrored about x = 0, a dummy at each end. Gate contacts below only, so the
-# sources run straight up in m1 to the n-tap ring.
-# ------------------------------------------------------------------
-set cy5 57.83
-for {set i 0} {$i < 18} {incr i} {
-    set t [lindex $half [expr {$i < 9 ? $i : 17-$i}]]
-    set s [expr {$i < 9 ? "A" : "B"}]
-    set n MP${t}${s}_$i
-    dev $n sky130_fd_pr__pfet_01v8_lvt 4 0.35 2 [expr {($i-8.5)*2.37}] $cy5 {topc 0}
-    if {$t eq "D"} {
-        set a [expr {$i == 0 ? -21.63 : [xl $n]}]
-        set b [expr {$i == 0 ? [xr $n] : 21.63}]
-        rect m1 $a [expr {[pady $n b]-0.115}] $b 60.43
-        continue
-    }
-    srcto $n 60.43
-    if {$t eq "M"} { sdvia $n 1 [expr {$cy5+0.9}] } else { sdvia $n 1 [expr {$cy5-0.9}] }
-    gbar $n b; gvia $n b [dv $n cx]
+hl $cy4 [expr {-$R4X+0.3}] [expr {$R4X-0.3}] 1.2
+foreach x [list [expr {-$R4X+0.3}] [expr {$R4X-0.3}]] { v1 $x $cy4 1.0 }
+toL d3a [expr {$cy4+2.5}] 0.4 -3.5
+toR d3b [expr {$cy4+2.5}] 0.4 3.5
+toL oxp [expr {$cy4-2.5}] 0.4 -0.4
+toR oxn [expr {$cy4-2.5}] 0.4 0.4
+foreach {sg y0 y1} [list 1 [expr {$cy4+4.19}] [expr {$cy4+4.85}] -1 [expr {$cy4-4.85}] [expr {$cy4-4.19}]] {
+    rect m2 [expr {[xL d3a]-0.2}] $y0 -0.3 $y1
+    rect m2 0.3 $y0 [expr {[xR d3b]+0.2}] $y1
+    tap L d3a [expr {($y0+$y1)/2.0}]
+    tap R d3b [expr {($y0+$y1)/2.0}]
 }
-ring n -22.23 54.4 22.23 55.0
-ring n -22.23 54.4 -21.63 61.03
-ring n 21.63 54.4 22.23 61.03
-ring n -22.23 60.43 22.23 61.03
-set ygp [expr {$cy5-2.365}]
-toL d2a $ygp 0.4 -0.8
-toR d2b $ygp 0.4 0.8
-toL d2a [expr {$cy5+0.9}] 0.4 -0.8
-toR d2b [expr {$cy5+0.9}] 0.4 0.8
-toL oxp [expr {$cy5-0.9}] 0.4 -0.8
-toR oxn [expr {$cy5-0.9}] 0.4 0.8
 
 # ------------------------------------------------------------------
-# R6: first-stage loads ML1A/ML1B, 16 fingers of 5 um each as two 8-finger units, A B B A about x = 0.
+# R5: PMOS mirrors, L 0.35. Each side: the diode MP2 (one 2 x 8 um unit) between the two halves of
+# its output MUP (two 3 x 8.4 um units: 50.4 um in 6 fingers), mirrored about x = 0. Diffusions
+# top-aligned and gate contacts below only, so the sources run straight up in m1 to the n-tap ring.
 # ------------------------------------------------------------------
-set cy6 64.36
+set T5 [expr {$R4T+1.0+9.825}]
+set R5B [expr {$T5-9.825}]
+set R5T [expr {$T5+1.2}]
+set R5X 9.29
+foreach {s sg} {A -1 B 1} {
+    foreach {t nf w x} {o 3 8.4 6.885  M 2 8 4.195  i 3 8.4 1.505} {
+        set n MP${t}$s
+        dev $n sky130_fd_pr__pfet_01v8_lvt $w 0.35 $nf [expr {$sg*$x}] [expr {$T5-$w/2.0}] {topc 0}
+        srcto $n [expr {$T5+0.9}]
+        if {$t eq "M"} { sdvia $n 1 [expr {$T5-2.5}] } else { sdvia $n 1 [expr {$T5-5.5}] }
+        gbar $n b; gvia $n b [dv $n cx]
+    }
+}
+ring4 n -$R5X $R5B $R5X $R5T
+toL d2a [expr {$T5-2.5}] 0.4 -3.9
+toR d2b [expr {$T5-2.5}] 0.4 3.9
+toL oxp [expr {$T5-5.5}] 0.4 -0.4
+toR oxn [expr {$T5-5.5}] 0.4 0.4
+set y0 [expr {$T5-8.895}]; set y1 [expr {$T5-8.235}]
+rect m2 [expr {[xL d2a]-0.2}] $y0 -0.3 $y1
+rect m2 0.3 $y0 [expr {[xR d2b]+0.2}] $y1
+tap L d2a [expr {($y0+$y1)/2.0}]
+tap R d2b [expr {($y0+$y1)/2.0}]
+
+# ------------------------------------------------------------------
+# R6: first-stage loads ML1A/ML1B (80 um each) as two 4 x 10 um units per device, A B B A about
+# x = 0; gate contacts below (xm), sources up to the ring.
+# ------------------------------------------------------------------
+set cy6 [expr {$R5T+5.825}]
+set R6T [expr {$cy6+6.2}]
+set R6X 13.4
 set pat {A B B A}
 for {set i 0} {$i < 4} {incr i} {
     set t [lindex $pat $i]
     set n ML1${t}_$i
-    dev $n sky130_fd_pr__pfet_01v8_lvt 5 1 8 [expr {($i-1.5)*11.41}] $cy6 {topc 0}
-    srcto $n 67.46
-    if {$t eq "A"} { sdvia $n 1 [expr {$cy6+1.0}] 0.4 } else { sdvia $n 1 [expr {$cy6-1.0}] 0.4 }
+    dev $n sky130_fd_pr__pfet_01v8_lvt 10 1 4 [expr {($i-1.5)*6.25}] $cy6 {topc 0}
+    srcto $n [expr {$cy6+5.9}]
+    if {$t eq "A"} { sdvia $n 1 [expr {$cy6+2.0}] 0.6 } else { sdvia $n 1 [expr {$cy6-2.0}] 0.6 }
     gbar $n b
-    foreach k {1 4 7} { gvia $n b [gx $n $k] }
+    foreach k {1 2} { gvia $n b [gx $n $k] }
 }
-ring n -23.72 60.43 23.72 61.03
-ring n -23.72 60.43 -23.12 68.06
-ring n 23.12 60.43 23.72 68.06
-ring n -23.72 67.46 23.72 68.06
-toL x1a [expr {$cy6+1.0}] 0.6 22.0
-toR x1b [expr {$cy6-1.0}] 0.6 -22.0
-toL xm [expr {$cy6-2.865}] 0.4 22.0
+ring4 n -$R6X [expr {$R5T-0.6}] $R6X $R6T
+toL x1a [expr {$cy6+2.0}] 0.8 12.0
+toR x1b [expr {$cy6-2.0}] 0.8 -12.0
+toL xm [expr {$cy6-5.365}] 0.4 12.0
+toR xm [expr {$cy6-5.365}] 0.4 -12.0
 
 # ------------------------------------------------------------------
-# R7: feedforward tail MT3 (44 x 10 um) as two 22-finger halves facing each other across their common
-# gate line ib3; the lower half's sources run down, the upper half's up, each to its n-tap ring.
-# Diode MB3 beside the lower half shares its gate bar.
+# R7: feedforward tail MT3 (440 um) as two 11 x 20 um halves facing each other across their common
+# gate line ib3; the lower half's sources run down, the upper half's up, each to its n-tap ring side.
+# The diode MB3 (20 um) beside the lower half shares its gate bar.
 # ------------------------------------------------------------------
-set cy7a 73.66
-set cy7b 85.11
-dev MT3a sky130_fd_pr__pfet_01v8_lvt 10 1 22 -1.835 $cy7a {botc 0}
-dev MB3 sky130_fd_pr__pfet_01v8_lvt 10 1 2 14.735 $cy7a {botc 0}
-dev MT3b sky130_fd_pr__pfet_01v8_lvt 10 1 22 -1.835 $cy7b {topc 0}
-srcto MT3a 68.06
-srcto MB3 68.06
-srcto MT3b 90.71
-rect m1 [expr {[sx MB3 1]-0.115}] [expr {[ybot MB3]+0.1}] [expr {[sx MB3 1]+0.115}] [ytop MB3]
-rect m1 [expr {[sx MB3 1]-0.115}] [expr {[ytop MB3]-0.1}] [expr {[sx MB3 1]+0.115}] [pady MB3 t]
-gbar MT3a t {} [expr {[sx MB3 2]-0.1}]
+set cy7a [expr {$R6T+0.6+10.0}]
+set cy7b [expr {$cy7a+21.45}]
+set R7T [expr {$cy7b+11.2}]
+set R7X 9.73
+dev MT3a sky130_fd_pr__pfet_01v8_lvt 20 1 11 -1.19 $cy7a {botc 0}
+dev MB3 sky130_fd_pr__pfet_01v8_lvt 20 1 1 7.64 $cy7a {botc 0}
+dev MT3b sky130_fd_pr__pfet_01v8_lvt 20 1 11 -1.19 $cy7b {topc 0}
+srcto MT3a [expr {$R6T-0.3}]
+srcto MB3 [expr {$R6T-0.3}]
+srcto MT3b [expr {$R7T-0.3}]
+rect m1 [expr {[sx MB3 1]-0.115}] [expr {[ytop MB3]-0.1}] [expr {[sx MB3 1]+0.115}] [expr {[pady MB3 t]+0.115}]
+gbar MT3a t {} [expr {[sx MB3 1]-0.1}]
 gbar MT3b b
 foreach n {MT3a MT3b} {
-    sdvia $n 1 [dv $n cy] 1.0
-    hl [dv $n cy] [sx $n 1] [sx $n 21] 1.2
+    sdvia $n 1 [dv $n cy] 2.0
+    hl [dv $n cy] [sx $n 1] [sx $n 11] 2.2
 }
-set yib3a [gvia MT3a t 12.9]
-foreach k {2 8 14 20} { gvia MT3a t [gx MT3a $k] }
-foreach k {2 8 14 20} { set yib3b [gvia MT3b b [gx MT3b $k]] }
-rect m2 -14.0 [expr {$yib3a-0.16}] 30.0 [expr {$yib3b+0.16}]
-foreach x {-12.16 -3.16 5.84} { drop $x $cy7a $cy7b }
-ring n -17.47 67.46 17.47 68.06
-ring n -17.47 67.46 -16.87 91.31
-ring n 16.87 67.46 17.47 91.31
-ring n -17.47 90.71 17.47 91.31
-rect nwell -23.9 54.22 23.9 68.24
-rect nwell -17.65 54.22 17.65 91.49
+set xib3 [expr {([xr MT3a]+[xl MB3])/2.0}]
+set yib3a [gvia MT3a t $xib3]
+foreach k {1 5 9} { gvia MT3a t [gx MT3a $k] }
+foreach k {1 5 9} { set yib3b [gvia MT3b b [gx MT3b $k]] }
+rect m2 -8.0 [expr {$yib3a-0.16}] 30.0 [expr {$yib3b+0.16}]
+foreach k {2 6 10} { drop [sx MT3a $k] $cy7a $cy7b }
+toL t3 $cy7a 0.6 [sx MT3a 1]
+ring4 n -$R7X [expr {$R6T-0.6}] $R7X $R7T
+rect nwell [expr {-$R6X-0.18}] [expr {$R5B-0.18}] [expr {$R6X+0.18}] [expr {$R6T+0.18}]
+rect nwell [expr {-$R7X-0.18}] [expr {$R5B-0.18}] [expr {$R7X+0.18}] [expr {$R7T+0.18}]
 
 # ------------------------------------------------------------------
-# R8: feedforward pair M3A/M3B, 32 fingers of 5 um each as eight 4-finger units per device, in common
-# centroid: row a D A B B A A B B A D, row b D B A A B B A A B D; in an n-well of its own (node nw,
-# biased below t3 by RW and MW) with its own n-tap ring.
+# R8: feedforward pair M3A/M3B, 160 um each as eight 2 x 10 um units, in common centroid: row a
+# A B B A A B B A, row b B A A B B A A B, a dummy finger at each end; in an n-well of its own (node
+# nw, biased below t3 by RW and MW) with its own n-tap ring.
 # ------------------------------------------------------------------
-set cy8a 96.93
-set cy8b 103.4
-foreach {row cy pat} [list a $cy8a {D A B B A A B B A D} b $cy8b {D B A A B B A A B D}] {
-    for {set i 0} {$i < 10} {incr i} {
+set R8B [expr {$R7T+0.18+1.27+0.25}]
+set cy8a [expr {$R8B+0.6+0.3+5.525}]
+set cy8b [expr {$cy8a+11.47}]
+set R8T [expr {$cy8b+6.425}]
+set R8X 12.11
+foreach {row cy pat} [list a $cy8a {A B B A A B B A} b $cy8b {B A A B B A A B}] {
+    for {set i 0} {$i < 8} {incr i} {
         set t [lindex $pat $i]
         set n M3${t}_$row$i
-        dev $n sky130_fd_pr__pfet_01v8_lvt 5 0.35 4 [expr {($i-4.5)*3.65}] $cy
+        dev $n sky130_fd_pr__pfet_01v8_lvt 10 0.35 2 [expr {($i-3.5)*2.37}] $cy
         gbar $n b; gbar $n t
-        if {$t eq "D"} {
-            set a [expr {$i == 0 ? -18.85 : [xl $n]}]
-            set b [expr {$i == 0 ? [xr $n] : 18.85}]
-            rect m1 $a [expr {$row eq "b" ? $cy8a : [pady $n b]-0.115}] $b [expr {[pady $n t]+0.115}]
-            continue
-        }
-        sdvia $n 0 $cy 0.6
-        if {$t eq "A"} { sdvia $n 1 [expr {$cy+1.7}] } else { sdvia $n 1 [expr {$cy-1.7}] }
+        sdvia $n 0 $cy 1.0
+        if {$t eq "A"} { sdvia $n 1 [expr {$cy+3.0}] } else { sdvia $n 1 [expr {$cy-3.0}] }
         set side [expr {($t eq "A") == ($row eq "a") ? "b" : "t"}]
         gvia $n $side [dv $n cx]
     }
-    hl $cy -16.2 16.2 0.8
-    toL d3a [expr {$cy+1.7}] 0.4 16.2
-    toR d3b [expr {$cy-1.7}] 0.4 -16.2
+    foreach s {-1 1} {
+        set n M3D_$row[expr {$s < 0 ? "l" : "r"}]
+        dev $n sky130_fd_pr__pfet_01v8_lvt 10 0.35 1 [expr {$s*10.345}] $cy
+        dummy $n [expr {$s*($R8X-0.3)}] [expr {$row eq "b" ? $cy8a : [pady $n b]-0.115}]
+    }
+    hl $cy [sx M3[lindex $pat 0]_${row}0 0] [sx M3[lindex $pat 7]_${row}7 2] 1.2
+    toL d3a [expr {$cy+3.0}] 0.4 8.6
+    toR d3b [expr {$cy-3.0}] 0.4 -8.6
 }
-toL inp [expr {$cy8a-2.865}] 0.4 16.2
-toL inp [expr {$cy8b+2.865}] 0.4 16.2
-rect m2 -16.2 [expr {$cy8a+2.705}] [expr {[xR inn]+0.2}] [expr {$cy8b-2.705}]
+toL inp [expr {$cy8a-5.365}] 0.4 8.6
+toL inp [expr {$cy8b+5.365}] 0.4 8.6
+rect m2 -8.6 [expr {$cy8a+5.205}] [expr {[xR inn]+0.2}] [expr {$cy8b-5.205}]
 tap R inn [expr {($cy8a+$cy8b)/2.0}]
-foreach x {-1.825 1.825} { drop $x $cy7b $cy8a }
-foreach x {-5.475 5.475} { drop $x $cy8a $cy8b }
-ring n -19.15 93.0 19.15 93.6
-ring n -19.15 93.0 -18.55 107.33
-ring n 18.55 93.0 19.15 107.33
-ring n -19.15 106.73 19.15 107.33
-rect nwell -19.33 92.82 19.33 107.51
+foreach x {-2.0 2.0} { drop $x $cy7b $cy8a }
+foreach x {-3.555 3.555} { drop $x $cy8a $cy8b }
+ring4 n -$R8X $R8B $R8X $R8T
+rect nwell [expr {-$R8X-0.18}] [expr {$R8B-0.18}] [expr {$R8X+0.18}] [expr {$R8T+0.18}]
 # the well's tap ring to the nw trunk
-v1 -18.85 93.3
-toL nw 93.3 0.4 -18.85
-toR xm [expr {$cy6-2.865}] 0.4 -22.0
-toL t3 $cy7a 0.6 [sx MT3a 1]
+v1 [expr {-$R8X+0.3}] [expr {$R8B+0.3}]
+toL nw [expr {$R8B+0.3}] 0.4 [expr {-$R8X+0.3}]
 
 # ------------------------------------------------------------------
 # resistors and MIMs: the kit's generators. A resistor of L = 4 x l is four bars in series, joined
@@ -521,126 +503,127 @@ proc res {name x0 y0 l} {
 # terminal k (0 or 3) of a resistor: the centre of its bottom head
 proc rx {name k} { global D; expr {[dict get $D($name) x0] + 0.175 + 0.83*$k} }
 proc ry {name} { global D; expr {[dict get $D($name) y0] + 1.05} }
-
+# a MIM with its lower-left corner at (x0, y0); flip puts the bottom plate's contact strip on the left
 proc mim {name w x0 y0 {flip 0}} {
     box [r5 $x0]um [r5 $y0]um [r5 $x0]um [r5 $y0]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
-    if {$flip} { select cell $name; sideways; select cell $name; box [r5 $x0]um [r5 $y0]um [r5 $x0]um [r5 $y0]um; move to [r5 $x0]um [r5 $y0]um }
+    if {$flip} { select cell $name; sideways; move to [r5 $x0]um [r5 $y0]um }
     select clear
 }
 
-# RL1A, RL1B (L 80 = 4 x 20): matched, each at the same height on its side, mirrored
-res RL1A -40.0 62.0 20
-res RL1B 37.16 62.0 20
-# RW (L 64 = 4 x 16) on the left beside the nw and t3 trunks
-res RW -40.0 88.0 16
-foreach {r k0 k3 side n0 n3 dy} {RL1A 0 3 L x1a xm 0.4  RW 0 3 L nw t3 0.4} {
-    v1 [rx $r $k0] [expr {[ry $r]-$dy}]; toL $n0 [expr {[ry $r]-$dy}] 0.4 [rx $r $k0]
-    v1 [rx $r $k3] [expr {[ry $r]+$dy}]; toL $n3 [expr {[ry $r]+$dy}] 0.4 [rx $r $k3]
+# C01A / C01B (11.6 x 11.6) beside the first pair, mirrored; C01A's bottom plate (x1b) leaves upward
+# over the rows, C01B's (x1a) downward, so neither crosses the other's top plate. 11.6 rather than
+# 12 um: the extraction adds the plates' fringe, 19 fF each, which the kit's model leaves out.
+set yc [expr {($cya+$cyb)/2.0}]
+mim C01A 11.6 -25.0 [expr {$yc-6.0}]
+mim C01B 11.6 11.54 [expr {$yc-6.0}] 1
+h4 $yc [xL x1a] -20.0; v3 [xL x1a] $yc; tap L x1a $yc 0
+h4 $yc 20.0 [xR x1b]; v3 [xR x1b] $yc; tap R x1b $yc 0
+rect m4 -11.85 $yc -11.45 [expr {$yc+7.8}]
+h4 [expr {$yc+7.6}] -11.65 [xR x1b]; v3 [xR x1b] [expr {$yc+7.6}]; tap R x1b [expr {$yc+7.6}] 0
+rect m4 11.45 [expr {$yc-7.8}] 11.85 $yc
+h4 [expr {$yc-7.6}] 11.65 [xL x1a]; v3 [xL x1a] [expr {$yc-7.6}]; tap L x1a [expr {$yc-7.6}] 0
+
+# CFFA / CFFB (17.5 x 17.5, 17.5 rather than 18 um for the same fringe): top plate x1a / x1b, bottom
+# plate xm; the bottom plate's strip toward the trunks (CFFB mirrored), the top plate reached in m4
+# above the strip's end
+set yf [expr {$cy4-4.0}]
+mim CFFA 17.5 -55.7 $yf
+mim CFFB 17.5 36.34 $yf 1
+foreach {side x1 xs xt} {L x1a -36.6 -45.0  R x1b 36.6 45.0} {
+    set y [expr {$yf+9.7}]
+    if {$side eq "L"} { set xx [xL xm] } else { set xx [xR xm] }
+    h4 $y $xs $xx; v3 $xx $y; tap $side xm $y 0
+    set y [expr {$yf+19.3}]
+    rect m4 [expr {$xt-0.2}] [expr {$yf+16.5}] [expr {$xt+0.2}] [expr {$y+0.2}]
+    if {$side eq "L"} { set xx [xL $x1] } else { set xx [xR $x1] }
+    h4 $y $xt $xx; v3 $xx $y; tap $side $x1 $y 0
+}
+
+# RL1A, RL1B (L 80 = 4 x 20): matched, at the same height on each side, mirrored; RW (L 64 = 4 x 16)
+# above RL1A, beside the nw and t3 trunks
+set yr [expr {$yf+21.0}]
+res RL1A -40.0 $yr 20
+res RL1B 37.16 $yr 20
+res RW -40.0 [expr {$yr+25.5}] 16
+foreach {r n0 n3} {RL1A x1a xm  RW nw t3} {
+    v1 [rx $r 0] [expr {[ry $r]-0.4}]; toL $n0 [expr {[ry $r]-0.4}] 0.4 [rx $r 0]
+    v1 [rx $r 3] [expr {[ry $r]+0.4}]; toL $n3 [expr {[ry $r]+0.4}] 0.4 [rx $r 3]
 }
 v1 [rx RL1B 3] [expr {[ry RL1B]-0.4}]; toR x1b [expr {[ry RL1B]-0.4}] 0.4 [rx RL1B 3]
 v1 [rx RL1B 0] [expr {[ry RL1B]+0.4}]; toR xm [expr {[ry RL1B]+0.4}] 0.4 [rx RL1B 0]
 
-# CFFA / CFFB (18 x 18): top plate x1a / x1b, bottom plate xm; bottom-plate contact strip toward the
-# trunks (CFFB mirrored), top plate reached in m4 over the strip's end
-mim CFFA 18 -56.2 40.0
-mim CFFB 18 36.34 40.0 1
-foreach {side x1 xs xt} {L x1a -36.6 -45.0  R x1b 36.6 45.0} {
-    # bottom plate strip (m4) to the xm trunk
-    if {$side eq "L"} { set xx [xL xm] } else { set xx [xR xm] }
-    h4 49.2 $xs $xx; v3 $xx 49.2; tap $side xm 49.2 0
-    # top plate: m4 up past the strip, then to the trunk
-    rect m4 [expr {$xt-0.2}] 57.0 [expr {$xt+0.2}] 59.7
-    if {$side eq "L"} { set xx [xL $x1] } else { set xx [xR $x1] }
-    h4 59.5 $xt $xx; v3 $xx 59.5; tap $side $x1 59.5 0
-}
-
-# C01A / C01B (12 x 12) beside the first pair, mirrored; C01A's bottom plate (x1b) leaves upward over
-# the row, C01B's (x1a) downward, so neither crosses the other's top plate
-mim C01A 12 -25.4 24.4
-mim C01B 12 11.54 24.4 1
-h4 30.6 [xL x1a] -20.0; v3 [xL x1a] 30.6; tap L x1a 30.6 0
-h4 30.6 20.0 [xR x1b]; v3 [xR x1b] 30.6; tap R x1b 30.6 0
-rect m4 -11.85 30.0 -11.45 38.2
-h4 38.0 -11.65 [xR x1b]; v3 [xR x1b] 38.0; tap R x1b 38.0 0
-rect m4 11.45 22.4 11.85 31.0
-h4 22.6 11.65 [xL x1a]; v3 [xL x1a] 22.6; tap L x1a 22.6 0
-
 # ------------------------------------------------------------------
-# the common-mode loop (jb_cmfb), above the feedforward pair
+# the common-mode loop (jb_cmfb), above the feedforward pair; heights from its own base
+# ------------------------------------------------------------------
+set b9 [expr {$R8T+2.2}]
+proc Y {v} { global b9; expr {$b9 + $v} }
 # R9: MBC (diode) and MTC share a gate bar; the error pair ME1 (gate sm) / ME2 (gate vcm) side by side
-# ------------------------------------------------------------------
-dev MBC sky130_fd_pr__nfet_01v8 10 0.5 1 -7.46 115.8 {botc 0}
-dev MTC sky130_fd_pr__nfet_01v8 10 0.5 2 -5.185 115.8 {botc 0}
-dev ME1 sky130_fd_pr__nfet_01v8_lvt 4 1 2 -0.815 112.8
-dev ME2 sky130_fd_pr__nfet_01v8_lvt 4 1 2 2.855 112.8
-srcto MBC 110.1
-srcto MTC 110.1
+dev MBC sky130_fd_pr__nfet_01v8 10 0.5 1 -7.46 [Y 6.3] {botc 0}
+dev MTC sky130_fd_pr__nfet_01v8 10 0.5 2 -5.185 [Y 6.3] {botc 0}
+dev ME1 sky130_fd_pr__nfet_01v8_lvt 4 1 2 -0.815 [Y 3.3]
+dev ME2 sky130_fd_pr__nfet_01v8_lvt 4 1 2 2.855 [Y 3.3]
+srcto MBC [Y 0.3]
+srcto MTC [Y 0.3]
 rect m1 [expr {[sx MBC 1]-0.115}] [expr {[ytop MBC]-0.1}] [expr {[sx MBC 1]+0.115}] [pady MBC t]
 gbar MBC t {} [expr {[sx MTC 2]-0.1}]
 set yibc [gvia MBC t -6.52]
 # tail current te: MTC's drain to the pair's sources
-foreach n {ME1 ME2} { sdvia $n 0 112.8 0.6 }
-v1 [sx MTC 1] 112.8 0.6
-hl 112.8 [sx MTC 1] [sx ME2 2]
+foreach n {ME1 ME2} { sdvia $n 0 [Y 3.3] 0.6 }
+v1 [sx MTC 1] [Y 3.3] 0.6
+hl [Y 3.3] [sx MTC 1] [sx ME2 2]
 # e1: ME1's drain up to the PMOS mirror's gate; cmc: ME2's drain up to MEP2's and on to CCMC
-v1 [sx ME1 1] 113.9
-hl 113.9 [sx ME1 1] 1.02
-v1 [sx ME2 1] 111.7
+v1 [sx ME1 1] [Y 4.4]
+hl [Y 4.4] [sx ME1 1] 1.02
+v1 [sx ME2 1] [Y 2.2]
 gbar ME1 t [expr {[sx ME1 0]-0.48}]
 set ysm [gvia ME1 t [expr {[sx ME1 0]-0.35}]]
 gbar ME2 t {} [expr {[sx ME2 2]+0.48}]
 set yvcm [gvia ME2 t [expr {[sx ME2 2]+0.35}]]
-ring p -9.3 109.5 5.8 110.1
-ring p -9.3 109.5 -8.7 122.2
-ring p 5.2 109.5 5.8 122.2
-ring p -9.3 121.6 5.8 122.2
+ring4 p -9.3 [Y 0] 5.8 [Y 12.7]
 
 # R10: MEP1 (diode) and MEP2 share a gate bar (e1); sources up to their n-tap ring
-dev MEP1 sky130_fd_pr__pfet_01v8_lvt 2 1 2 -0.815 125.5 {topc 0}
-dev MEP2 sky130_fd_pr__pfet_01v8_lvt 2 1 2 2.855 125.5 {topc 0}
-srcto MEP1 127.1
-srcto MEP2 127.1
+dev MEP1 sky130_fd_pr__pfet_01v8_lvt 2 1 2 -0.815 [Y 16.0] {topc 0}
+dev MEP2 sky130_fd_pr__pfet_01v8_lvt 2 1 2 2.855 [Y 16.0] {topc 0}
+srcto MEP1 [Y 17.9]
+srcto MEP2 [Y 17.9]
 rect m1 [expr {[sx MEP1 1]-0.115}] [pady MEP1 b] [expr {[sx MEP1 1]+0.115}] [expr {[ybot MEP1]+0.1}]
 gbar MEP1 b {} [expr {[sx MEP2 2]-0.1}]
 set ye1 [gvia MEP1 b 1.02]
-drop 1.02 113.9 $ye1
-v1 [sx MEP2 1] 125.5
-ring n -3.55 123.0 5.59 123.6
-ring n -3.55 123.0 -2.95 127.7
-ring n 4.99 123.0 5.59 127.7
-ring n -3.55 127.1 5.59 127.7
-rect nwell -3.73 122.82 5.77 127.88
+drop 1.02 [Y 4.4] $ye1
+v1 [sx MEP2 1] [Y 16.0]
+ring4 n -3.55 [Y 13.5] 5.59 [Y 18.2]
+rect nwell -3.73 [Y 13.32] 5.77 [Y 18.38]
 # cmc: ME2's drain, MEP2's drain, the C1 line (trunk), CCMC's top plates
-v2 [sx ME2 1] 111.7
-vl [sx ME2 1] 111.7 128.5
-v2 [sx ME2 1] 125.5
-v2 [sx ME2 1] 117.5
-toR cmc 117.5 0.4 [sx ME2 1]
-v3 [sx ME2 1] 128.5
-rect m4 [expr {[sx ME2 1]-0.2}] 128.3 [expr {[sx ME2 1]+0.2}] 131.8
+v2 [sx ME2 1] [Y 2.2]
+vl [sx ME2 1] [Y 2.2] [Y 19.0]
+v2 [sx ME2 1] [Y 16.0]
+v2 [sx ME2 1] [Y 8.0]
+toR cmc [Y 8.0] 0.4 [sx ME2 1]
+v3 [sx ME2 1] [Y 19.0]
+rect m4 [expr {[sx ME2 1]-0.2}] [Y 18.8] [expr {[sx ME2 1]+0.2}] [Y 22.3]
 
 # RSA, RSB (L 64 = 4 x 16) side by side: sm where they meet, senp and senn at the outer bars;
 # CSA (mirrored) and CSB beside them, top plates on senp / senn, bottom plates on sm
 # (a MIM keeps 1.34 um from unrelated m3: the senp and senn via stacks set the spacing)
-res RSA 12.0 108.0 16
-res RSB 15.6 108.0 16
-rect m1 [expr {[rx RSA 3]-0.125}] 108.3 [expr {[rx RSB 0]+0.125}] 109.3
+res RSA 12.0 [Y -1.5] 16
+res RSB 15.6 [Y -1.5] 16
+rect m1 [expr {[rx RSA 3]-0.125}] [Y -1.2] [expr {[rx RSB 0]+0.125}] [Y -0.2]
 set xsm [expr {([rx RSA 3]+[rx RSB 0])/2.0}]
-v1 $xsm 108.8; v2 $xsm 108.8
-mim CSA 5 3.6 108.0 1
-mim CSB 5 20.0 108.0
-rect m3 10.3 108.6 20.2 109.0
-hl 108.8 $xsm [expr {[sx ME1 0]-0.35}]
-drop [expr {[sx ME1 0]-0.35}] 108.8 $ysm
+v1 $xsm [Y -0.7]; v2 $xsm [Y -0.7]
+mim CSA 5 3.6 [Y -1.5] 1
+mim CSB 5 20.0 [Y -1.5]
+rect m3 10.3 [Y -0.9] 20.2 [Y -0.5]
+hl [Y -0.7] $xsm [expr {[sx ME1 0]-0.35}]
+drop [expr {[sx ME1 0]-0.35}] [Y -0.7] $ysm
 foreach {r k x1} [list RSA 0 9.5 RSB 3 21.0] {
-    v1 [rx $r $k] 110.0; v2 [rx $r $k] 110.0; v3 [rx $r $k] 110.0
-    h4 110.0 [rx $r $k] $x1
+    v1 [rx $r $k] [Y 0.5]; v2 [rx $r $k] [Y 0.5]; v3 [rx $r $k] [Y 0.5]
+    h4 [Y 0.5] [rx $r $k] $x1
 }
 
 # CCMC: 2.6 pF as four 18 x 18 units in a row, bottom plates abutting (vss through a p-tap bar below),
 # top plates joined in m4 above the row
-set ptb 129.3
+set ptb [Y 19.8]
 foreach {a b c e} [list -39.5 $ptb 39.5 [expr {$ptb+0.6}]] {
     rect psd $a $b $c $e; rect li $a $b $c $e; rect m1 $a $b $c $e
     rect psc [expr {$a+0.15}] [expr {$b+0.15}] [expr {$c-0.15}] [expr {$e-0.15}]
@@ -648,25 +631,23 @@ foreach {a b c e} [list -39.5 $ptb 39.5 [expr {$ptb+0.6}]] {
 }
 for {set i 0} {$i < 4} {incr i} {
     set x0 [expr {-39.72 + 19.86*$i}]
-    mim CCMC_$i 18 $x0 131.0
-    rect m4 [expr {$x0+9.0}] 148.0 [expr {$x0+9.4}] 150.2
-    rect m3 [expr {$x0+6.0}] 129.9 [expr {$x0+7.0}] 131.2
-    v2 [expr {$x0+6.5}] 130.3
-    rect m2 [expr {$x0+6.3}] 129.4 [expr {$x0+6.7}] 130.4
-    v1 [expr {$x0+6.5}] 129.6
+    mim CCMC_$i 18 $x0 [Y 21.5]
+    rect m4 [expr {$x0+9.0}] [Y 38.5] [expr {$x0+9.4}] [Y 40.7]
+    rect m3 [expr {$x0+6.0}] [Y 20.4] [expr {$x0+7.0}] [Y 21.7]
+    v2 [expr {$x0+6.5}] [Y 20.8]
+    rect m2 [expr {$x0+6.3}] [Y 19.9] [expr {$x0+6.7}] [Y 20.9]
+    v1 [expr {$x0+6.5}] [Y 20.1]
 }
-h4 150.0 -30.52 29.06
+h4 [Y 40.5] -30.52 29.06
 
 # ------------------------------------------------------------------
-# supplies: the NMOS rings joined in m1 across C1; vss and vdd trunks outside the signal trunks
+# supplies: vss and vdd trunks outside the signal trunks join every ring
 # ------------------------------------------------------------------
-rect m1 [expr {$R2L}] 12.9 [expr {$R2L+0.6}] 20.5
-rect m1 [expr {$R2R-0.6}] 12.9 $R2R 20.5
 v1 [expr {$R1R-0.3}] 0.3; toR vss 0.3 0.4 [expr {$R1R-0.3}]
-v1 5.5 121.9; toR vss 121.9 0.4 5.5
-v1 39.2 129.6; toR vss 129.6 0.4 39.2
-v1 -21.93 54.7; toL vdd 54.7 0.4 -21.93
-v1 -3.25 123.3; toL vdd 123.3 0.4 -3.25
+v1 5.5 [Y 12.4]; toR vss [Y 12.4] 0.4 5.5
+v1 39.2 [expr {$ptb+0.3}]; toR vss [expr {$ptb+0.3}] 0.4 39.2
+v1 [expr {-$R5X+0.3}] [expr {$R5B+0.3}]; toL vdd [expr {$R5B+0.3}] 0.4 [expr {-$R5X+0.3}]
+v1 -3.25 [Y 13.8]; toL vdd [Y 13.8] 0.4 -3.25
 
 # ------------------------------------------------------------------
 # trunks
@@ -701,10 +682,10 @@ set x [expr {[sx ME2 2]+0.35}]
 rect m2 [expr {$x-0.14}] $yvcm [expr {$x+0.14}] [expr {$yvcm+0.9}]
 pin vcm m2 $x [expr {$yvcm+0.7}]
 foreach {net r k} {senp RSA 0 senn RSB 3} {
-    rect m1 [expr {[rx $r $k]-0.125}] 108.2 [expr {[rx $r $k]+0.125}] 109.6
-    pin $net m1 [rx $r $k] 108.5
+    rect m1 [expr {[rx $r $k]-0.125}] [Y -1.3] [expr {[rx $r $k]+0.125}] [Y 0.1]
+    pin $net m1 [rx $r $k] [Y -1.0]
 }
-pin vdd m1 -22.16 57.8
+pin vdd m1 [expr {-$R5X+0.07}] [expr {$R5B+3.0}]
 pin vss m1 [expr {$R1L+0.07}] 6.0
 
 # Magic's own rule check of the whole cell (signoff runs the kit's decks again)

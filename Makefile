@@ -94,7 +94,8 @@ test: pytest signoff
 pytest: venv netlist
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlist
+# jb_otacm.toml and the filter's configuration judge the drawn block: draw and extract it first
+signoff: netlist layout
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

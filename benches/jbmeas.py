@@ -207,8 +207,9 @@ OTA_DEVICES = ("m.xcore.xota1.", "m.xcore.xota2.")
 
 def headroom(log, skip=frozenset()):
     """Least Vds - Vdsat (V) over the closed filter's OTA and CMFB devices, from ngspice's
-    `show m : vds vdsat` tables. ngspice prints magnitudes for both polarities and cuts
-    device names to 21 characters, enough to tell the OTAs' devices from the others. Names in
+    `show m : vds vdsat` tables, in magnitudes: an extracted transistor may have its drain and
+    source the other way round, so its Vds reads negative. ngspice cuts device names to 21
+    characters, enough to tell the OTAs' devices from the others. Names in
     `skip` (cut the same way: the drawn block's dummies, drain tied to source) are left out."""
     margins, names = [], []
     for line in log.splitlines():
@@ -227,7 +228,7 @@ def headroom(log, skip=frozenset()):
             if words[0] == "vds":
                 drains = values
             else:
-                margins += [vds - vdsat for name, vds, vdsat in zip(names, drains, values)
+                margins += [abs(vds) - abs(vdsat) for name, vds, vdsat in zip(names, drains, values)
                             if name.startswith(OTA_DEVICES) and name not in skip]
                 names = []
     if not margins:

@@ -12,23 +12,28 @@ at a quarter} 200 -1215 0 0 0.25 0.25 {}
 T {RL1A, RL1B: about 75 kOhm, differential
 load; first-stage gain 32 dB with the
 device ro} 200 -1110 0 0 0.25 0.25 {}
-T {CFFA, CFFB: 0.66 pF across each load
-resistor; steadies the load's CM loop
-and adds to C01} 200 -980 0 0 0.25 0.25 {}
-T {C01A, C01B: C01 as two 0.30 pF halves,
-mirrored so each side gets one bottom
-plate; zero gm1*gm2/(gm3*C01) near the
-UGF, for 200 MHz at ss, code 15} 200 -650 0 0 0.25 0.25 {}
+T {CFFA, CFFB: 0.61 pF (17.5 um; the drawn
+plates add 37 fF of fringe) across each
+load resistor; steadies the load's CM
+loop and adds to C01} 200 -980 0 0 0.25 0.25 {}
+T {C01A, C01B: C01 as two 0.27 pF halves
+(11.6 um; the drawn plates add 19 fF of
+fringe each), mirrored so each side gets
+one bottom plate; zero gm1*gm2/(gm3*C01)
+near the UGF, for 200 MHz at ss, code 15} 200 -650 0 0 0.25 0.25 {}
 T {M1A, M1B: 0.17 mA, gm 2.7 mS (gm/Id 16)
 for 5 nV/rtHz; 32 um^2 for an 80 kHz
 flicker corner} 200 -450 0 0 0.25 0.25 {}
 T {MB1: reference diode, 20 uA} 200 -120 0 0 0.25 0.25 {}
-T {MT1: first tail, 18 units: 0.33 mA} 1040 -190 0 0 0.25 0.25 {}
+T {MT1: first tail, 18 x MB1 (drawn as
+9 fingers of 20 um): 0.33 mA} 1040 -190 0 0 0.25 0.25 {}
 T {MLS: 4 uA through the load resistors
 lifts the first-stage CM 0.15 V
 (M2 tail room at ss)} 1240 -830 0 0 0.25 0.25 {}
-T {MUPA, MUPB: pull-up, ratio 3:
-0.82 mA, Vdsat 0.38 V} 1660 -1060 0 0 0.25 0.25 {}
+T {MUPA, MUPB: pull-up, ratio 3.15:
+0.9 mA; 50.4 um (from 48) with MDN
+brings the drawn block's UGF back over
+200 MHz at ss} 1660 -1060 0 0 0.25 0.25 {}
 T {MP2A, MP2B: mirror diodes,
 0.26 mA; wide for M2 room
 at ff} 2180 -1060 0 0 0.25 0.25 {}
@@ -36,8 +41,9 @@ T {M2A, M2B: 0.26 mA,
 gm 2.9 mS; wide for
 low Vgs at ss} 2180 -700 0 0 0.25 0.25 {}
 T {MB2: reference diode, 20 uA} 1700 -190 0 0 0.25 0.25 {}
-T {MT2: second tail,
-27 units: 0.52 mA} 2440 -190 0 0 0.25 0.25 {}
+T {MT2: second tail, 28.6 x MB2
+(18 fingers of 15.9 um): 0.57 mA;
+6% over 27 keeps MCM at 89 uA at ss} 2440 -190 0 0 0.25 0.25 {}
 T {MB3: reference diode, 20 uA} 2800 -1190 0 0 0.25 0.25 {}
 T {MT3: feedforward tail, 22 units:
 0.43 mA; L = 1 for its ro (CM loop
@@ -54,14 +60,16 @@ T {MN3A, MN3B: lvt mirror diodes,
 0.21 mA; lvt and wide so M3
 keeps its Vds at ff, 1.62 V} 3280 -330 0 0 0.25 0.25 {}
 T {MDNA, MDNB: pull-down, lvt,
-46/16: 0.65 mA; 2.9 x gm3 sets
-the UGF. The lvt diode sits at
-lower Vds, so the ratio is cut
-to keep 90 uA in MCM at ss} 2700 -200 0 0 0.25 0.25 {}
-T {MCMA, MCMB: 0.16 mA; 0.78 mA
-at ss with cmc at 1.45 V, over
-the 0.68 mA pull-up (no latch
-at vdd)} 4540 -230 0 0 0.25 0.25 {}
+51.75/16: 0.73 mA; 3.2 x gm3 sets
+the UGF with the drawn block's
+wiring. The lvt diode sits at
+lower Vds, so the ratio stays
+where MCM keeps 89 uA at ss} 2700 -200 0 0 0.25 0.25 {}
+T {MCMA, MCMB: 0.13 mA at tt (otacm
+deck, drawn block). At the earlier
+mirror sizes 0.78 mA at ss with cmc
+at 1.45 V, over the 0.68 mA pull-up
+(no latch at vdd)} 4540 -230 0 0 0.25 0.25 {}
 N 200 -1300 4860 -1300 {lab=vdd}
 N 200 0 4860 0 {lab=vss}
 N 640 -1300 640 -1210 {lab=vdd}
@@ -240,17 +248,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=50.4 nf=6 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -480 0 0 {name=M2A L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -480 0 1 {name=M2B L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 1 {name=MB2 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=270 nf=18 ad=39.15 pd=275.22 as=43.5 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=286.2 nf=18 ad=41.499 pd=291.42 as=46.11 ps=323.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=440 nf=22 ad=63.8 pd=446.38 as=69.6 ps=486.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=64 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=52.8 nf=6 ad=7.656 pd=54.54 as=10.208 ps=72.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=51.75 nf=6 ad=7.50375 pd=53.49 as=10.005 ps=71.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=52.8 nf=6 ad=7.656 pd=54.54 as=10.208 ps=72.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=51.75 nf=6 ad=7.50375 pd=53.49 as=10.005 ps=71.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l1 sig_type=std_logic lab=x1a}

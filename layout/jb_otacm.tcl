@@ -7,16 +7,18 @@
 # (magic::gencell sky130::*); this script only places them, draws the taps and rings, and wires them.
 #
 # Floorplan (y up; the A half left of x = 0, the B half mirrored on the right):
-#   R1  NMOS bias and tails              C1  their channel (m2 lines)
-#   R2  first pair M1A/M1B, common centroid, two rows
-#   R3  second pair M2A/M2B interdigitated, error pair ME1/ME2 at its ends
+#   R1  NMOS bias and tails                      C1  their channel (m2 lines)
+#   R2  first pair M1A/M1B, common centroid, two rows, C01A / C01B beside it
+#   R3  second pair M2A/M2B, interdigitated
 #   R4  NMOS mirrors MN3/MDN, each side mirrored about x = 0
-#   R5  PMOS mirrors MP2/MUP, MEP1/MEP2 at the ends
+#   R5  PMOS mirrors MP2/MUP
 #   R6  first-stage loads ML1A/ML1B
 #   R7  feedforward tail MT3 and its diode MB3
 #   R8  feedforward pair M3A/M3B, common centroid, in its own n-well (node nw)
+#   R9, R10  the common-mode loop: error pair, its tail and PMOS mirror; RSA/RSB, CSA/CSB beside
+#   CCMC (four MIM units) on top; CFFA/CFFB, RL1A/RL1B and RW in the side columns
 # Vertical m3 trunks run in a channel at each side (A nets left, B nets right, at mirrored tracks),
-# horizontal m2 lines in the channels between rows, m4 to the MIMs and resistors at the sides.
+# horizontal m2 lines in the channels between rows, m4 to the MIMs.
 # Layers: m1 devices and rings, m2 rails and channel lines, m3 drops and trunks, m4 long crossings.
 
 # ------------------------------------------------------------------
@@ -177,12 +179,12 @@ proc dummy {n x {ylo {}} {yhi {}}} {
 # ------------------------------------------------------------------
 # R1: NMOS bias and tails. Diffusions bottom-aligned so every source runs straight down in m1 to the
 # ring; gate contacts on top only, each gate taken up into C1 beside its device. MCMA and MCMB at the
-# two ends, mirrored, since they drive oxp and oxn. Wide fingers (MT1 9 x 20 um, MT2 18 x 15 um) keep
+# two ends, mirrored, since they drive oxp and oxn. Wide fingers (MT1 9 x 20 um, MT2 18 x 15.9 um) keep
 # the number of extracted devices, and so the filter's simulation time, down.
 # ------------------------------------------------------------------
 set YB1 1.3
 set devs1 {
-    MCMA 2 3  MB1 10 1  MT1 20 9  MLS 2 1  MW 2.5 1  MB2 10 1  MT2 15 18  MCMB 2 3
+    MCMA 2 3  MB1 10 1  MT1 20 9  MLS 2 1  MW 2.5 1  MB2 10 1  MT2 15.9 18  MCMB 2 3
 }
 set wsum 0.0
 foreach {n w nf} $devs1 { set wsum [expr {$wsum + $nf*0.79 + 0.29 + 0.8}] }
@@ -318,7 +320,7 @@ toL x1a [expr {$cy3+2.32}] 0.4 6.2
 
 # ------------------------------------------------------------------
 # R4: NMOS mirrors, L 0.25. Each side: the diode MN3 (one 2 x 8 um unit) between the two halves of
-# its output MDN (two 3 x 8.8 um units: 52.8 um in 6 fingers), so diode and output share a centroid;
+# its output MDN (two 3 x 8.625 um units: 51.75 um in 6 fingers), so diode and output share a centroid;
 # the B side the mirror image of the A side about x = 0. The kit staggers L = 0.25 gate contacts, so
 # every unit has a bar above and below, both on the diode's drain line.
 # ------------------------------------------------------------------
@@ -326,7 +328,7 @@ set cy4 [expr {$R3T-0.6+5.78}]
 set R4T [expr {$cy4+5.78}]
 set R4X 8.49
 foreach {s sg} {A -1 B 1} {
-    foreach {t nf w x} {o 3 8.8 6.235  M 2 8 3.795  i 3 8.8 1.355} {
+    foreach {t nf w x} {o 3 8.625 6.235  M 2 8 3.795  i 3 8.625 1.355} {
         set n MN${t}$s
         dev $n sky130_fd_pr__nfet_01v8_lvt $w 0.25 $nf [expr {$sg*$x}] $cy4
         sdvia $n 0 $cy4 1.0

@@ -237,6 +237,15 @@ def test_headroom_takes_the_worst_otas_device_in_both_orders(a, b, worst):
     assert jbmeas.headroom(TABLE.format(a=a, b=b)) == pytest.approx(worst)
 
 
+def test_headroom_reads_a_reversed_extracted_device_by_magnitude():
+    # an extracted transistor with drain and source the other way round reads a negative Vds
+    assert jbmeas.headroom(TABLE.format(a=-0.5, b=0.45)) == pytest.approx(0.15)
+
+
+def test_headroom_leaves_out_the_named_dummies():
+    assert jbmeas.headroom(TABLE.format(a=0.5, b=0.0), skip={"m.xcore.xota2.xcmfb.x"}) == pytest.approx(0.2)
+
+
 def test_headroom_fails_on_a_garbled_or_missing_table():
     with pytest.raises(jbmeas.MeasureError, match="unreadable"):
         jbmeas.headroom(TABLE.format(a="x", b=0.4))

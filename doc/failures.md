@@ -61,7 +61,7 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | I6 | `power_mw` not measured | `.meas ... avg par('-i(vsup)*v(vdda)')` is not accepted | the product is a vector in `.control`, averaged by `meas` there |
 | I7 | One of 40 mismatch samples of `ota` (ss, 1.62 V, -20 C, wide, sample 8) gave no figures: its first operating-point run failed in Newton's method, gmin stepping, source stepping and the transient fallback, with every node voltage NaN | the two-run start of I4 had no way round a sample whose DC solution diverges from the all-zero start | when the first run fails, a power-up transient (supplies ramped from 0 V by the fixture, 30 us, `uic`) gives the node voltages from which the real deck finds its own operating point; the note goes to the bench's error output. 40 of 40 samples then ran (`signoff sim signoff/jacbiquad.toml ota --corner ss --at wide=1 --samples 40`, schematic): mc_pm_dm 74.5 deg, mc_pm_cm 52.1 deg, mc_vocm 12.5 mV worst |
 | I8 | Magic exited 0 with `layout/jb_otacm.tcl` missing, so `make layout` can't stop on Magic's exit code | `magic -dnull -noconsole` exits 0 when its script can't be read, and after an error in it (a scratch script with an unknown command stopped there, exit 0) | the target removes `build/layout/jb_otacm.gds` first and stops unless the script wrote it again |
-| I9 | `signoff run signoff/jb_otacm.toml` fails otacm_ugf with "jb_bias, jb_otacm has no layout yet", and will still name jb_bias once jb_otacm is drawn | signoff judges a row on the schematic while any cell that its bench instantiates has no layout, and the bench's bias is the cell jb_bias with layout "" | open, listed pending (`jb_otacm:spec:otacm_ugf`): keep that row until jb_bias is drawn too, or take jb_bias out of the configuration's cells and include its netlist in the deck as part of the fixture |
+| I9 | `signoff run signoff/jb_otacm.toml` failed otacm_ugf with "jb_bias, jb_otacm has no layout yet", and still named jb_bias once jb_otacm was drawn | signoff judges a row on the schematic while any cell that its bench instantiates has no layout, and the bench's bias was the cell jb_bias with layout "" | jb_bias left the configuration's cells: `benches/otacm.sp` includes the jb_bias schematic's netlist itself, as part of the bench like the network's banks; the row is then judged on the extracted block (SIGNOFF PASS) |
 
 ## 5. Crossings (`make crossings`, schematic)
 
@@ -71,4 +71,17 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left |
 | X3 | ota_ugf 199.8 MHz at fast, hot, 1.62 V, high R and C (OTA2, code 15) | high R lowers the constant-gm bias current and high C adds load; the transmission gates added about 2% of load | see the OTA's attempt 3 |
 | X4 | pm_dm 43.8 deg at fast, cold, 1.98 V, low R and C (wide mode) | the fastest devices and the lightest load push the crossover up against the PMOS mirror pole | see the OTA's attempt 3 |
+
+## 6. Layout (`jb_otacm`, `layout/jb_otacm.tcl`)
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| L1 | otacm_ugf 194.5 MHz at ss on the first extracted block, against 203.3 MHz on the schematic (`signoff run signoff/jb_otacm.toml`) | the wiring the extraction adds. Removing each net's extracted capacitors in turn from that netlist (otacm deck, ss) gave: x1a/x1b +5.1 MHz (of it, the x1a-x1b coupling of the two C01 MIMs' plate fringe, 38 fF, +2.0), d2a/d2b +2.8, the outputs +1.8, xm +1.1, all of them +6.2. The MIMs' fringe between the plates (19 fF on each C01, 37 fF on each CFF) is real capacitance that the kit's MIM model, area only, leaves out | C01 11.6 um and CFF 17.5 um (from 12 and 18) bring the two capacitances back to their design values (197.9 MHz); the feedforward pull-down MDN 52.8 um and the pull-up MUP 50.4 um (from 46 and 48) raise the mirrors' gain (+4.0 and +5.8 MHz for 10% more width of each, scaled in that netlist). With the drawing of L2: 213.8 MHz at ss, 273.9 at tt, 346.4 at ff, unity-feedback margin 46.1 deg at ss; MCM keeps 51 uA at ss (from 90) |
+| L2 | The filter's `func` bench at tt took 10 min 49 s on the first extracted block, 2 min 19 s on the schematic | every finger is a transistor in the extracted netlist: 366 per OTA against 43 in the schematic | wider and fewer fingers where matching allows (tails of 15 and 20 um, mirrors of 8 to 8.8 um, loads and the feedforward pair of 10 um), one-finger dummies, no dummies beside the mirrors and the second pair: 187 per OTA |
+| L3 | Magic's full rules: met1.3a (m1 within 0.28 um of large m1) at the ring beside the first pair's and the feedforward pair's dummies | the two rows' dummy straps, each joined to the ring, left a 0.6 um m1 gap along the ring between them | the upper row's dummy strap reaches down into the lower row's |
+| L4 | Magic DRC: m1 minimum area at the second pair's unused gate contacts | a lone L = 0.35 contact pad (0.31 x 0.23 um) is under m1's 0.083 um2 | every row of gate contacts gets its bar, used or not |
+| L5 | Magic DRC: capm.11, met3.3d and met3.6 around the sense MIMs CSA / CSB | a MIM keeps 1.34 um from unrelated m3, and the senp / senn via stacks were 0.7 to 0.9 um from the plates; their m3 pads were under m3's minimum area | resistors and MIMs moved apart, the via3 pads enlarged to 0.5 um |
+| L6 | The first script stopped ("wrong # args") at its first port label | the script's own procedure `port` hid Magic's command `port` | the procedure is `pin` |
+| L7 | The planted fault `feedforward_mirror_swapped`, a patch of `cells/jb_ota.sch`, would no longer reach the filter's rows | the filter simulates the extracted block, not the schematic | the patch makes the same slip in the schematic and in the layout script (the two still match in LVS: checked on a patched copy), and the fault's build runs `make netlist layout` |
+| L8 | Magic DRC: m3 spacing in R7 | a drop from R7's upper rail to R8 at x = -1.185 ran 0.24 um beside a drop between R7's rails | those drops moved to x = +-2.0 |
 

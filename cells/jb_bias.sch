@@ -10,7 +10,7 @@ T {start-up} 660 -1080 0 0 0.35 0.35 {}
 T {beta-multiplier core, gm = 1/R} 1380 -1080 0 0 0.35 0.35 {}
 T {cascode biases} 2540 -1080 0 0 0.35 0.35 {}
 T {mirror references} 3320 -1080 0 0 0.35 0.35 {}
-T {outputs: two 10 uA halves each, the second off in narrow mode} 4660 -1080 0 0 0.35 0.35 {}
+T {outputs: two 10 uA halves each, the second off in narrow mode; MPR, MPN, MNR2 and the outputs twice as wide as they need, for matching of the OTAs' pull-up and pull-down currents} 4660 -1080 0 0 0.35 0.35 {}
 T {VCM divider} 7760 -1080 0 0 0.35 0.35 {}
 C {devices/ipin.sym} 120 -600 0 0 {name=p1 lab=mode}
 C {devices/opin.sym} 8160 -600 0 0 {name=p2 lab=vcm}
@@ -136,7 +136,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3400 -270 0 0 {name=MNR L=4 W=8 nf=1 body=vs
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3400 -370 0 0 {name=MCNR L=1 W=8 nf=1 body=vss ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3440 -730 0 1 {name=MPCR L=1 W=4 nf=1 body=vdd ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 3440 -830 0 1 {name=MPSR L=0.15 W=1 nf=1 body=vdd ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3400 -930 0 0 {name=MPR L=2 W=8 nf=1 body=vdd ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3400 -930 0 0 {name=MPR L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 3420 -1000 3420 -960 {lab=vdd}
 N 3420 -900 3420 -860 {lab=pr1}
 N 3420 -800 3420 -760 {lab=pr2}
@@ -176,12 +176,12 @@ C {devices/lab_pin.sym} 2980 -270 0 0 {name=l14 sig_type=std_logic lab=vbn}
 T {W/L of a unit / 8:
 mirror Vds about 1.8 Vov} 3130 -955 0 0 0.2 0.2 {}
 T {5 uA copy of MN1} 3130 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3900 -930 0 0 {name=MPN L=2 W=8 nf=1 body=vdd ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3900 -930 0 0 {name=MPN L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 3900 -830 0 0 {name=MPSN L=0.15 W=1 nf=1 body=vdd ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3900 -730 0 0 {name=MPCN L=1 W=4 nf=1 body=vdd ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3940 -470 0 1 {name=MNCR L=1 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3940 -370 0 1 {name=MNSR L=0.15 W=0.5 nf=1 body=vss ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3900 -270 0 0 {name=MNR2 L=2 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3900 -270 0 0 {name=MNR2 L=2 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3920 -1000 3920 -960 {lab=vdd}
 N 3920 -900 3920 -860 {lab=nr4}
 N 3920 -800 3920 -760 {lab=nr5}
@@ -228,28 +228,28 @@ T {5 uA copy of MP4, needs
 only the core to start} 2730 -955 0 0 0.2 0.2 {}
 T {W/L of a unit / 8:
 mirror Vds about 1.8 Vov} 2730 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4700 -930 0 1 {name=MPIB1AF L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4700 -930 0 1 {name=MPIB1AF L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 4700 -830 0 1 {name=MSIB1AF L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4700 -730 0 1 {name=MCIB1AF L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4900 -930 0 0 {name=MPIB1AS L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4900 -930 0 0 {name=MPIB1AS L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 4900 -830 0 0 {name=MSIB1AS L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4900 -730 0 0 {name=MCIB1AS L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5160 -930 0 1 {name=MPIB2AF L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5160 -930 0 1 {name=MPIB2AF L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 5160 -830 0 1 {name=MSIB2AF L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5160 -730 0 1 {name=MCIB2AF L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5360 -930 0 0 {name=MPIB2AS L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5360 -930 0 0 {name=MPIB2AS L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 5360 -830 0 0 {name=MSIB2AS L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5360 -730 0 0 {name=MCIB2AS L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5620 -930 0 1 {name=MPIBCAF L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5620 -930 0 1 {name=MPIBCAF L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 5620 -830 0 1 {name=MSIBCAF L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5620 -730 0 1 {name=MCIBCAF L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5820 -930 0 0 {name=MPIBCAS L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5820 -930 0 0 {name=MPIBCAS L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 5820 -830 0 0 {name=MSIBCAS L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5820 -730 0 0 {name=MCIBCAS L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5160 -270 0 1 {name=MNIB3AF L=2 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5160 -270 0 1 {name=MNIB3AF L=2 W=16 nf=4 body=vss ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 5160 -370 0 1 {name=MSIB3AF L=0.15 W=1 nf=2 body=vss ad=0.145 pd=1.58 as=0.29 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5160 -470 0 1 {name=MCIB3AF L=1 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5360 -270 0 0 {name=MNIB3AS L=2 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5360 -270 0 0 {name=MNIB3AS L=2 W=16 nf=4 body=vss ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 5360 -370 0 0 {name=MSIB3AS L=0.15 W=1 nf=2 body=vss ad=0.145 pd=1.58 as=0.29 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5360 -470 0 0 {name=MCIB3AS L=1 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 4680 -1000 4680 -960 {lab=vdd}
@@ -344,28 +344,28 @@ C {devices/lab_wire.sym} 5140 -320 0 0 {name=l165 sig_type=std_logic lab=ib3_a_f
 C {devices/lab_wire.sym} 5140 -420 0 0 {name=l166 sig_type=std_logic lab=ib3_a_f2}
 C {devices/lab_wire.sym} 5380 -320 0 1 {name=l167 sig_type=std_logic lab=ib3_a_s1}
 C {devices/lab_wire.sym} 5380 -420 0 1 {name=l168 sig_type=std_logic lab=ib3_a_s2}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6080 -930 0 1 {name=MPIB1BF L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6080 -930 0 1 {name=MPIB1BF L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 6080 -830 0 1 {name=MSIB1BF L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6080 -730 0 1 {name=MCIB1BF L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6280 -930 0 0 {name=MPIB1BS L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6280 -930 0 0 {name=MPIB1BS L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 6280 -830 0 0 {name=MSIB1BS L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6280 -730 0 0 {name=MCIB1BS L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6540 -930 0 1 {name=MPIB2BF L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6540 -930 0 1 {name=MPIB2BF L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 6540 -830 0 1 {name=MSIB2BF L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6540 -730 0 1 {name=MCIB2BF L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6740 -930 0 0 {name=MPIB2BS L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6740 -930 0 0 {name=MPIB2BS L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 6740 -830 0 0 {name=MSIB2BS L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6740 -730 0 0 {name=MCIB2BS L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7000 -930 0 1 {name=MPIBCBF L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7000 -930 0 1 {name=MPIBCBF L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 7000 -830 0 1 {name=MSIBCBF L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7000 -730 0 1 {name=MCIBCBF L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7200 -930 0 0 {name=MPIBCBS L=2 W=16 nf=2 body=vdd ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7200 -930 0 0 {name=MPIBCBS L=2 W=32 nf=4 body=vdd ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 7200 -830 0 0 {name=MSIBCBS L=0.15 W=2 nf=2 body=vdd ad=0.29 pd=2.58 as=0.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7200 -730 0 0 {name=MCIBCBS L=1 W=8 nf=2 body=vdd ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6540 -270 0 1 {name=MNIB3BF L=2 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6540 -270 0 1 {name=MNIB3BF L=2 W=16 nf=4 body=vss ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 6540 -370 0 1 {name=MSIB3BF L=0.15 W=1 nf=2 body=vss ad=0.145 pd=1.58 as=0.29 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6540 -470 0 1 {name=MCIB3BF L=1 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6740 -270 0 0 {name=MNIB3BS L=2 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6740 -270 0 0 {name=MNIB3BS L=2 W=16 nf=4 body=vss ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 6740 -370 0 0 {name=MSIB3BS L=0.15 W=1 nf=2 body=vss ad=0.145 pd=1.58 as=0.29 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6740 -470 0 0 {name=MCIB3BS L=1 W=8 nf=2 body=vss ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 6060 -1000 6060 -960 {lab=vdd}

@@ -21,12 +21,13 @@ T {C01A, C01B: C01 as two 0.27 pF halves
 fringe each), mirrored so each side gets
 one bottom plate; zero gm1*gm2/(gm3*C01)
 near the UGF, for 200 MHz at ss, code 15} 200 -650 0 0 0.25 0.25 {}
-T {M1A, M1B: 0.17 mA, gm 2.7 mS (gm/Id 16)
-for 5 nV/rtHz; 32 um^2 for an 80 kHz
+T {M1A, M1B: 0.14 mA at gm/Id 16 for
+low noise; 32 um^2 for an 80 kHz
 flicker corner} 200 -450 0 0 0.25 0.25 {}
 T {MB1: reference diode, 20 uA} 200 -120 0 0 0.25 0.25 {}
-T {MT1: first tail, 18 x MB1 (drawn as
-9 fingers of 20 um): 0.33 mA} 1040 -190 0 0 0.25 0.25 {}
+T {MT1: first tail, 14.4 x MB1 (drawn as
+9 fingers of 16 um): 0.29 mA, cut from
+0.36 mA to pay for MT2's share} 1040 -190 0 0 0.25 0.25 {}
 T {MLS: 4 uA through the load resistors
 lifts the first-stage CM 0.15 V
 (M2 tail room at ss)} 1240 -830 0 0 0.25 0.25 {}
@@ -41,9 +42,10 @@ T {M2A, M2B: 0.26 mA,
 gm 2.9 mS; wide for
 low Vgs at ss} 2180 -700 0 0 0.25 0.25 {}
 T {MB2: reference diode, 20 uA} 1700 -190 0 0 0.25 0.25 {}
-T {MT2: second tail, 28.6 x MB2
-(18 fingers of 15.9 um): 0.57 mA;
-6% over 27 keeps MCM at 89 uA at ss} 2440 -190 0 0 0.25 0.25 {}
+T {MT2: second tail, 30 x MB2
+(18 fingers of 16.7 um): 0.6 mA;
+11% over 27 keeps MCM at 120 uA at
+ss, 3.4 sigma of its mismatch} 2440 -190 0 0 0.25 0.25 {}
 T {MB3: reference diode, 20 uA} 2800 -1190 0 0 0.25 0.25 {}
 T {MT3: feedforward tail, 22 units:
 0.43 mA; L = 1 for its ro (CM loop
@@ -60,11 +62,12 @@ T {MN3A, MN3B: lvt mirror diodes,
 0.21 mA; lvt and wide so M3
 keeps its Vds at ff, 1.62 V} 3280 -330 0 0 0.25 0.25 {}
 T {MDNA, MDNB: pull-down, lvt,
-51.75/16: 0.73 mA; 3.2 x gm3 sets
-the UGF with the drawn block's
-wiring. The lvt diode sits at
+72.45/22.4 at L 0.35: 0.73 mA;
+3.2 x gm3 sets the UGF with the
+drawn block's wiring; L 0.35 for
+matching. The lvt diode sits at
 lower Vds, so the ratio stays
-where MCM keeps 89 uA at ss} 2700 -200 0 0 0.25 0.25 {}
+where MCM keeps 120 uA at ss} 2700 -200 0 0 0.25 0.25 {}
 T {MCMA, MCMB: 0.13 mA at tt (otacm
 deck, drawn block). At the earlier
 mirror sizes 0.78 mA at ss with cmc
@@ -240,7 +243,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 880 -800 0 0 {name=MLS L=0.5 W=2 nf=1 ad=0.58 pd=
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -170 0 1 {name=MB1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=180 nf=9 ad=29 pd=202.9 as=29 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=144 nf=9 ad=23.2 pd=162.9 as=23.2 ps=162.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1180 0 1 {name=MUPA L=0.35 W=50.4 nf=6 ad=7.308 pd=52.14 as=9.744 ps=69.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -1180 0 0 {name=MP2A L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -1180 0 1 {name=MP2B L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -248,17 +251,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=50.4 nf=6 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -480 0 0 {name=M2A L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -480 0 1 {name=M2B L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 1 {name=MB2 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=286.2 nf=18 ad=41.499 pd=291.42 as=46.11 ps=323.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=300.6 nf=18 ad=43.587 pd=305.82 as=48.43 ps=339.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=440 nf=22 ad=63.8 pd=446.38 as=69.6 ps=486.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=64 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.25 W=51.75 nf=6 ad=7.50375 pd=53.49 as=10.005 ps=71.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.25 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.25 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.25 W=51.75 nf=6 ad=7.50375 pd=53.49 as=10.005 ps=71.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.35 W=72.45 nf=6 ad=10.5053 pd=74.19 as=14.007 ps=98.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.35 W=22.4 nf=2 ad=3.248 pd=22.98 as=6.496 ps=45.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.35 W=22.4 nf=2 ad=3.248 pd=22.98 as=6.496 ps=45.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.35 W=72.45 nf=6 ad=10.5053 pd=74.19 as=14.007 ps=98.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l1 sig_type=std_logic lab=x1a}

@@ -7,9 +7,11 @@ jacbiquad design review
 
 The plan was reviewed before circuits were drawn by reading the requirements and the plan and working
 concrete cases through them (DR1 to DR11). A second review of the plan found R1 and R2, and a review of
-the netlists and benches of the first transistor-level filter found RV1 to RV11. The table below keeps
-every finding with its failing case, its fix, the row, run or test that guards it, and its status on the
-schematic. Figures are quoted in the README with the run that made them.
+the netlists and benches of the first transistor-level filter found RV1 to RV11. Drawing the OTA with its
+common-mode loop and putting the extracted block back into the filter found LY1 to LY6. The table below
+keeps every finding with its failing case, its fix, the row, run or test that guards it, and its status
+(on the schematic for DR, R and RV; on the filter with the extracted block for LY). Figures are quoted in
+the README with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +173,49 @@ schematic. Figures are quoted in the README with the run that made them.
        point is found
      - crossing ss_low_rc in ``make crossings``; ``tests/test_jbmeas.py`` (fallback fails)
      - met: 113.2 uVrms there; noise misses at the two hot, high R and C crossings (pending)
+   * - LY1
+     - The extracted block's UGF fell to 194.5 MHz at ss (schematic 203.3): wiring on x1a/x1b, d2a/d2b and
+       the outputs, and the MIMs' plate fringe (19 fF on each C01, 37 fF on each CFF), which the kit's
+       MIM model leaves out
+     - high
+     - C01 11.6 and CFF 17.5 um restore the designed capacitances; MDN 51.75 and MUP 50.4 um raise the
+       mirrors' gain; MT2 286.2 um (see LY4)
+     - row otacm_ugf on the extracted block alone (``signoff/jb_otacm.toml``); the filter's ota_ugf and pm_dm
+       on the extracted block
+     - met: otacm_ugf 214.3 MHz at ss
+   * - LY2
+     - One drain of the common-centroid first pair strapped to the other side would still simulate as a
+       plausible OTA
+     - high
+     - LVS of the drawn block against its schematic
+     - fault ``first_pair_drain_crossed`` in ``signoff/jb_otacm.toml`` (fails lvs)
+     - met: the fault is caught
+   * - LY3
+     - A planted fault made in the schematic alone no longer reaches a filter that simulates the extracted
+       block
+     - high
+     - ``feedforward_mirror_swapped`` makes the same slip in the schematic and in the layout script (they
+       still match in LVS); its build runs ``make netlist layout``
+     - the fault itself (fails pm_dm)
+     - met: the fault is caught
+   * - LY4
+     - With MDN at 52.8 um the CM device MCM kept 51 uA at ss, and 8 of 80 mismatch samples lost the
+       common-mode loop (one output CM 47 mV off, the open-loop copy without gain)
+     - high
+     - MDN 51.75 um and MT2 286.2 um: MCM 89 uA at ss, as designed before the layout (90 uA)
+     - rows mc_pm_dm, mc_pm_cm, mc_vocm (40 samples at ss, both modes)
+     - see the README's results
+   * - LY5
+     - An extracted transistor may have its drain and source the other way round (negative Vds), and the
+       drawn dummies have no headroom to hold: the printed Vdsat margin read -1.25 V
+     - medium
+     - margins in magnitudes; dummies (drain on source) found in the netlist and left out
+     - ``tests/test_jbmeas.py`` and ``tests/test_jbsearch.py``; row headroom_swing
+     - met; the tests pass
+   * - LY6
+     - The filter's benches ran 4.7 times slower on the first extraction (366 transistors per OTA)
+     - medium
+     - wider and fewer fingers where matching allows, one-finger dummies: 187 per OTA
+     - the time of CI (``.ci/run``)
+     - the whole sign-off of the filter takes about 30 minutes on 8 cores
+

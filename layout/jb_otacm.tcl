@@ -179,12 +179,12 @@ proc dummy {n x {ylo {}} {yhi {}}} {
 # ------------------------------------------------------------------
 # R1: NMOS bias and tails. Diffusions bottom-aligned so every source runs straight down in m1 to the
 # ring; gate contacts on top only, each gate taken up into C1 beside its device. MCMA and MCMB at the
-# two ends, mirrored, since they drive oxp and oxn. Wide fingers (MT1 9 x 20 um, MT2 18 x 15.9 um) keep
+# two ends, mirrored, since they drive oxp and oxn. Wide fingers (MT1 9 x 16 um, MT2 18 x 16.7 um) keep
 # the number of extracted devices, and so the filter's simulation time, down.
 # ------------------------------------------------------------------
 set YB1 1.3
 set devs1 {
-    MCMA 2 3  MB1 10 1  MT1 20 9  MLS 2 1  MW 2.5 1  MB2 10 1  MT2 15.9 18  MCMB 2 3
+    MCMA 2 3  MB1 10 1  MT1 16 9  MLS 2 1  MW 2.5 1  MB2 10 1  MT2 16.7 18  MCMB 2 3
 }
 set wsum 0.0
 foreach {n w nf} $devs1 { set wsum [expr {$wsum + $nf*0.79 + 0.29 + 0.8}] }
@@ -197,7 +197,8 @@ foreach {n w nf} $devs1 {
 }
 set R1L [expr {[xl MCMA]-1.3}]
 set R1R [expr {[xr MCMB]+1.3}]
-set R1T [expr {[pady MT1 t]+0.205+0.3}]
+set R1T 0.0
+foreach {n w nf} $devs1 { set R1T [expr {max($R1T, [pady $n t]+0.205+0.3)}] }
 ring4 p $R1L 0 $R1R [expr {$R1T+0.6}]
 
 # channel C1 lines, bottom to top
@@ -319,18 +320,18 @@ toR x1b [expr {$cy3-2.32}] 0.4 -6.2
 toL x1a [expr {$cy3+2.32}] 0.4 6.2
 
 # ------------------------------------------------------------------
-# R4: NMOS mirrors, L 0.25. Each side: the diode MN3 (one 2 x 8 um unit) between the two halves of
-# its output MDN (two 3 x 8.625 um units: 51.75 um in 6 fingers), so diode and output share a centroid;
-# the B side the mirror image of the A side about x = 0. The kit staggers L = 0.25 gate contacts, so
-# every unit has a bar above and below, both on the diode's drain line.
+# R4: NMOS mirrors, L 0.35. Each side: the diode MN3 (one 2 x 11.2 um unit) between the two halves of
+# its output MDN (two 3 x 12.075 um units: 72.45 um in 6 fingers), so diode and output share a
+# centroid; the B side the mirror image of the A side about x = 0. Both rows of gate contacts get a
+# bar, each with a via to the diode's drain line.
 # ------------------------------------------------------------------
-set cy4 [expr {$R3T-0.6+5.78}]
-set R4T [expr {$cy4+5.78}]
-set R4X 8.49
+set cy4 [expr {$R3T-0.6+7.42}]
+set R4T [expr {$cy4+7.42}]
+set R4X 9.29
 foreach {s sg} {A -1 B 1} {
-    foreach {t nf w x} {o 3 8.625 6.235  M 2 8 3.795  i 3 8.625 1.355} {
+    foreach {t nf w x} {o 3 12.075 6.885  M 2 11.2 4.195  i 3 12.075 1.505} {
         set n MN${t}$s
-        dev $n sky130_fd_pr__nfet_01v8_lvt $w 0.25 $nf [expr {$sg*$x}] $cy4
+        dev $n sky130_fd_pr__nfet_01v8_lvt $w 0.35 $nf [expr {$sg*$x}] $cy4
         sdvia $n 0 $cy4 1.0
         if {$t eq "M"} { sdvia $n 1 [expr {$cy4+2.5}] } else { sdvia $n 1 [expr {$cy4-2.5}] }
         gbar $n t; gvia $n t [dv $n cx]
@@ -341,11 +342,11 @@ ring4 p -$R4X [expr {$R3T-0.6}] $R4X $R4T
 # sources: one rail across both halves, down to the ring at each end
 hl $cy4 [expr {-$R4X+0.3}] [expr {$R4X-0.3}] 1.2
 foreach x [list [expr {-$R4X+0.3}] [expr {$R4X-0.3}]] { v1 $x $cy4 1.0 }
-toL d3a [expr {$cy4+2.5}] 0.4 -3.5
-toR d3b [expr {$cy4+2.5}] 0.4 3.5
+toL d3a [expr {$cy4+2.5}] 0.4 -3.9
+toR d3b [expr {$cy4+2.5}] 0.4 3.9
 toL oxp [expr {$cy4-2.5}] 0.4 -0.4
 toR oxn [expr {$cy4-2.5}] 0.4 0.4
-foreach {sg y0 y1} [list 1 [expr {$cy4+4.19}] [expr {$cy4+4.85}] -1 [expr {$cy4-4.85}] [expr {$cy4-4.19}]] {
+foreach {sg y0 y1} [list 1 [expr {$cy4+5.79}] [expr {$cy4+6.49}] -1 [expr {$cy4-6.49}] [expr {$cy4-5.79}]] {
     rect m2 [expr {[xL d3a]-0.2}] $y0 -0.3 $y1
     rect m2 0.3 $y0 [expr {[xR d3b]+0.2}] $y1
     tap L d3a [expr {($y0+$y1)/2.0}]

@@ -11,6 +11,8 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    := xschem -q -x --rcfile $(XSCHEMRC)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a Python with KLayout's module (the machine's python3 has it too)
+PYTHON_EXE ?= python3
 
 CORNER    ?= tt
 VDD       ?=

@@ -178,11 +178,11 @@ the README with the run that made them.
        the outputs, and the MIMs' plate fringe (19 fF on each C01, 37 fF on each CFF), which the kit's
        MIM model leaves out
      - high
-     - C01 11.6 and CFF 17.5 um restore the designed capacitances; MDN 51.75 and MUP 50.4 um raise the
-       mirrors' gain; MT2 286.2 um (see LY4)
+     - C01 11.6 and CFF 17.5 um restore the designed capacitances; MDN (72.45 um at L 0.35 over a 22.4 um
+       diode) and MUP 50.4 um raise the mirrors' gain
      - row otacm_ugf on the extracted block alone (``signoff/jb_otacm.toml``); the filter's ota_ugf and pm_dm
        on the extracted block
-     - met: otacm_ugf 214.3 MHz at ss
+     - met: otacm_ugf 208.7 MHz at ss
    * - LY2
      - One drain of the common-centroid first pair strapped to the other side would still simulate as a
        plausible OTA
@@ -199,10 +199,11 @@ the README with the run that made them.
      - the fault itself (fails pm_dm)
      - met: the fault is caught
    * - LY4
-     - With MDN at 52.8 um the CM device MCM kept 51 uA at ss, and 8 of 80 mismatch samples lost the
-       common-mode loop (one output CM 47 mV off, the open-loop copy without gain)
+     - With the larger MDN the CM device MCM kept 51 uA at ss, and 8 of 80 mismatch samples lost the
+       common-mode loop (one output CM up to 77 mV off, the open-loop copy without gain); at 89 uA still 3
      - high
-     - MDN 51.75 um and MT2 286.2 um: MCM 89 uA at ss, as designed before the layout (90 uA)
+     - MT2 300.6 um with MT1 144 um (power held), NMOS mirrors at L 0.35, the bias references twice as
+       wide: MCM 119 uA at ss against a spread of 35.5 uA (sigma)
      - rows mc_pm_dm, mc_pm_cm, mc_vocm (40 samples at ss, both modes)
      - see the README's results
    * - LY5

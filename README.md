@@ -33,14 +33,14 @@ The leaves are xschem schematics drawn by hand, each with the reason for every s
 
 | cell | kind | content |
 |---|---|---|
-| `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3); NMOS CM device; local n-well bias of the feedforward pair; no estimated parasitic capacitors, which the extraction of the drawn block gives |
+| `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3.15); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3.2); NMOS CM device; local n-well bias of the feedforward pair; no estimated parasitic capacitors, which the extraction of the drawn block gives |
 | `jb_cmfb` | xschem | two 60 kOhm res_high_po sense resistors, mirror-loaded error amplifier, 2.6 pF on `cmc` as four 18 x 18 um MIM units (one instance, m = 4); no estimated parasitic capacitors |
 | `jb_bias` | xschem | cascoded constant-gm beta multiplier, start-up, eight mode-switched current outputs, VCM divider |
 | `jb_capbank` | xschem | 0.7 C0 fixed plus 0.04/0.08/0.16/0.32 C0 switched by transmission gates (lvt NMOS in an isolated p-well, lvt PMOS in an n-well on the virtual-ground side), an inverter per bit |
 | `jb_modesw` | xschem | narrow-mode transmission gate with its inverter |
-| `jb_otacm` | SPICE | one `jb_ota` and one `jb_cmfb`, drains and sense taps on separate ports; the block to be drawn, with its own configuration `signoff/jb_otacm.toml` |
+| `jb_otacm` | SPICE, drawn | one `jb_ota` and one `jb_cmfb`, drains and sense taps on separate ports; drawn in Magic by `layout/jb_otacm.tcl` and simulated as extracted, in the filter and in its own configuration `signoff/jb_otacm.toml` |
 | `jb_ttnet` | SPICE | the eight resistors, eight banks and four mode switches |
-| `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads, OTA drains apart from the nets they feed |
+| `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads beyond the OTA blocks, OTA drains apart from the nets they feed |
 | `jb_filter` | SPICE | the IP: `jb_core` with the drains joined |
 
 The pins of `jb_filter` are listed in the table below.
@@ -53,53 +53,83 @@ The pins of `jb_filter` are listed in the table below.
 | `t0`..`t3` | in | static CMOS trim code, `t3` the most significant bit; a higher code lowers the cutoff |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
+### Layout of `jb_otacm`
+
+![jb_otacm layout](doc/plots/jb_otacm_layout.png)
+
+`layout/jb_otacm.tcl` places every device with the kit's own Magic generators (`magic::gencell`
+`sky130::*`: MOS, `res_high_po_0p35`, `cap_mim_m3_1`) and wires them by hand-placed rails, lines and
+trunks; `make layout` runs it and extracts the block (capacitance only). From the bottom: the NMOS bias
+and tails; the first pair M1A/M1B as eight 2-finger units in two-dimensional common centroid (A B B A
+over B A A B) with a dummy finger at each end and C01A/C01B beside it; the second pair interdigitated
+A B A B A B; the NMOS and PMOS mirrors, each diode between the two halves of its output and the B side
+the mirror image of the A side; the loads A B B A; the feedforward tail; the feedforward pair as sixteen
+2-finger units in common centroid with end dummies, in its own n-well; the common-mode loop with its
+sense resistors RSA/RSB side by side; CCMC on top. Each group has its own tap ring. The A side's nets run
+in trunks on the left, the B side's at the mirrored tracks on the right; CFFA/CFFB and RL1A/RL1B sit
+mirrored in the side columns.
+
 ## 3. Results
 
-The figures below come from `signoff run signoff/jacbiquad.toml` on the schematic (every leaf netlisted
-by xschem, the SPICE levels as written, the kit's models), run by `.ci/run` on a clean clone on
-2026-12-25. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V,
-27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C).
+Two sign-off runs of `signoff run signoff/jacbiquad.toml`, both on this machine on 2026-12-25:
 
-The run ended SIGNOFF OPEN, with the lock and both planted faults passing and every row met but the
-model's, which is not built yet. The worst figure over every corner, mode and run of each row is shown;
-`signoff/pending` says why each open item is open. tramp is the supply ramp of the start-up bench in
-seconds, release its start with every OTA output at VDD (1) or VSS (-1).
+- **schematic, earlier run**: every leaf netlisted by xschem, with the estimated wire loads of the OTA,
+  before the OTA was drawn and before the sizes changed for the layout (doc/failures.md, L1 and L9); run
+  by `.ci/run` on a clean clone.
+- **extracted OTA, this run**: `jb_otacm` drawn (`make layout`) and extracted, capacitance only, in place
+  of its two leaves; `jb_bias`, `jb_capbank` and `jb_modesw` still from their schematics, the network's
+  routing beyond the OTAs still estimated (`jb_core`). Run in the working copy with the committed sources.
+  signoff words every row "on the schematic" while any block of the bench has no layout: here that is the
+  bias, the banks and the switches, not the OTA.
 
-| row | limit | worst figure | at | status |
-|---|---|---|---|---|
-| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.028498 dB | tt | met on the schematic |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.033 dB | tt | met on the schematic |
-| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.083909 dB | ff | met on the schematic |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.826 dB | ff | met on the schematic |
-| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.581 dB | ff wide=1 | met on the schematic |
-| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 201.97 MHz | ss wide=1 | met on the schematic |
-| OTA unity-gain frequency, stretch | at least 350 MHz | 201.97 MHz | ss wide=1 | missed on the schematic (stretch) |
-| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 46.252 deg | ff wide=1 | met on the schematic |
-| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 55.44 deg | ss wide=1 | met on the schematic |
-| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | 3.7261 mV | ss tramp=0.0001 | met on the schematic |
-| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.366 MHz | ss | met on the schematic |
-| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 9.7675 MHz | ss | met on the schematic |
-| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 140.02 uVrms | ff | met on the schematic |
-| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc | ss wide=0 | met on the schematic |
-| idle supply power in wide mode, from a transient | at most 12 mW | 10.951 mW | tt | met on the schematic |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg | ss wide=1 sample 3 | met on the schematic |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg | ss wide=1 sample 10 | met on the schematic |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV | ss wide=1 sample 19 | met on the schematic |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV | ss wide=1, sigma of 40 samples | measured on the schematic (stretch) |
-| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none | - | not measured |
-| IM3 of the model's long two-tone record, stretch | at most -60 dBc | none | - | not measured (stretch) |
-| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA | ss tramp=1e-07 | met on the schematic |
-| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.089 mA | ss tramp=0.0001 wide=0 | met on the schematic |
-| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 3.7261 mV | ss release=1 tramp=1e-07 | met on the schematic |
-| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -6.7818 mV | ff release=1 tramp=1e-07 wide=0 | met on the schematic |
-| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 40.363 dB | ff vdd=1.62 | met on the schematic |
-| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 39.056 mV | ff wide=1 | met on the schematic |
-| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 34.294 dB | ff wide=1 | met on the schematic |
+Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C). The worst
+figure over every corner, mode and run of each row is shown; tramp is the supply ramp of the start-up
+bench in seconds, release its start with every OTA output at VDD (1) or VSS (-1). With the extracted OTA
+every row is met but the model's, not built yet, and the three mismatch rows, where one of the 80 runs
+(sample 32 at ss, wide mode) finds no operating point (`signoff/pending`; doc/failures.md, L10).
 
-The same benches at the corners beyond the locked three (`make crossings`, schematic) are in
-`doc/crossings.md`. There the UGF reads 199.8 MHz at fast, hot, 1.62 V, high R and C, the differential
-phase margin 43.8 deg at fast, cold, low R and C, and the noise 165.6 uVrms at slow, hot, high R and C;
-these three stand in `signoff/pending`.
+| row | limit | schematic, earlier run | extracted OTA, this run | at | status on the extracted OTA |
+|---|---|---|---|---|---|
+| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.028498 dB (tt) | -0.027366 dB | tt | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.033 dB (tt) | 27.007 dB | tt | met |
+| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.083909 dB (ff) | -0.085554 dB | ff | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.826 dB (ff) | 23.754 dB | ff | met |
+| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.581 dB (ff wide=1) | 41.533 dB | ff wide=1 | met |
+| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 201.97 MHz (ss wide=1) | 208.21 MHz | ss wide=1 | met |
+| OTA unity-gain frequency, stretch | at least 350 MHz | 201.97 MHz (ss wide=1) | 208.21 MHz | ss wide=1 | missed (stretch) |
+| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 46.252 deg (ff wide=1) | 48.565 deg | ff wide=0 | met |
+| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 55.44 deg (ss wide=1) | 52.811 deg | ss wide=1 | met |
+| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | 3.7261 mV (ss tramp=0.0001) | 4.444 mV | ss tramp=0.0001 | met |
+| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.366 MHz (ss) | 20.477 MHz | ss | met |
+| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 9.7675 MHz (ss) | 9.8118 MHz | ss | met |
+| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 140.02 uVrms (ff) | 143.26 uVrms | ff | met |
+| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc (ss wide=0) | -82.883 dBc | ff wide=1 | met |
+| idle supply power in wide mode, from a transient | at most 12 mW | 10.951 mW (tt) | 11.939 mW | tt | met |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.904 deg (79 of 80 runs) | ss | pending: sample 32 at ss, wide mode, gave no value |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.295 deg (79 of 80 runs) | ss | pending: sample 32 at ss, wide mode, gave no value |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.412 mV (79 of 80 runs) | ss | pending: sample 32 at ss, wide mode, gave no value |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.7473 mV (sigma of 79 runs) | ss | reported (stretch); sample 32 gave no value |
+| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none (-) | none | - | not measured |
+| IM3 of the model's long two-tone record, stretch | at most -60 dBc | none (-) | none | - | not measured (stretch) |
+| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA (ss tramp=1e-07) | 10.707 mA | ff tramp=1e-07 | met |
+| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.089 mA (ss tramp=0.0001 wide=0) | 5.807 mA | ff tramp=1e-07 wide=0 | met |
+| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 3.7261 mV (ss release=1 tramp=1e-07) | 4.444 mV | ss release=1 tramp=1e-07 | met |
+| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -6.7818 mV (ff release=1 tramp=1e-07 wide=0) | -5.4919 mV | ff release=1 tramp=1e-07 wide=0 | met |
+| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 40.363 dB (ff vdd=1.62) | 40.422 dB | ff vdd=1.62 | met |
+| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 39.056 mV (ff wide=1) | 26.89 mV | ff wide=1 | met |
+| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 34.294 dB (ff wide=1) | 32.927 dB | ff wide=1 | met |
+
+The drawn block alone (`signoff run signoff/jb_otacm.toml`, this run): SIGNOFF PASS, with DRC (Magic's
+full rules and the kit's KLayout deck) and LVS clean, the planted layout fault caught, and otacm_ugf, the
+UGF of the extracted block into OTA2's heaviest wide-mode load, 208.7 MHz at ss, 267.4 MHz at tt and
+337.8 MHz at ff (limit 200 MHz; 203.3 MHz at ss on the schematic before the layout). Area 22,711 um2
+(119.6 x 212.0 um outside), extracted wiring capacitance 1,300 fF in all (pex figure
+jb_otacm.wiring_fF; the nets that cost the UGF are in doc/failures.md, L1).
+
+The same benches at the corners beyond the locked three (`make crossings`) were last run on the schematic,
+before the OTA was drawn; they are in `doc/crossings.md`. There the UGF read 199.8 MHz at fast, hot,
+1.62 V, high R and C, the differential phase margin 43.8 deg at fast, cold, low R and C, and the noise
+165.6 uVrms at slow, hot, high R and C; these three stand in `signoff/pending`.
 
 ## 4. Set-up
 
@@ -115,8 +145,8 @@ loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch sampl
 (each block's shortest bench once at the corners beyond the locked three, written to `doc/crossings.md`),
 `make netlist`, `make schematics` and `make layout` (runs `layout/jb_otacm.tcl` in Magic, which writes
 `build/layout/jb_otacm.gds`, then `signoff extract signoff/jb_otacm.toml jb_otacm`, then draws
-`doc/plots/jb_otacm_layout.png` with KLayout's Python module from `$PYTHON_EXE`; the drawing script is
-not written yet). `make filter` writes small plots of the response, the noise density and the output
+`doc/plots/jb_otacm_layout.png` with KLayout's Python module from `$PYTHON_EXE`, or `python3` when that
+is unset; `make test` runs it before the sign-off). `make filter` writes small plots of the response, the noise density and the output
 spectrum into `doc/plots/`.
 
 The OTA's unity-gain frequency is taken open loop: each OTA drives a copy of its own load in the filter

@@ -76,7 +76,7 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 
 | # | what failed | cause | fix |
 |---|---|---|---|
-| L1 | otacm_ugf 194.5 MHz at ss on the first extracted block, against 203.3 MHz on the schematic (`signoff run signoff/jb_otacm.toml`) | the wiring the extraction adds. Removing each net's extracted capacitors in turn from that netlist (otacm deck, ss) gave: x1a/x1b +5.1 MHz (of it, the x1a-x1b coupling of the two C01 MIMs' plate fringe, 38 fF, +2.0), d2a/d2b +2.8, the outputs +1.8, xm +1.1, all of them +6.2. The MIMs' fringe between the plates (19 fF on each C01, 37 fF on each CFF) is real capacitance that the kit's MIM model, area only, leaves out | C01 11.6 um and CFF 17.5 um (from 12 and 18) bring the two capacitances back to their design values (197.9 MHz); the feedforward pull-down MDN 52.8 um and the pull-up MUP 50.4 um (from 46 and 48) raise the mirrors' gain (+4.0 and +5.8 MHz for 10% more width of each, scaled in that netlist). With the drawing of L2: 213.8 MHz at ss, 273.9 at tt, 346.4 at ff, unity-feedback margin 46.1 deg at ss; MCM keeps 51 uA at ss (from 90) |
+| L1 | otacm_ugf 194.5 MHz at ss on the first extracted block, against 203.3 MHz on the schematic (`signoff run signoff/jb_otacm.toml`) | the wiring the extraction adds. Removing each net's extracted capacitors in turn from that netlist (otacm deck, ss) gave: x1a/x1b +5.1 MHz (of it, the x1a-x1b coupling of the two C01 MIMs' plate fringe, 38 fF, +2.0), d2a/d2b +2.8, the outputs +1.8, xm +1.1, all of them +6.2. The MIMs' fringe between the plates (19 fF on each C01, 37 fF on each CFF) is real capacitance that the kit's MIM model, area only, leaves out | C01 11.6 um and CFF 17.5 um (from 12 and 18) bring the two capacitances back to their design values (197.9 MHz); the feedforward pull-down MDN 52.8 um and the pull-up MUP 50.4 um (from 46 and 48) raise the mirrors' gain (+4.0 and +5.8 MHz for 10% more width of each, scaled in that netlist). With the drawing of L2: 213.8 MHz at ss, 273.9 at tt, 346.4 at ff, unity-feedback margin 46.1 deg at ss; MCM keeps 51 uA at ss (from 90), which L9 mends |
 | L2 | The filter's `func` bench at tt took 10 min 49 s on the first extracted block, 2 min 19 s on the schematic | every finger is a transistor in the extracted netlist: 366 per OTA against 43 in the schematic | wider and fewer fingers where matching allows (tails of 15 and 20 um, mirrors of 8 to 8.8 um, loads and the feedforward pair of 10 um), one-finger dummies, no dummies beside the mirrors and the second pair: 187 per OTA |
 | L3 | Magic's full rules: met1.3a (m1 within 0.28 um of large m1) at the ring beside the first pair's and the feedforward pair's dummies | the two rows' dummy straps, each joined to the ring, left a 0.6 um m1 gap along the ring between them | the upper row's dummy strap reaches down into the lower row's |
 | L4 | Magic DRC: m1 minimum area at the second pair's unused gate contacts | a lone L = 0.35 contact pad (0.31 x 0.23 um) is under m1's 0.083 um2 | every row of gate contacts gets its bar, used or not |
@@ -84,4 +84,6 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | L6 | The first script stopped ("wrong # args") at its first port label | the script's own procedure `port` hid Magic's command `port` | the procedure is `pin` |
 | L7 | The planted fault `feedforward_mirror_swapped`, a patch of `cells/jb_ota.sch`, would no longer reach the filter's rows | the filter simulates the extracted block, not the schematic | the patch makes the same slip in the schematic and in the layout script (the two still match in LVS: checked on a patched copy), and the fault's build runs `make netlist layout` |
 | L8 | Magic DRC: m3 spacing in R7 | a drop from R7's upper rail to R8 at x = -1.185 ran 0.24 um beside a drop between R7's rails | those drops moved to x = +-2.0 |
+| L9 | 8 of the 80 mismatch runs at ss gave no figures with MDN at 52.8 um, and 3 of 80 with MDN at 51.75 um and MT2 at 286.2 um (`signoff run signoff/jacbiquad.toml`, extracted block): in each, one OTA's output CM was 35 to 77 mV low and its open-loop copy had no gain | the CM device MCM carries what the pull-ups give beyond the pull-downs, 51 and then 89 uA at ss; with mismatch the difference varied by 38 uA (sigma; 40 samples of the otacm deck at ss on the schematic, whose MCM read 90.7 uA, least 8.1 uA), the same on both outputs (correlation 0.999), so some samples ran MCM dry and the loop lost the common mode. Doubling the area of one part at a time gave its share of that variance: the bias references about 39%, the NMOS mirrors 21%, the tails 19%, the PMOS mirrors 3% | more standing current in MCM and less spread, within the power limit: MT2 300.6 um (+11% over 270) with MT1 144 um (-20%) to pay for it, the NMOS mirrors at L 0.35 (W x 1.4), the bias's references and outputs twice as wide. On the schematic's otacm deck at ss: MCM 121.6 uA, sigma 35.5 uA (3.4 sigma), least of 40 samples 42.6 uA; on the extracted block MCM 119.1 uA at ss, otacm_ugf 208.7 MHz at ss, 267.4 at tt, 337.8 at ff |
+| L10 | Mismatch sample 32 at ss, wide mode, gave no figures: its `ota` run had not finished after 30 minutes (`signoff run signoff/jacbiquad.toml`, extracted block, the sizes of L9); the other 79 of 80 runs met every mismatch row (pm_dm at least 49.9 deg, pm_cm 48.3 deg, output CM within 15.4 mV) | the closed filter with its two open-loop copies has no operating point by Newton's method, gmin or source stepping in that sample: the first run converged only by ngspice's transient fallback, the power-up start that followed did not give Newton a start it converged from, and every analysis of the deck then fell back to the transient op (2.7 minutes each). A start from the fallback's own solution (tried by hand on a copy) converged by gmin stepping at code 8 and failed at code 0 | open, listed pending (mc_pm_dm, mc_pm_cm, mc_vocm) |
 

@@ -48,7 +48,7 @@ doc/plots/%.png: cells/%.sch tools/schematic.tcl $(VENV)/done
 	$(VENV)/bin/python -c "import cairosvg, sys; cairosvg.svg2png(url=sys.argv[1], write_to=sys.argv[2], output_width=1400, background_color='white')" build/plots/$*.svg $@
 
 # ------------------------------------------------------------------
-# layout of the OTA with its common-mode loop (not in make test yet)
+# layout of the OTA with its common-mode loop (make signoff, and so make test, runs it first)
 # ------------------------------------------------------------------
 # layout/jb_otacm.tcl writes build/layout/jb_otacm.gds itself; magic's exit code does not
 # tell a failed script, so the GDS is removed first and must be there afterwards.

@@ -105,6 +105,12 @@ def simulate(folder, name, text):
 # OTA: open loop, loop gains and operating point
 # ------------------------------------------------------------------
 
+def ota_netlists():
+    """The netlists whose subcircuits hold the OTAs: signoff's (the extracted block, or with
+    --schematic the leaves), then the hand-written level of the schematic."""
+    return [environment("netlist"), ROOT / "cells" / "jb_otacm.spice"]
+
+
 def ota(folder):
     wide = int(float(environment("wide", "1")))
     cutoffs, _, _ = search(folder, wide)
@@ -118,8 +124,7 @@ def ota(folder):
         for value in values:
             print(f"{name} = {float(value):.6g}")
     # the drawn block's dummies (drain on source) have no headroom to hold: leave them out
-    paths = [environment("netlist"), ROOT / "cells" / "jb_otacm.spice"]
-    dummies = jbmeas.ota_devices(paths, ("xcore.xota1", "xcore.xota2"), dummies=True)
+    dummies = jbmeas.ota_devices(ota_netlists(), ("xcore.xota1", "xcore.xota2"), dummies=True)
     for name, tag, value in jbmeas.ota_figures(folder, "ota.log", frozenset(device[:21] for device in dummies)):
         if tag:
             print(f"{tag}{name} = {value:.6g}")
@@ -199,7 +204,7 @@ def hd3(folder, output_vppd=0.8):
     wide = int(float(environment("wide", "1")))
     code, gains = chosen_code(folder, wide)
     amplitude = output_vppd / 2 / gains[code]
-    devices = jbmeas.ota_devices([environment("netlist"), ROOT / "cells" / "jb_otacm.spice"], ("xdut.xcore.xota1", "xdut.xcore.xota2"))
+    devices = jbmeas.ota_devices(ota_netlists(), ("xdut.xcore.xota1", "xdut.xcore.xota2"))
     saves = "".join(f".save @{device}[vds] @{device}[vdsat]\n" for device in devices)
     prints = "".join(f"let headroom_{index} = vecmin(abs(@{device}[vds]) - abs(@{device}[vdsat]))\nprint headroom_{index}\n"
                      for index, device in enumerate(devices))

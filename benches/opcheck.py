@@ -5,13 +5,16 @@
 
 ngspice falls back to a transient when Newton's method, gmin and source stepping fail, and the
 state that it reaches can leave a self-biased loop off (doc/failures.md, I4 and I7). signoff only
-notes that fallback; this script fails the run on it ("Transient op started", "... finished"),
-and on a missing log.
+notes that fallback; this script fails the run on it, with the command benches' own check
+(jbmeas.require_true_operating_point), and on a missing log.
 """
 
 import os
 import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import jbmeas  # noqa: E402
 
 
 def main():
@@ -19,8 +22,10 @@ def main():
     if not log.exists():
         print(f"Error: {log} is missing")
         return 1
-    if "transient op" in log.read_text(errors="replace").lower():
-        print(f"Error: {log}: the operating point converged only by ngspice's transient fallback")
+    try:
+        jbmeas.require_true_operating_point(log.read_text(errors="replace"), log)
+    except jbmeas.MeasureError as error:
+        print(f"Error: {error}")
         return 1
     return 0
 

@@ -57,9 +57,9 @@ X2 senn xcmfb_sm sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 
 def test_ota_devices_of_a_flat_extracted_block_leave_the_dummies_out(tmp_path):
     (tmp_path / "extracted.spice").write_text(FLAT)
-    paths = [tmp_path / "extracted.spice", tmp_path / "missing-but-not-read.spice"]
-    assert jbmeas.ota_devices(paths[:1], ("xcore.xota1",)) == ["m.xcore.xota1.x1.msky130_fd_pr__nfet_01v8_lvt"]
-    assert jbmeas.ota_devices(paths[:1], ("xcore.xota1",), dummies=True) == ["m.xcore.xota1.x0.msky130_fd_pr__nfet_01v8_lvt"]
+    paths = [tmp_path / "extracted.spice"]
+    assert jbmeas.ota_devices(paths, ("xcore.xota1",)) == ["m.xcore.xota1.x1.msky130_fd_pr__nfet_01v8_lvt"]
+    assert jbmeas.ota_devices(paths, ("xcore.xota1",), dummies=True) == ["m.xcore.xota1.x0.msky130_fd_pr__nfet_01v8_lvt"]
 
 
 def test_ota_devices_fail_without_the_block(tmp_path):

@@ -75,11 +75,12 @@ filter: netlist venv
 mc: netlist
 	$(SIGNOFF) sim $(CONFIG) ota --corner ss --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD))
 
-# each block's shortest bench once at every crossing, outside CI
-crossings: netlist
-	$(SIGNOFF) sim benches/crossings.toml ota startup trim noise hd3 --corner $(CROSSINGS) --samples 0 \
-	  --out build/signoff/crossings
-	$(PYTHON) tools/crossings.py build/signoff/crossings/spec doc/crossings.md
+# each block's shortest bench once at every crossing, outside CI. signoff sim exits non-zero when
+# a row is missed there; the table is written all the same (it marks the misses), then make fails.
+crossings: netlist layout
+	status=0; $(SIGNOFF) sim benches/crossings.toml ota startup trim noise hd3 --corner $(CROSSINGS) --samples 0 \
+	  --out build/signoff/crossings || status=$$?; \
+	$(PYTHON) tools/crossings.py build/signoff/crossings/spec doc/crossings.md && exit $$status
 
 # ------------------------------------------------------------------
 # tests: the measurements' own, then every configuration as CI runs it

@@ -69,7 +69,9 @@ def simulate(folder, name, text):
 
     Where Newton's method, gmin and source stepping all fail (a few mismatch samples), the first
     run powers the circuit up instead: a transient from 0 V with the fixture's supply ramp, whose
-    last time point is the start for the real deck's own operating point."""
+    last time point is the start for the real deck's own operating point. A deck that declares
+    `.param powerup=0` gets powerup=1 in that transient (the ota deck closes its copies' DC loops
+    fast with it)."""
     if not re.search(r"(?im)^\s*\.?tran\b", text):
         control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b")
         if not control.search(text):
@@ -79,7 +81,10 @@ def simulate(folder, name, text):
         for how, analysis in (("op", "op"), ("power-up", "tran 20n 30u uic")):
             start.unlink(missing_ok=True)
             try:
-                log = run(folder, f"{name}-{how}", control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1))
+                deck = control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1)
+                if how == "power-up":
+                    deck = re.sub(r"(?m)^\.param powerup=0$", ".param powerup=1", deck)
+                log = run(folder, f"{name}-{how}", deck)
                 if how == "op":
                     jbmeas.require_true_operating_point(log, folder / f"{name}-op.sp")
             except jbmeas.MeasureError as error:

@@ -37,16 +37,23 @@ Xprobe2 ox2p ox2n outp outn tian_probe vi={vi*p2} ii={ii*p2} dm={dm}
 * (a) open loop, each OTA into a copy of its load
 * ------------------------------------------------------------------
 Vref vref 0 dc {vdd/2}
+
+* Each copy's DC loop: 1 GH and 1 F leave it open above a millihertz. In the power-up
+* transient (powerup=1, set by benches/jbsearch.py) the loop closes within nanoseconds
+* instead, so that the copies settle with the filter and the end state starts the op
+* (doc/failures.md, L10).
+.param powerup=0
+.param lfb='powerup ? 1n : 1e9' cfb='powerup ? 1f : 1'
 Xolbias mode olvcm olib1a olib2a olib3a olibca olib1b olib2b olib3b olibcb vdda 0 jb_bias
 
 Xol1 olg1p olg1n olx1p olx1n olx1p olx1n olvcm olib1a olib2a olib3a olibca vdda 0 jb_otacm
 Xolnet1 vref vref vref vref olx1p olx1n vref vref vref vref mode t0 t1 t2 t3 vdda 0 jb_ttnet
 Cw_ol1p olx1p 0 30f
 Cw_ol1n olx1n 0 30f
-Lfb1p olx1p olg1n 1e9
-Lfb1n olx1n olg1p 1e9
-Cin1p olg1p olacp 1
-Cin1n olg1n olacn 1
+Lfb1p olx1p olg1n {lfb}
+Lfb1n olx1n olg1p {lfb}
+Cin1p olg1p olacp {cfb}
+Cin1n olg1n olacn {cfb}
 
 Xol2 olg2p olg2n olx2p olx2n olx2p olx2n olvcm olib1b olib2b olib3b olibcb vdda 0 jb_otacm
 Xolnet2 vref vref vref vref vref vref vref vref olx2p olx2n mode t0 t1 t2 t3 vdda 0 jb_ttnet
@@ -54,10 +61,10 @@ Cw_ol2p olx2p 0 30f
 Cw_ol2n olx2n 0 30f
 Cl_ol2p olx2p 0 1p
 Cl_ol2n olx2n 0 1p
-Lfb2p olx2p olg2n 1e9
-Lfb2n olx2n olg2p 1e9
-Cin2p olg2p olacp 1
-Cin2n olg2n olacn 1
+Lfb2p olx2p olg2n {lfb}
+Lfb2n olx2n olg2p {lfb}
+Cin2p olg2p olacp {cfb}
+Cin2n olg2n olacn {cfb}
 
 Volacp olacp 0 dc 0 ac {ol*0.5}
 Volacn olacn 0 dc 0 ac {-ol*0.5}

@@ -58,7 +58,9 @@ the README with the run that made them.
      - high
      - feedforward n-well biased below its source
      - ``ota`` prints vdsat_margin_mv at rest; project row headroom_swing (RV5) over the swing
-     - met: least margin over the swing 39 mV at ff, 84 mV at ss; 9.6 mV at fast, hot, 1.62 V (crossings)
+     - met at the corners: least margin over the swing 39 mV at ff, 84 mV at ss on the schematic, 26.9 mV
+       at ff with the extracted OTA; missed at fast, hot, 1.62 V, low R and C with the extracted OTA,
+       -10.1 mV (crossings; pending)
    * - DR7
      - Bulk-tied switches at the virtual ground barely conduct at ss cold
      - high
@@ -121,7 +123,9 @@ the README with the run that made them.
      - high
      - attempt 2: C01 halves 22 to 12 um and lvt pull-down mirrors; attempt 3 (wider feedforward pair, pull-up ratio 2.4) not taken, since some mismatch samples then found no operating point
      - row ota_ugf at codes 0, 8, 15; ``ugf_trimmed_mhz`` at the corner's code; the crossings table
-     - met at the corners (201.97 MHz worst, ss); 199.8 MHz at fast, hot, 1.62 V, high R and C (pending after three attempts)
+     - met at the corners (201.97 MHz worst, ss, schematic; 208.2 MHz with the extracted OTA) and, with the
+       extracted OTA, at every crossing (205.8 MHz at fast, hot, 1.62 V, high R and C; 199.8 MHz there on
+       the schematic)
    * - RV4
      - Feedforward pair in triode at ff, 1.62 V, 100 C (-39 mV), OTA gain 40.4 dB
      - high
@@ -134,7 +138,8 @@ the README with the run that made them.
      - ``hd3`` prints headroom_mv, the least Vds - Vdsat of any OTA or CMFB device over a whole period of
        the 0.8 Vppd swing
      - project row headroom_swing (>= 0 at every corner, both modes); ``tests/test_jbsearch.py``
-     - met at every corner and crossing
+     - met at every corner; at the crossings on the schematic; missed at fast, hot, 1.62 V, low R and C
+       with the extracted OTA (-10.1 mV, pending)
    * - RV6
      - A dead bias passes the locked start-up row (0.07 mV)
      - high
@@ -220,3 +225,14 @@ the README with the run that made them.
      - the time of CI (``.ci/run``)
      - the whole sign-off of the filter takes about 30 minutes on 8 cores
 
+   * - LY7
+     - One mismatch sample at ss (sample 32, wide mode) had no operating point on the extracted block by
+       Newton, gmin or source stepping, and the power-up start did not help: the open-loop copies' DC loop
+       (1 GH into 1 F) cannot settle in a 30 us transient, so its end state left the copies' inputs at 0 V
+     - high
+     - the ota deck's DC loops close within nanoseconds in the power-up transient (powerup=1), so its end
+       state is a start for Newton's method
+     - ``tests/test_jbsearch.py`` (the power-up deck sets powerup=1 and the real deck starts from its end);
+       rows mc_pm_dm, mc_pm_cm, mc_vocm
+     - sample 32 converged at every code (pm_dm 58.2 deg, pm_cm 59.7 deg, output CM 6.2 mV); the 40
+       samples again in CI

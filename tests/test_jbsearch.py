@@ -118,3 +118,23 @@ def test_a_trim_code_out_of_range_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(jbsearch, "search", lambda folder, wide: ({code: 20e6 for code in range(16)}, {}, ""))
     with pytest.raises(jbmeas.MeasureError, match="no code"):
         jbsearch.chosen_code(tmp_path, 1)
+
+
+def test_a_failed_first_op_powers_up_with_powerup_set_and_starts_from_its_end(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        if name == "ota-op":
+            return "Note: Transient op started\nNote: Transient op finished successfully\n"
+        if name == "ota-power-up":
+            (folder / "ota-op.ic").write_text(".ic v(out) = 0.81\n")
+        return "op done\n"
+
+    monkeypatch.setattr(jbsearch, "run", fake_run)
+    text = "* deck\n.param powerup=0\nL1 a b {powerup ? 1n : 1e9}\n.control\nop\n.endc\n.end\n"
+    jbsearch.simulate(tmp_path, "ota", text)
+    assert ".param powerup=0" in decks["ota-op"]
+    assert ".param powerup=1" in decks["ota-power-up"] and "tran 20n 30u uic" in decks["ota-power-up"]
+    assert ".param powerup=0" in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
+    assert (tmp_path / "ota-op.nodeset").read_text() == ".nodeset v(out) = 0.81\n"

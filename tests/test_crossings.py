@@ -1,0 +1,24 @@
+# ------------------------------------------------------------------
+# test_crossings.py  Known answers for the crossings table's writer
+# ------------------------------------------------------------------
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import crossings  # noqa: E402
+
+
+def test_the_table_names_the_extracted_block_and_the_schematics():
+    cells = {"jb_otacm": "build/layout/jb_otacm.gds", "jb_bias": "", "jb_capbank": ""}
+    assert crossings.netlists(cells) == ("jb_otacm ran as its extracted layout (capacitance only); "
+                                         "jb_bias, jb_capbank from their schematics.")
+
+
+def test_without_a_layout_every_figure_is_the_schematics():
+    assert crossings.netlists({"jb_bias": "", "jb_otacm": ""}) == "Every figure comes from the schematics."
+
+
+def test_the_configuration_lists_every_leaf_block():
+    _, _, cells = crossings.configuration()
+    assert cells["jb_otacm"] and set(cells) >= {"jb_bias", "jb_capbank", "jb_modesw"}

@@ -85,8 +85,10 @@ Two sign-off runs of `signoff run signoff/jacbiquad.toml`, both on this machine 
 Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C). The worst
 figure over every corner, mode and run of each row is shown; tramp is the supply ramp of the start-up
 bench in seconds, release its start with every OTA output at VDD (1) or VSS (-1). With the extracted OTA
-every row is met but the model's, not built yet, and the three mismatch rows, where one of the 80 runs
-(sample 32 at ss, wide mode) finds no operating point (`signoff/pending`; doc/failures.md, L10).
+every row is met but the model's, not built yet. In this run one of the 80 mismatch runs (sample 32 at
+ss, wide mode) found no operating point; after the mend of doc/failures.md, L10, that sample was run again
+alone (`python3 benches/jbsearch.py ota` with its header and netlist from this run's folder) and gave
+every figure. The mismatch rows below are the other 79 runs, with sample 32's figure beside them.
 
 | row | limit | schematic, earlier run | extracted OTA, this run | at | status on the extracted OTA |
 |---|---|---|---|---|---|
@@ -105,10 +107,10 @@ every row is met but the model's, not built yet, and the three mismatch rows, wh
 | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 140.02 uVrms (ff) | 143.26 uVrms | ff | met |
 | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc (ss wide=0) | -82.883 dBc | ff wide=1 | met |
 | idle supply power in wide mode, from a transient | at most 12 mW | 10.951 mW (tt) | 11.939 mW | tt | met |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.904 deg (79 of 80 runs) | ss | pending: sample 32 at ss, wide mode, gave no value |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.295 deg (79 of 80 runs) | ss | pending: sample 32 at ss, wide mode, gave no value |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.412 mV (79 of 80 runs) | ss | pending: sample 32 at ss, wide mode, gave no value |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.7473 mV (sigma of 79 runs) | ss | reported (stretch); sample 32 gave no value |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.904 deg (79 of 80 runs; sample 32 again: 58.2) | ss | met |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.295 deg (79 of 80 runs; sample 32 again: 59.7) | ss | met |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.412 mV (79 of 80 runs; sample 32 again: 6.2) | ss | met |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.7473 mV (sigma of the runs that gave a figure; sample 32 again: 5.75) | ss | reported (stretch) |
 | model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none (-) | none | - | not measured |
 | IM3 of the model's long two-tone record, stretch | at most -60 dBc | none (-) | none | - | not measured (stretch) |
 | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA (ss tramp=1e-07) | 10.707 mA | ff tramp=1e-07 | met |
@@ -126,10 +128,13 @@ UGF of the extracted block into OTA2's heaviest wide-mode load, 208.7 MHz at ss,
 (119.6 x 212.0 um outside), extracted wiring capacitance 1,300 fF in all (pex figure
 jb_otacm.wiring_fF; the nets that cost the UGF are in doc/failures.md, L1).
 
-The same benches at the corners beyond the locked three (`make crossings`) were last run on the schematic,
-before the OTA was drawn; they are in `doc/crossings.md`. There the UGF read 199.8 MHz at fast, hot,
-1.62 V, high R and C, the differential phase margin 43.8 deg at fast, cold, low R and C, and the noise
-165.6 uVrms at slow, hot, high R and C; these three stand in `signoff/pending`.
+The same benches at the corners beyond the locked three (`make crossings`, run in the working copy with
+the extracted OTA and the other blocks from their schematics) are in `doc/crossings.md`. There the UGF
+reads 205.8 MHz at least (fast, hot, 1.62 V, high R and C; 199.8 MHz on the schematic before the layout)
+and the differential phase margin 46.2 deg at least (fast, cold, low R and C; 43.8 deg before), both met
+now. Two rows miss there and stand in `signoff/pending`: the noise, 172.3 uVrms at slow, hot, high R and C
+and 169.5 uVrms at fast, hot, high R and C, and the swing headroom, -10.1 mV at fast, hot, 1.62 V, low R
+and C in wide mode (OTA2's PMOS pull-up).
 
 ## 4. Set-up
 

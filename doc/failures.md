@@ -63,14 +63,15 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | I8 | Magic exited 0 with `layout/jb_otacm.tcl` missing, so `make layout` can't stop on Magic's exit code | `magic -dnull -noconsole` exits 0 when its script can't be read, and after an error in it (a scratch script with an unknown command stopped there, exit 0) | the target removes `build/layout/jb_otacm.gds` first and stops unless the script wrote it again |
 | I9 | `signoff run signoff/jb_otacm.toml` failed otacm_ugf with "jb_bias, jb_otacm has no layout yet", and still named jb_bias once jb_otacm was drawn | signoff judges a row on the schematic while any cell that its bench instantiates has no layout, and the bench's bias was the cell jb_bias with layout "" | jb_bias left the configuration's cells: `benches/otacm.sp` includes the jb_bias schematic's netlist itself, as part of the bench like the network's banks; the row is then judged on the extracted block (SIGNOFF PASS) |
 
-## 5. Crossings (`make crossings`, schematic)
+## 5. Crossings (`make crossings`; X1 to X4 on the schematic, X5 with the extracted OTA)
 
 | # | what failed | cause | fix |
 |---|---|---|---|
 | X1 | `noise` stopped at slow transistors with low R and C, -20 C: no operating point but ngspice's transient fallback | the first operating-point run itself converged only by the fallback, whose node voltages (all near 0 V at time 0) made a useless nodeset; with it the noise analysis's own op also fell back | a first run that needs the fallback counts as failed, so the power-up transient gives the start; the noise analysis's own op gets a 10 GOhm shunt: 113.2 uVrms there |
-| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left |
-| X3 | ota_ugf 199.8 MHz at fast, hot, 1.62 V, high R and C (OTA2, code 15) | high R lowers the constant-gm bias current and high C adds load; the transmission gates added about 2% of load | see the OTA's attempt 3 |
-| X4 | pm_dm 43.8 deg at fast, cold, 1.98 V, low R and C (wide mode) | the fastest devices and the lightest load push the crossover up against the PMOS mirror pole | see the OTA's attempt 3 |
+| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left. With the extracted OTA (`make crossings`, the sizes of L9): 172.3 and 169.5 uVrms there |
+| X3 | ota_ugf 199.8 MHz at fast, hot, 1.62 V, high R and C (OTA2, code 15) | high R lowers the constant-gm bias current and high C adds load; the transmission gates added about 2% of load | see the OTA's attempt 3. With the extracted OTA and the sizes of L1 and L9 (`make crossings`): 205.8 MHz there, met |
+| X4 | pm_dm 43.8 deg at fast, cold, 1.98 V, low R and C (wide mode) | the fastest devices and the lightest load push the crossover up against the PMOS mirror pole | see the OTA's attempt 3. With the extracted OTA and the sizes of L1 and L9 (`make crossings`): 46.2 deg there, met |
+| X5 | headroom_swing -10.1 mV at fast, hot (100 C), 1.62 V, low R and C, wide mode (`make crossings`, extracted OTA); 9.6 mV there on the schematic before the layout | OTA2's PMOS pull-up MUP on oxp comes 10 mV short of Vdsat at its least point over the 0.8 Vppd, 1 MHz period: the lowest supply with the hottest, fastest devices | open, listed pending; no attempt yet |
 
 ## 6. Layout (`jb_otacm`, `layout/jb_otacm.tcl`)
 
@@ -85,5 +86,5 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | L7 | The planted fault `feedforward_mirror_swapped`, a patch of `cells/jb_ota.sch`, would no longer reach the filter's rows | the filter simulates the extracted block, not the schematic | the patch makes the same slip in the schematic and in the layout script (the two still match in LVS: checked on a patched copy), and the fault's build runs `make netlist layout` |
 | L8 | Magic DRC: m3 spacing in R7 | a drop from R7's upper rail to R8 at x = -1.185 ran 0.24 um beside a drop between R7's rails | those drops moved to x = +-2.0 |
 | L9 | 8 of the 80 mismatch runs at ss gave no figures with MDN at 52.8 um, and 3 of 80 with MDN at 51.75 um and MT2 at 286.2 um (`signoff run signoff/jacbiquad.toml`, extracted block): in each, one OTA's output CM was 35 to 77 mV low and its open-loop copy had no gain | the CM device MCM carries what the pull-ups give beyond the pull-downs, 51 and then 89 uA at ss; with mismatch the difference varied by 38 uA (sigma; 40 samples of the otacm deck at ss on the schematic, whose MCM read 90.7 uA, least 8.1 uA), the same on both outputs (correlation 0.999), so some samples ran MCM dry and the loop lost the common mode. Doubling the area of one part at a time gave its share of that variance: the bias references about 39%, the NMOS mirrors 21%, the tails 19%, the PMOS mirrors 3% | more standing current in MCM and less spread, within the power limit: MT2 300.6 um (+11% over 270) with MT1 144 um (-20%) to pay for it, the NMOS mirrors at L 0.35 (W x 1.4), the bias's references and outputs twice as wide. On the schematic's otacm deck at ss: MCM 121.6 uA, sigma 35.5 uA (3.4 sigma), least of 40 samples 42.6 uA; on the extracted block MCM 119.1 uA at ss, otacm_ugf 208.7 MHz at ss, 267.4 at tt, 337.8 at ff |
-| L10 | Mismatch sample 32 at ss, wide mode, gave no figures: its `ota` run had not finished after 30 minutes (`signoff run signoff/jacbiquad.toml`, extracted block, the sizes of L9); the other 79 of 80 runs met every mismatch row (pm_dm at least 49.9 deg, pm_cm 48.3 deg, output CM within 15.4 mV) | the closed filter with its two open-loop copies has no operating point by Newton's method, gmin or source stepping in that sample: the first run converged only by ngspice's transient fallback, the power-up start that followed did not give Newton a start it converged from, and every analysis of the deck then fell back to the transient op (2.7 minutes each). A start from the fallback's own solution (tried by hand on a copy) converged by gmin stepping at code 8 and failed at code 0 | open, listed pending (mc_pm_dm, mc_pm_cm, mc_vocm) |
+| L10 | Mismatch sample 32 at ss, wide mode, gave no figures: its `ota` run had not finished after 30 minutes (`signoff run signoff/jacbiquad.toml`, extracted block, the sizes of L9); the other 79 of 80 runs met every mismatch row (pm_dm at least 49.9 deg, pm_cm 48.3 deg, output CM within 15.4 mV) | the closed filter with its two open-loop copies has no operating point by Newton's method, gmin or source stepping in that sample: the first run converged only by ngspice's transient fallback, the power-up start that followed did not give Newton a start it converged from, and every analysis of the deck then fell back to the transient op (2.7 minutes each). A start from the fallback's own solution (tried by hand on a copy) converged by gmin stepping at code 8 and failed at code 0. Attempt 1, on a copy of that sample's deck: the closed filter alone, and each open-loop copy alone, converged by source stepping; together they did not, with itl1 500 or 2000, gminsteps 100 or srcsteps 100. The power-up transient could not help the copies: their DC loop (1 GH into 1 F) holds each copy's inputs at 0 V for the whole 30 us, so its end state was far from the copies' operating point | the ota deck's DC loops take `lfb` and `cfb`, 1 GH and 1 F as before, and 1 nH and 1 fF when benches/jbsearch.py sets powerup=1 for the power-up transient: the copies then settle with the filter, and Newton's method converged from that end state, at once and at every code. Sample 32 at ss, wide mode, then gave every figure (`python3 benches/jbsearch.py ota` with that sample's header and netlist from the sign-off run's folder, 8.4 minutes): pm_dm 58.2 deg, pm_cm 59.7 deg, output CM within 6.2 mV |
 

@@ -234,5 +234,6 @@ the README with the run that made them.
        state is a start for Newton's method
      - ``tests/test_jbsearch.py`` (the power-up deck sets powerup=1 and the real deck starts from its end);
        rows mc_pm_dm, mc_pm_cm, mc_vocm
-     - sample 32 converged at every code (pm_dm 58.2 deg, pm_cm 59.7 deg, output CM 6.2 mV); the 40
-       samples again in CI
+     - sample 32 converged at every code (pm_dm 58.2 deg, pm_cm 59.7 deg, output CM 6.2 mV); in the
+       next whole sign-off (``.ci/run`` on a clean clone) all 80 mismatch runs at ss gave figures and met
+       their rows (pm_dm 49.9 deg, pm_cm 48.3 deg, output CM 15.4 mV at worst)

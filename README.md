@@ -86,9 +86,10 @@ Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, 
 figure over every corner, mode and run of each row is shown; tramp is the supply ramp of the start-up
 bench in seconds, release its start with every OTA output at VDD (1) or VSS (-1). With the extracted OTA
 every row is met but the model's, not built yet. In this run one of the 80 mismatch runs (sample 32 at
-ss, wide mode) found no operating point; after the mend of doc/failures.md, L10, that sample was run again
-alone (`python3 benches/jbsearch.py ota` with its header and netlist from this run's folder) and gave
-every figure. The mismatch rows below are the other 79 runs, with sample 32's figure beside them.
+ss, wide mode) found no operating point. After the mend of doc/failures.md, L10, the whole sign-off ran
+again (`.ci/run` on a clean clone, the same sources and that mend): all 80 mismatch runs gave figures,
+and every other row's worst figure and corner were equal to this run's. The four mismatch rows below
+come from that later run.
 
 | row | limit | schematic, earlier run | extracted OTA, this run | at | status on the extracted OTA |
 |---|---|---|---|---|---|
@@ -107,10 +108,10 @@ every figure. The mismatch rows below are the other 79 runs, with sample 32's fi
 | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 140.02 uVrms (ff) | 143.26 uVrms | ff | met |
 | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc (ss wide=0) | -82.883 dBc | ff wide=1 | met |
 | idle supply power in wide mode, from a transient | at most 12 mW | 10.951 mW (tt) | 11.939 mW | tt | met |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.904 deg (79 of 80 runs; sample 32 again: 58.2) | ss | met |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.295 deg (79 of 80 runs; sample 32 again: 59.7) | ss | met |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.412 mV (79 of 80 runs; sample 32 again: 6.2) | ss | met |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.7473 mV (sigma of the runs that gave a figure; sample 32 again: 5.75) | ss | reported (stretch) |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.904 deg (80 of 80 runs) | ss wide=1 sample 11 | met |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.295 deg (80 of 80 runs) | ss wide=1 sample 35 | met |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.412 mV (80 of 80 runs) | ss wide=1 sample 16 | met |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.716 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
 | model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none (-) | none | - | not measured |
 | IM3 of the model's long two-tone record, stretch | at most -60 dBc | none (-) | none | - | not measured (stretch) |
 | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA (ss tramp=1e-07) | 10.707 mA | ff tramp=1e-07 | met |

@@ -25,7 +25,7 @@ CROSSINGS := ss_hot,ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
 WIDE      = $(if $(filter narrow,$(MODE)),0,1)
 CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all netlist schematics layout ota filter mc crossings test pytest signoff venv clean
+.PHONY: all netlist schematics layout ota filter mc crossings test pytest signoff cost venv clean
 
 all: netlist
 
@@ -103,6 +103,10 @@ signoff: netlist layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# seconds each bench took in the last sign-off runs, from their run folders
+cost:
+	$(PYTHON) tools/cost.py build/signoff/jacbiquad build/signoff/jb_otacm
 
 clean:
 	rm -rf build

@@ -4,23 +4,26 @@
 * ------------------------------------------------------------------
 * benches/jbsearch.py sets the trim code and the source amplitude (for 0.8 Vppd
 * at the output), adds a .save of Vds and Vdsat of every OTA and CMFB device,
-* and takes the tones of the last microsecond (one whole period) by product
-* integrals, and the least Vds - Vdsat over the same period.
+* runs the deck from an operating point found by a first run, and takes the
+* tones of the last microsecond (one whole period) by product integrals, and
+* the least Vds - Vdsat over the same period.
 
 .include ../cells/jb_filter.spice
 .include fixture.spice
 
-.param wide=1 trim=8 tramp=1u amplitude=0.4
+.param wide=1 trim=8 tramp=1u amplitude=0.4 step=500p
+.param settled=1
 
-Xdut inp inn outp outn mode t0 t1 t2 t3 vdda 0 jb_filter
-
-* 1 MHz from 1.5 us, settled by 3.4 us
-Vsig s 0 dc 0 SIN(0 {amplitude} 1meg 1.5u)
+* 1 MHz from the operating point at t = 0; the record's last microsecond
+* starts 1 us later, over 40 time constants of the narrow mode's poles
+Vsig s 0 dc 0 SIN(0 {amplitude} 1meg 0)
 Ehp sigp 0 s 0 0.5
 Ehn sign 0 s 0 -0.5
 
+Xdut inp inn outp outn mode t0 t1 t2 t3 vdda 0 jb_filter
+
 .save v(outp) v(outn)
-.tran 50p 4.5u 3.4u 50p
+.tran {step} 2u 0.9u {step}
 
 .control
 run

@@ -292,22 +292,25 @@ def swing_headroom(log, devices):
     return min(margins)
 
 
-def ota_figures(folder, log_name, skip=frozenset()):
-    """Open-loop gain and UGF, and each loop's margin, per OTA and code, from the ota deck's files;
-    and the headroom of the closed filter's operating point, from its log (whose operating point
-    the caller, jbsearch.simulate, has already held to Newton's method)."""
+def ota_figures(folder, log_name, skip=frozenset(), open_loop=True):
+    """Each loop's margin per OTA and code, from the ota deck's files, with open_loop the open-loop
+    gain and UGF from the openloop deck's; and the headroom of the closed filter's operating point,
+    from its log (whose operating point the caller, jbsearch.simulate, has already held to Newton's
+    method)."""
     log = folder / log_name
     if not log.exists():
         raise MeasureError(f"{log} is missing")
     figures = [("vdsat_margin_mv", "", 1000 * headroom(log.read_text(), skip))]
-    frequency, gains = read_complex(folder / "ol-trimmed.txt", 2)
-    for ota, gain in enumerate(gains, 1):
-        figures.append(("ugf_trimmed_mhz", f"ota{ota}_", crossing(frequency, np.abs(gain), 1.0) / 1e6))
-    for code in CODES:
-        frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)
+    if open_loop:
+        frequency, gains = read_complex(folder / "ol-trimmed.txt", 2)
         for ota, gain in enumerate(gains, 1):
-            tag = f"ota{ota}_code{code}_"
-            figures += [("gain_db", tag, db(gain[0])), ("ugf_mhz", tag, crossing(frequency, np.abs(gain), 1.0) / 1e6)]
+            figures.append(("ugf_trimmed_mhz", f"ota{ota}_", crossing(frequency, np.abs(gain), 1.0) / 1e6))
+    for code in CODES:
+        if open_loop:
+            frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)
+            for ota, gain in enumerate(gains, 1):
+                tag = f"ota{ota}_code{code}_"
+                figures += [("gain_db", tag, db(gain[0])), ("ugf_mhz", tag, crossing(frequency, np.abs(gain), 1.0) / 1e6)]
         for ota in (1, 2):
             tag = f"ota{ota}_code{code}_"
             for dm, kind in ((1, "dm"), (0, "cm")):

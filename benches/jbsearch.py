@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 """Command benches of jacbiquad: `python3 benches/jbsearch.py ota|trim|noise|hd3`.
 
-Each runs the plain decks of benches/ (ota.sp, trim.sp, noise.sp, hd3.sp) in $SIGNOFF_DIR,
-with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, and prints figures.
-The trim search sweeps every code in one ngspice process (alterparam and reset), so a
+Each runs the plain decks of benches/ (ota.sp, openloop.sp, trim.sp, noise.sp, hd3.sp) in
+$SIGNOFF_DIR, with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, and prints
+figures.
+The trim search sweeps every code in one ngspice process (`alter` on the pin sources), so a
 mismatch sample keeps its draw across the codes.
 
 Newton's method alone does not find the whole filter's operating point at every corner,
@@ -64,15 +65,18 @@ def run(folder, name, text):
     return log
 
 
-def simulate(folder, name, text):
-    """Run a deck; one with no transient starts from the operating point that a first run found.
+def simulate(folder, name, text, first_op=None):
+    """Run a deck; one with no transient (or with first_op) starts from the operating point that a
+    first run found.
 
     Where Newton's method, gmin and source stepping all fail (a few mismatch samples), the first
     run powers the circuit up instead: a transient from 0 V with the fixture's supply ramp, whose
-    last time point is the start for the real deck's own operating point. A deck that declares
-    `.param powerup=0` gets powerup=1 in that transient (the ota deck closes its copies' DC loops
-    fast with it)."""
-    if not re.search(r"(?im)^\s*\.?tran\b", text):
+    last time point is the start for the real deck's own operating point. That transient sets
+    powerup=1 (the openloop deck then closes its copies' DC loops fast) and settled=0 (every
+    source ramps, whatever the deck holds)."""
+    if first_op is None:
+        first_op = not re.search(r"(?im)^\s*\.?tran\b", text)
+    if first_op:
         control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b")
         if not control.search(text):
             raise jbmeas.MeasureError(f"the deck {name} has no .control block")
@@ -83,7 +87,7 @@ def simulate(folder, name, text):
             try:
                 deck = control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1)
                 if how == "power-up":
-                    deck = re.sub(r"(?m)^\.param powerup=0$", ".param powerup=1", deck)
+                    deck = control.sub(lambda match: ".param powerup=1\n.param settled=0\n" + match[0], deck, count=1)
                 log = run(folder, f"{name}-{how}", deck)
                 if how == "op":
                     jbmeas.require_true_operating_point(log, folder / f"{name}-op.sp")
@@ -97,7 +101,7 @@ def simulate(folder, name, text):
         else:
             raise jbmeas.MeasureError(f"no operating point for {name}: " + "; ".join(failures))
         for failure in failures:
-            print(f"note: {name}: the first operating point run failed ({failure}); started from a power-up transient", file=sys.stderr)
+            print(f"note: {name}: the first operating-point run failed ({failure}); started from a power-up transient", file=sys.stderr)
         nodes = [line.replace(".ic ", ".nodeset ", 1) for line in start.read_text().splitlines() if line.startswith(".ic ")]
         (folder / f"{name}-op.nodeset").write_text("\n".join(nodes) + "\n")
         text = control.sub(lambda match: f".include {name}-op.nodeset\n" + match[0], text, count=1)
@@ -117,20 +121,26 @@ def ota_netlists():
 
 
 def ota(folder):
+    """A mismatch sample (SIGNOFF_SEED set) is judged on its loops, output CM and offset alone,
+    so it runs ota.sp only; a corner's own run adds the trim search and the open-loop deck."""
     wide = int(float(environment("wide", "1")))
-    cutoffs, _, _ = search(folder, wide)
-    trimmed = jbmeas.best_code(cutoffs, TARGET_HZ[wide])
-    log = simulate(folder, "ota", deck("ota", wide=wide, trimmed=trimmed))
-    print(f"code = {trimmed}")
+    sample = environment("seed", "") != ""
+    log = simulate(folder, "ota", deck("ota", wide=wide))
     for name in ("vocm_err_mv", "offset_mv"):
         values = re.findall(rf"(?m)^{name} = (\S+)", log)
         if not values:
             raise jbmeas.MeasureError(f"the ota run printed no {name}")
         for value in values:
             print(f"{name} = {float(value):.6g}")
+    if not sample:
+        cutoffs, _, _ = search(folder, wide)
+        trimmed = jbmeas.best_code(cutoffs, TARGET_HZ[wide])
+        simulate(folder, "openloop", deck("openloop", wide=wide, trimmed=trimmed))
+        print(f"code = {trimmed}")
     # the drawn block's dummies (drain on source) have no headroom to hold: leave them out
     dummies = jbmeas.ota_devices(ota_netlists(), ("xcore.xota1", "xcore.xota2"), dummies=True)
-    for name, tag, value in jbmeas.ota_figures(folder, "ota.log", frozenset(device[:21] for device in dummies)):
+    skip = frozenset(device[:21] for device in dummies)
+    for name, tag, value in jbmeas.ota_figures(folder, "ota.log", skip, open_loop=not sample):
         if tag:
             print(f"{tag}{name} = {value:.6g}")
         print(f"{name} = {value:.6g}")
@@ -215,7 +225,7 @@ def hd3(folder, output_vppd=0.8):
                      for index, device in enumerate(devices))
     text = deck("hd3", wide=wide, trim=code, amplitude=f"{amplitude:.6g}")
     text = text.replace("\n.tran", "\n" + saves + ".tran", 1).replace("\n.endc", "\n" + prints + ".endc", 1)
-    log = simulate(folder, "hd3", text)
+    log = simulate(folder, "hd3", text, first_op=True)
     time, (output,) = jbmeas.read_wave(folder / "hd3-wave.txt", 1)
     value, swing = jbmeas.hd3_figure(time, output, 1e6, time[-1] - 1e-6, time[-1])
     worst, device = jbmeas.swing_headroom(log, devices)

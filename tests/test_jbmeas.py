@@ -84,6 +84,30 @@ def test_ota_post_fails_without_its_files(tmp_path):
         jbmeas.ota_figures(tmp_path, "ota.log")
 
 
+def test_a_sample_reads_its_loops_without_the_open_loop_files(tmp_path):
+    """A mismatch sample runs ota.sp alone: its figures come from the loops and the operating
+    point, and the same folder read as a corner's run fails on the missing open-loop files."""
+    (tmp_path / "ota.log").write_text("device m.xcore.xota1.x1 m.xcore.xota2.x1\nvds 0.5 -0.4\nvdsat 0.1 0.2\n")
+    frequency = np.logspace(4, 9.5, 300)
+    for code in jbmeas.CODES:
+        for ota, scale in ((1, 1.0), (2, 0.5)):
+            for dm in (1, 0):
+                ratio = 2 * scale * two_pole(frequency) + 1
+                table = np.column_stack([frequency, ratio.real, ratio.imag])
+                for kind in ("tv", "ti"):
+                    np.savetxt(tmp_path / f"{kind}-{code}-{ota}-{dm}.txt", table)
+    figures = {(tag, name): value for name, tag, value in jbmeas.ota_figures(tmp_path, "ota.log", open_loop=False)}
+    assert figures[("", "vdsat_margin_mv")] == pytest.approx(200)
+    assert not [name for _, name in figures if "gain_db" in name or "ugf" in name]
+    for ota, scale in ((1, 1.0), (2, 0.5)):
+        _, margin, low, _ = jbmeas.loop_margin(frequency, scale * two_pole(frequency))
+        assert figures[(f"ota{ota}_code15_", "pm_cm_deg")] == pytest.approx(margin)
+        assert figures[(f"ota{ota}_code0_", "dm_loop_db")] == pytest.approx(low)
+    assert figures[("ota2_code8_", "pm_dm_deg")] > figures[("ota1_code8_", "pm_dm_deg")]
+    with pytest.raises(jbmeas.MeasureError, match="ol-trimmed.txt is missing"):
+        jbmeas.ota_figures(tmp_path, "ota.log")
+
+
 # loops
 
 def two_pole(frequency):

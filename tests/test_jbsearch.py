@@ -135,6 +135,27 @@ def test_a_failed_first_op_powers_up_with_powerup_set_and_starts_from_its_end(mo
     text = "* deck\n.param powerup=0\nL1 a b {powerup ? 1n : 1e9}\n.control\nop\n.endc\n.end\n"
     jbsearch.simulate(tmp_path, "ota", text)
     assert ".param powerup=0" in decks["ota-op"]
-    assert ".param powerup=1" in decks["ota-power-up"] and "tran 20n 30u uic" in decks["ota-power-up"]
+    assert ".param powerup=1\n.param settled=0\n.control" in decks["ota-power-up"]
+    assert "tran 20n 30u uic" in decks["ota-power-up"]
     assert ".param powerup=0" in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
     assert (tmp_path / "ota-op.nodeset").read_text() == ".nodeset v(out) = 0.81\n"
+
+
+def test_a_transient_deck_starts_from_the_operating_point_only_when_asked(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        if name == "hd3-op":
+            (folder / "hd3-op.ic").write_text(".ic v(out) = 0.9\n")
+        return "done\n"
+
+    monkeypatch.setattr(jbsearch, "run", fake_run)
+    text = "* deck\n.param settled=1\n.tran 200p 2u\n.control\nrun\n.endc\n.end\n"
+    jbsearch.simulate(tmp_path, "hd3", text)
+    assert list(decks) == ["hd3"]
+    decks.clear()
+    jbsearch.simulate(tmp_path, "hd3", text, first_op=True)
+    assert list(decks) == ["hd3-op", "hd3"]
+    assert "\nop\nwrnodev hd3-op.ic\n" in decks["hd3-op"]
+    assert ".include hd3-op.nodeset\n.control\nrun\n" in decks["hd3"]

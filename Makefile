@@ -63,16 +63,16 @@ layout: netlist
 	$(PYTHON_EXE) tools/layout_png.py build/layout/jb_otacm.gds doc/plots/jb_otacm_layout.png
 
 # ------------------------------------------------------------------
-# benches
+# benches (each simulates the drawn OTA as extracted, so it draws it first)
 # ------------------------------------------------------------------
-ota: netlist
+ota: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ota --corner $(CORNER) $(CONDITION) --samples 0
 
-filter: netlist venv
+filter: netlist layout venv
 	$(SIGNOFF) sim $(CONFIG) trim noise hd3 --corner $(CORNER) --at wide=$(WIDE) --at trim=$(TRIM) $(CONDITION) --samples 0
 	$(VENV)/bin/python tools/plots.py build/signoff/jacbiquad.sim.trim+noise+hd3/spec doc/plots
 
-mc: netlist
+mc: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ota --corner ss --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD))
 
 # each block's shortest bench once at every crossing, outside CI. signoff sim exits non-zero when

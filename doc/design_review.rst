@@ -8,10 +8,11 @@ jacbiquad design review
 The plan was reviewed before circuits were drawn by reading the requirements and the plan and working
 concrete cases through them (DR1 to DR11). A second review of the plan found R1 and R2, and a review of
 the netlists and benches of the first transistor-level filter found RV1 to RV11. Drawing the OTA with its
-common-mode loop and putting the extracted block back into the filter found LY1 to LY6. The table below
-keeps every finding with its failing case, its fix, the row, run or test that guards it, and its status
-(on the schematic for DR, R and RV; on the filter with the extracted block for LY). Figures are quoted in
-the README with the run that made them.
+common-mode loop and putting the extracted block back into the filter found LY1 to LY7, and a review of
+that filter and its CI run found RV12 to RV19, of which RV19 (the cost of the sign-off) is in the table so
+far. The table below keeps every finding with its failing case, its fix, the row, run or test that guards
+it, and its status (on the schematic for DR, R and RV1 to RV11; on the filter with the extracted block for
+LY and RV19). Figures are quoted in the README with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +224,7 @@ the README with the run that made them.
      - medium
      - wider and fewer fingers where matching allows, one-finger dummies: 187 per OTA
      - the time of CI (``.ci/run``)
-     - the whole sign-off of the filter takes about 30 minutes on 8 cores
+     - the whole sign-off of the filter then took about 30 minutes on 8 cores; see RV19
 
    * - LY7
      - One mismatch sample at ss (sample 32, wide mode) had no operating point on the extracted block by
@@ -237,3 +238,14 @@ the README with the run that made them.
      - sample 32 converged at every code (pm_dm 58.2 deg, pm_cm 59.7 deg, output CM 6.2 mV); in the
        next whole sign-off (``.ci/run`` on a clean clone) all 80 mismatch runs at ss gave figures and met
        their rows (pm_dm 49.9 deg, pm_cm 48.3 deg, output CM 15.4 mV at worst)
+   * - RV19
+     - The whole CI took 80.6 minutes real and 588 CPU-minutes on 8 cores: 80 mismatch runs of the whole
+       ``ota`` deck on the extracted OTA at about 4 CPU-minutes each, every analysis parsing the netlist
+       again, and 90,000-step transients; CI's limit is 120 minutes and a machine may have 2 cores
+     - high
+     - codes and probe injections set by ``alter`` with no reset; the open-loop copies in a deck of their
+       own; a mismatch sample runs only the loop deck, which its rows read; ``hd3`` from the operating
+       point at 500 ps, ``func`` at 100 ps
+     - ``time bash .ci/run`` on a clean clone; ``make cost`` (printed by CI); the lean samples against the
+       former deck on 5 samples a mode (jacbiquad design failures, section 4.1)
+     - STATUS

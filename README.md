@@ -78,49 +78,48 @@ Two sign-off runs of `signoff run signoff/jacbiquad.toml`, both on this machine 
   by `.ci/run` on a clean clone.
 - **extracted OTA, this run**: `jb_otacm` drawn (`make layout`) and extracted, capacitance only, in place
   of its two leaves; `jb_bias`, `jb_capbank` and `jb_modesw` still from their schematics, the network's
-  routing beyond the OTAs still estimated (`jb_core`). Run in the working copy with the committed sources.
-  signoff words every row "on the schematic" while any block of the bench has no layout: here that is the
-  bias, the banks and the switches, not the OTA.
+  routing beyond the OTAs still estimated (`jb_core`). Run by `.ci/run` on a clean clone of the sources
+  with the faster benches of section 4 (the cost table there is this run's). signoff words every row "on
+  the schematic" while any block of the bench has no layout: here that is the bias, the banks and the
+  switches, not the OTA.
 
 Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C). The worst
 figure over every corner, mode and run of each row is shown; tramp is the supply ramp of the start-up
 bench in seconds, release its start with every OTA output at VDD (1) or VSS (-1). With the extracted OTA
-every row is met but the model's, not built yet. In this run one of the 80 mismatch runs (sample 32 at
-ss, wide mode) found no operating point. After the mend of doc/failures.md, L10, the whole sign-off ran
-again (`.ci/run` on a clean clone, the same sources and that mend): all 80 mismatch runs gave figures,
-and every other row's worst figure and corner were equal to this run's. The four mismatch rows below
-come from that later run.
+every row is met but the model's, not built yet, and all 80 mismatch runs gave figures. Against the former
+benches' run on the same circuit no worst figure moved by more than 0.21 dB (cm_loop_gain, 33.131
+against 32.927 dB), 0.1 deg, 0.3 MHz or 0.06 mV; doc/failures.md, section 4.1, gives the causes.
 
 | row | limit | schematic, earlier run | extracted OTA, this run | at | status on the extracted OTA |
 |---|---|---|---|---|---|
 | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.028498 dB (tt) | -0.027366 dB | tt | met |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.033 dB (tt) | 27.007 dB | tt | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.033 dB (tt) | 27.01 dB | tt | met |
 | passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.083909 dB (ff) | -0.085554 dB | ff | met |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.826 dB (ff) | 23.754 dB | ff | met |
-| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.581 dB (ff wide=1) | 41.533 dB | ff wide=1 | met |
-| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 201.97 MHz (ss wide=1) | 208.21 MHz | ss wide=1 | met |
-| OTA unity-gain frequency, stretch | at least 350 MHz | 201.97 MHz (ss wide=1) | 208.21 MHz | ss wide=1 | missed (stretch) |
-| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 46.252 deg (ff wide=1) | 48.565 deg | ff wide=0 | met |
-| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 55.44 deg (ss wide=1) | 52.811 deg | ss wide=1 | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.826 dB (ff) | 23.757 dB | ff | met |
+| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.581 dB (ff wide=1) | 41.558 dB | ff wide=1 | met |
+| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 201.97 MHz (ss wide=1) | 208.5 MHz | ss wide=1 | met |
+| OTA unity-gain frequency, stretch | at least 350 MHz | 201.97 MHz (ss wide=1) | 208.5 MHz | ss wide=1 | missed (stretch) |
+| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 46.252 deg (ff wide=1) | 48.549 deg | ff wide=0 | met |
+| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 55.44 deg (ss wide=1) | 52.904 deg | ss wide=1 | met |
 | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | 3.7261 mV (ss tramp=0.0001) | 4.444 mV | ss tramp=0.0001 | met |
 | wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.366 MHz (ss) | 20.477 MHz | ss | met |
 | narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 9.7675 MHz (ss) | 9.8118 MHz | ss | met |
 | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 140.02 uVrms (ff) | 143.26 uVrms | ff | met |
-| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc (ss wide=0) | -82.883 dBc | ff wide=1 | met |
+| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.74 dBc (ss wide=0) | -82.812 dBc | ff wide=1 | met |
 | idle supply power in wide mode, from a transient | at most 12 mW | 10.951 mW (tt) | 11.939 mW | tt | met |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.904 deg (80 of 80 runs) | ss wide=1 sample 11 | met |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.295 deg (80 of 80 runs) | ss wide=1 sample 35 | met |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.412 mV (80 of 80 runs) | ss wide=1 sample 16 | met |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.716 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 50.799 deg (ss wide=1 sample 3) | 49.877 deg (80 of 80 runs) | ss wide=1 sample 11 | met |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.362 deg (80 of 80 runs) | ss wide=1 sample 35 | met |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.358 mV (80 of 80 runs) | ss wide=1 sample 16 | met |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.7168 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
 | model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none (-) | none | - | not measured |
 | IM3 of the model's long two-tone record, stretch | at most -60 dBc | none (-) | none | - | not measured (stretch) |
 | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA (ss tramp=1e-07) | 10.707 mA | ff tramp=1e-07 | met |
 | settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.089 mA (ss tramp=0.0001 wide=0) | 5.807 mA | ff tramp=1e-07 wide=0 | met |
 | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 3.7261 mV (ss release=1 tramp=1e-07) | 4.444 mV | ss release=1 tramp=1e-07 | met |
 | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -6.7818 mV (ff release=1 tramp=1e-07 wide=0) | -5.4919 mV | ff release=1 tramp=1e-07 wide=0 | met |
-| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 40.363 dB (ff vdd=1.62) | 40.422 dB | ff vdd=1.62 | met |
+| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 40.363 dB (ff vdd=1.62) | 40.47 dB | ff vdd=1.62 | met |
 | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 39.056 mV (ff wide=1) | 26.89 mV | ff wide=1 | met |
-| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 34.294 dB (ff wide=1) | 32.927 dB | ff wide=1 | met |
+| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 34.294 dB (ff wide=1) | 33.131 dB | ff wide=1 | met |
 
 The drawn block alone (`signoff run signoff/jb_otacm.toml`, this run): SIGNOFF PASS, with DRC (Magic's
 full rules and the kit's KLayout deck) and LVS clean, the planted layout fault caught, and otacm_ugf, the
@@ -130,12 +129,13 @@ UGF of the extracted block into OTA2's heaviest wide-mode load, 208.7 MHz at ss,
 jb_otacm.wiring_fF; the nets that cost the UGF are in doc/failures.md, L1).
 
 The same benches at the corners beyond the locked three (`make crossings`, run in the working copy with
-the extracted OTA and the other blocks from their schematics) are in `doc/crossings.md`. There the UGF
-reads 205.8 MHz at least (fast, hot, 1.62 V, high R and C; 199.8 MHz on the schematic before the layout)
-and the differential phase margin 46.2 deg at least (fast, cold, low R and C; 43.8 deg before), both met
-now. Two rows miss there and stand in `signoff/pending`: the noise, 172.3 uVrms at slow, hot, high R and C
-and 169.5 uVrms at fast, hot, high R and C, and the swing headroom, -10.1 mV at fast, hot, 1.62 V, low R
-and C in wide mode (OTA2's PMOS pull-up).
+the extracted OTA, the other blocks from their schematics and the faster benches of section 4; 4 min 16 s
+real on 8 cores) are in `doc/crossings.md`. There the UGF reads 206.1 MHz at least (fast, hot, 1.62 V,
+high R and C; 199.8 MHz on the schematic before the layout) and the differential phase margin 46.15 deg
+at least (fast, cold, low R and C; 43.8 deg before), both met. Two rows miss there and stand in
+`signoff/pending`: the noise, 172.3 uVrms at slow, hot, high R and C and 169.5 uVrms at fast, hot, high R
+and C, and the swing headroom, -10.1 mV at fast, hot, 1.62 V, low R and C in wide mode (OTA2's PMOS
+pull-up).
 
 ## 4. Set-up
 
@@ -152,15 +152,61 @@ loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch sampl
 `make netlist`, `make schematics` and `make layout` (runs `layout/jb_otacm.tcl` in Magic, which writes
 `build/layout/jb_otacm.gds`, then `signoff extract signoff/jb_otacm.toml jb_otacm`, then draws
 `doc/plots/jb_otacm_layout.png` with KLayout's Python module from `$PYTHON_EXE`, or `python3` when that
-is unset; `make test` runs it before the sign-off). `make filter` writes small plots of the response, the noise density and the output
-spectrum into `doc/plots/`.
+is unset; `make ota`, `make filter`, `make mc` and `make test` run it first, since their benches simulate
+the extracted block). `make filter` writes small plots of the response, the noise density and the output
+spectrum into `doc/plots/`; on a clean clone with an empty HOME it took 55 s real on 2026-12-25 (11 min
+47 s with the former benches), and `.ci/run` runs it before `make test`.
 
 The OTA's unity-gain frequency is taken open loop: each OTA drives a copy of its own load in the filter
 (its bank at codes 0, 8 and 15, the network's resistors, the sense taps and, for the second OTA, the 1 pF
 next stage), with every far end of those branches returned to AC ground at VCM and the operating point held
 by a DC-only feedback fixture (1 GH, 1 F). `ota` also prints the UGF at the corner's own trim code
 (`ugf_trimmed_mhz`). The phase margins come from Tian's probe inside the closed filter, and each is the
-least margin over every 0 dB crossing of its loop.
+least margin over every 0 dB crossing of its loop. The two halves are separate decks, `benches/openloop.sp`
+and `benches/ota.sp`; a mismatch sample, whose rows read only the loops' margins, the output CM and the
+offset, runs the second alone. Every deck sets trim codes and probe injections with `alter` on its sources,
+since a `reset` parses the whole netlist again (about 2 s with the extracted OTAs).
+
+### Where the time goes
+
+`time bash .ci/run` on a clean clone with an empty HOME, on this machine (8 cores) on 2026-12-25, took
+7 min 38 s real, 49.6 min user and 2.6 min sys. The table below is that run's, written by `make cost`
+(`tools/cost.py`), which reads the run folders of the last sign-off runs. A run's seconds are the span of
+its folder's file times; each run is one ngspice thread on a core of its own, so they stand for its CPU
+seconds. The corner runs of a bench add up its modes, supplies and ramps at that corner. This is the
+budget that later benches are planned against: CI's aim is 30 minutes real and 200 CPU-minutes, and a
+machine of 2 cores takes about four times this run's real time.
+
+| bench | corner | kind | runs | seconds | longest run |
+|---|---|---|---|---|---|
+| func | ff | corner runs | 1 | 161 | 161 |
+| func | ss | corner runs | 1 | 175 | 175 |
+| func | tt | corner runs | 1 | 162 | 162 |
+| hd3 | ff | corner runs | 2 | 60 | 31 |
+| hd3 | ss | corner runs | 2 | 77 | 40 |
+| hd3 | tt | corner runs | 2 | 74 | 39 |
+| noise | ff | corner runs | 1 | 15 | 15 |
+| noise | ss | corner runs | 1 | 18 | 18 |
+| noise | tt | corner runs | 1 | 17 | 17 |
+| ota | ff | corner runs | 3 | 75 | 28 |
+| ota | ss | corner runs | 3 | 102 | 35 |
+| ota | ss | mismatch samples | 80 | 1034 | 32 |
+| ota | tt | corner runs | 3 | 92 | 33 |
+| startup | ff | corner runs | 8 | 208 | 36 |
+| startup | ss | corner runs | 8 | 226 | 40 |
+| startup | tt | corner runs | 8 | 209 | 41 |
+| trim | ff | corner runs | 1 | 18 | 18 |
+| trim | ss | corner runs | 1 | 25 | 25 |
+| trim | tt | corner runs | 1 | 22 | 22 |
+| fault feedforward_mirror_swapped | | build and runs | 6 | 186 | 36 |
+| fault startup_device_removed | | build and runs | 6 | 120 | 23 |
+| all runs of `jacbiquad` | | | | 3076 | |
+| otacm (`jb_otacm`) | tt, ss, ff | corner runs | 3 | 10 | 5 |
+| fault first_pair_drain_crossed (`jb_otacm`) | | build | 0 | 2 | |
+
+The wall time of the checks, from the two report.json files: the filter's spec 358 s and faults 65 s; the
+drawn block's DRC 5 s, LVS 2 s, extraction 2 s, spec 8 s and fault 4 s. The former benches took 80.6 min
+real and 588 CPU-minutes on a clean clone of the same circuit (doc/failures.md, I10).
 
 The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy (the
 Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sign-off command `signoff`.

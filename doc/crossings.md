@@ -17,19 +17,19 @@ the worst figure at each crossing; a figure outside its limit is marked **missed
 
 | row | unit | limit | ss_hot | ff_hot_low_supply | ss_low_rc | ff_high_rc | ff_cold |
 |---|---|---|---|---|---|---|---|
-| ota_gain | dB | >= 40 | 47.5 (wide=1) | 40.42 (wide=1) | 47.87 (wide=1) | 42.65 (wide=1) | 49.61 (wide=1) |
-| ota_ugf | MHz | >= 200 | 209.4 (wide=1) | 312.7 (wide=1) | 325.2 (wide=1) | 205.8 (wide=1) | 344.4 (wide=1) |
-| pm_dm | deg | >= 45 | 56.54 (wide=1) | 49.92 (wide=0) | 51.67 (wide=1) | 53.28 (wide=1) | 46.16 (wide=1) |
-| pm_cm | deg | >= 45 | 63.07 (wide=1) | 64.17 (wide=0) | 48.51 (wide=1) | 64.32 (wide=1) | 50.03 (wide=1) |
+| ota_gain | dB | >= 40 | 47.52 (wide=1) | 40.47 (wide=1) | 47.92 (wide=1) | 42.68 (wide=1) | 49.63 (wide=1) |
+| ota_ugf | MHz | >= 200 | 209.7 (wide=1) | 313.6 (wide=1) | 326.2 (wide=1) | 206.1 (wide=1) | 344.8 (wide=1) |
+| pm_dm | deg | >= 45 | 56.51 (wide=1) | 49.9 (wide=0) | 51.6 (wide=1) | 53.27 (wide=1) | 46.15 (wide=1) |
+| pm_cm | deg | >= 45 | 62.99 (wide=1) | 64.04 (wide=0) | 48.11 (wide=1) | 64.17 (wide=1) | 49.92 (wide=1) |
 | startup | mV | -50 to 50 | 6.097 (tramp=0.0001) | 10.33 (tramp=1e-07) | 5.961 (tramp=1e-07) | 2.715 (tramp=0.0001) | -1.545 (tramp=1e-07) |
 | fc_wide | MHz | 19.2 to 20.8 | 20.07 | 19.73 | 20.14 | 19.91 | 20.09 |
 | fc_narrow | MHz | 9.6 to 10.4 | 10.17 | 10 | 10.16 | 10.11 | 10.13 |
 | noise | uVrms | <= 150 | 172.3 **missed** | 144.6 | 117.4 | 169.5 **missed** | 115.6 |
-| hd3 | dBc | <= -50 | -82.96 (wide=0) | -74.48 (wide=1) | -89.78 (wide=0) | -78.65 (wide=1) | -95.29 (wide=0) |
+| hd3 | dBc | <= -50 | -83.01 (wide=1) | -74.43 (wide=1) | -89.79 (wide=0) | -78.43 (wide=1) | -92.46 (wide=1) |
 | startup_idd | mA | 3.1 to 11.7 | 6.367 (tramp=1e-07) | 9.911 (tramp=0.0001) | 6.164 (tramp=1e-07) | 6.608 (tramp=1e-07) | 7.403 (tramp=1e-07) |
 | startup_idd_narrow | mA | 1.6 to 6.3 | 3.393 (tramp=0.0001 wide=0) | 5.357 (tramp=1e-07 wide=0) | 3.349 (tramp=0.0001 wide=0) | 3.584 (tramp=0.0001 wide=0) | 3.99 (tramp=1e-07 wide=0) |
 | startup_release | mV | -50 to 50 | 6.097 (release=-1 tramp=1e-07) | 10.33 (release=-1 tramp=1e-07) | 5.961 (release=1 tramp=1e-07) | 2.715 (release=1 tramp=1e-07) | -1.545 (release=1 tramp=1e-07) |
 | startup_release_narrow | mV | -50 to 50 | 0.7772 (release=1 tramp=1e-07 wide=0) | 0.2804 (release=1 tramp=1e-07 wide=0) | 3.352 (release=1 tramp=1e-07 wide=0) | -2.914 (release=1 tramp=1e-07 wide=0) | -5.026 (release=-1 tramp=1e-07 wide=0) |
-| ota_gain_low_supply | dB | >= 40 | 47.5 (vdd=1.62) | 40.42 (vdd=1.62) | 47.87 (vdd=1.62) | 42.65 (vdd=1.62) | 48.39 (vdd=1.62) |
+| ota_gain_low_supply | dB | >= 40 | 47.52 (vdd=1.62) | 40.47 (vdd=1.62) | 47.92 (vdd=1.62) | 42.68 (vdd=1.62) | 48.42 (vdd=1.62) |
 | headroom_swing | mV | >= 0 | 75.87 (wide=1) | -10.14 **missed** (wide=1) | 26.57 (wide=1) | 49.24 (wide=1) | 255.8 (wide=1) |
-| cm_loop_gain | dB | >= 20 | 31.07 (wide=1) | 22.63 (wide=1) | 34.12 (wide=1) | 31.21 (wide=1) | 38.73 (wide=1) |
+| cm_loop_gain | dB | >= 20 | 31.25 (wide=1) | 23.02 (wide=1) | 34.27 (wide=1) | 31.42 (wide=1) | 38.76 (wide=1) |

@@ -62,6 +62,50 @@ simulations (scratch benches around the cell named, or the sign-off benches wher
 | I7 | One of 40 mismatch samples of `ota` (ss, 1.62 V, -20 C, wide, sample 8) gave no figures: its first operating-point run failed in Newton's method, gmin stepping, source stepping and the transient fallback, with every node voltage NaN | the two-run start of I4 had no way round a sample whose DC solution diverges from the all-zero start | when the first run fails, a power-up transient (supplies ramped from 0 V by the fixture, 30 us, `uic`) gives the node voltages from which the real deck finds its own operating point; the note goes to the bench's error output. 40 of 40 samples then ran (`signoff sim signoff/jacbiquad.toml ota --corner ss --at wide=1 --samples 40`, schematic): mc_pm_dm 74.5 deg, mc_pm_cm 52.1 deg, mc_vocm 12.5 mV worst |
 | I8 | Magic exited 0 with `layout/jb_otacm.tcl` missing, so `make layout` can't stop on Magic's exit code | `magic -dnull -noconsole` exits 0 when its script can't be read, and after an error in it (a scratch script with an unknown command stopped there, exit 0) | the target removes `build/layout/jb_otacm.gds` first and stops unless the script wrote it again |
 | I9 | `signoff run signoff/jb_otacm.toml` failed otacm_ugf with "jb_bias, jb_otacm has no layout yet", and still named jb_bias once jb_otacm was drawn | signoff judges a row on the schematic while any cell that its bench instantiates has no layout, and the bench's bias was the cell jb_bias with layout "" | jb_bias left the configuration's cells: `benches/otacm.sp` includes the jb_bias schematic's netlist itself, as part of the bench like the network's banks; the row is then judged on the extracted block (SIGNOFF PASS) |
+| I10 | The whole CI took 80.6 minutes and 588 CPU-minutes on 8 cores (a clean clone of the landed filter with the extracted OTA), against CI's 120-minute limit and machines of 2 cores | three costs. Each `alterparam` needs a `reset`, which parses the whole netlist again: about 2 s a step with the extracted OTAs against 0.1 to 0.3 s for the AC analysis itself, and the ota deck made 28 of them, the trim deck 16. The ota deck held the open-loop copies and the closed filter in one circuit, so every loop run solved both, and every mismatch sample ran a trim search and the open-loop half that no mismatch row reads. The `func` and `hd3` transients ran 4.5 us at a 50 ps step from power-up: 90,000 steps each | codes and injections are set by `alter` on the pin and probe sources, with no reset (the trim deck's 16 responses at ss, narrow mode, equal to the last digit); the open-loop copies are a deck of their own (`openloop.sp`), and a mismatch sample runs the loop deck alone; `hd3` starts from the operating point and steps 500 ps, `func` steps 100 ps and ends at 4 us. One ota run at ss, wide mode: 13 s as a sample, 38 s as a corner's run, against about 100 s (runs by hand on copies of one `signoff sim` run's folders). Section 4.1 compares the figures |
+| I11 | `make filter` on a clean clone stopped with every row unmeasured: "there is no file build/layout/jb_otacm.gds" | the configuration simulates the drawn OTA as extracted, and `filter` (like `ota` and `mc`) drew no layout first; CI ran `make test` alone, which does | `ota`, `filter` and `mc` depend on `layout`; `.ci/run` runs `make filter` before `make test` |
+
+### 4.1 Figures of the faster benches against the former ones
+
+The loop deck now holds the closed filter alone, so it no longer carries the open-loop copies' supply
+current through the fixture's 1 Ohm: the closed filter's supply sits about 6 mV higher, and the copies see
+the drop of their own current only, as the filter's OTAs do in use. The mismatch samples' draws are
+unchanged, since the closed filter comes first in both decks. The table compares
+`signoff sim signoff/jacbiquad.toml ota --corner ss --samples 5` with the former decks (commit 666f14a)
+and with these, row by row of values.csv (extracted OTA; 5 samples in each mode, each OTA, codes 0, 8, 15).
+
+| row | values | largest difference, narrow | largest difference, wide | worst, former | worst, now |
+|---|---|---|---|---|---|
+| mc_pm_dm | 30 a mode | 0.022 deg | 0.033 deg | 52.754 deg (wide) | 52.730 deg (wide) |
+| mc_pm_cm | 30 a mode | 0.038 deg | 0.090 deg | 48.913 deg (wide) | 48.960 deg (wide) |
+| mc_vocm | 10 a mode | 0.043 mV | 0.069 mV | 10.276 mV (wide) | 10.225 mV (wide) |
+| offset_mv, each sample | 5 a mode | 0.006 mV | 0.011 mV | | |
+| mc_offset, sigma | 1 | | 0.003 mV | 3.949 mV | 3.952 mV |
+
+The corner runs moved as little. At ss in wide mode (`signoff sim ... ota --corner ss`, former decks
+against these) the least UGF read 208.21 and 208.50 MHz and the least gain 48.454 and 48.477 dB. At ff
+(`signoff sim ... ota --corner ff` with these decks) ota_gain read 41.558 dB, pm_dm 48.549 deg and
+ota_gain_low_supply 40.470 dB, against 41.533 dB, 48.565 deg and 40.422 dB in the README's sign-off with
+the former decks.
+
+The `hd3` deck now starts from the operating point at full supply (`settled=1` in the fixture) and takes
+its last microsecond from 1 us after the tone starts. At ss (schematic bias and banks, extracted OTA, by
+hand on copies of one `signoff sim` run's folders) it gave:
+
+| run | narrow: hd3 | narrow: headroom | wide: hd3 | wide: headroom |
+|---|---|---|---|---|
+| former: power-up, 50 ps, record from 3.4 us | -84.653 dBc | 139.066 mV | -92.895 dBc | 89.747 mV |
+| from the operating point, 50 ps | -84.879 dBc | 139.067 mV | -91.047 dBc | 89.747 mV |
+| from the operating point, 200 ps | -84.879 dBc | 139.067 mV | -91.048 dBc | 89.747 mV |
+| from the operating point, 500 ps (taken) | -84.880 dBc | 139.067 mV | -91.050 dBc | 89.747 mV |
+| from the operating point, 500 ps, record from 2.9 us | -84.880 dBc | 139.067 mV | -91.095 dBc | 89.747 mV |
+
+The step does not move the figures, nor does a longer wait from the operating point. What moves the
+wide mode's figure by 1.8 dB at -91 dBc is the start, power-up or operating point; it was not traced
+further. At ff the
+sign-off's worst figures stay: hd3 -82.812 dBc (-82.883 before), headroom_swing 26.890 mV (26.89).
+`func` at ss with a 100 ps step to 4 us: pass_db -0.0142947 dB, stop_db 29.8762 dB and power 6.872523 mW,
+against -0.0142946 dB, 29.8733 dB and 6.872532 mW at 50 ps to 4.5 us, in 183 s against 390 s.
 
 ## 5. Crossings (`make crossings`; X1 to X4 on the schematic, X5 with the extracted OTA)
 

@@ -5,9 +5,8 @@
 
 Each runs the plain decks of benches/ (ota.sp, openloop.sp, trim.sp, noise.sp, hd3.sp) in
 $SIGNOFF_DIR, with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, and prints
-figures.
-The trim search sweeps every code in one ngspice process (`alter` on the pin sources), so a
-mismatch sample keeps its draw across the codes.
+figures. The trim search sweeps every code in one ngspice process (`alter` on the pin sources),
+so a mismatch sample keeps its draw across the codes.
 
 Newton's method alone does not find the whole filter's operating point at every corner,
 and ngspice's transient fallback leaves .noise without its MOS noise. So a deck without a

@@ -6,6 +6,8 @@
 * current sources into the load side; dm = 1 drives them in antiphase (the
 * differential loop), dm = 0 in phase (the common-mode loop). With vi = ii = 0
 * the probe is two shorts. The deck reads i(v.XNAME.vtp) and i(v.XNAME.vtn).
+* A deck may leave vi and ii at 0 and alter the sources' acmag instead (ota.sp
+* does, so that no reset parses the netlist again).
 
 .subckt tian_probe drvp drvn loadp loadn vi=0 ii=0 dm=1
 Vtp loadp drvp dc 0 ac {vi * (dm ? 0.5 : 1)}

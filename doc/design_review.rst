@@ -248,4 +248,6 @@ LY and RV19). Figures are quoted in the README with the run that made them.
        point at 500 ps, ``func`` at 100 ps
      - ``time bash .ci/run`` on a clean clone; ``make cost`` (printed by CI); the lean samples against the
        former deck on 5 samples a mode (jacbiquad design failures, section 4.1)
-     - STATUS
+     - met: ``.ci/run`` on a clean clone with an empty HOME, 8 min 29 s real, 50.3 min user and 2.8 min
+       sys on 8 cores, every row, sample, corner, mode and fault judged as before; the 5 samples a mode
+       agree within 0.09 deg and 0.07 mV

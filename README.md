@@ -79,7 +79,8 @@ Two sign-off runs of `signoff run signoff/jacbiquad.toml`, both on this machine 
 - **extracted OTA, this run**: `jb_otacm` drawn (`make layout`) and extracted, capacitance only, in place
   of its two leaves; `jb_bias`, `jb_capbank` and `jb_modesw` still from their schematics, the network's
   routing beyond the OTAs still estimated (`jb_core`). Run by `.ci/run` on a clean clone of the sources
-  with the faster benches of section 4 (the cost table there is this run's). signoff words every row "on
+  with the faster benches of section 4; a second such run, whose cost table is in section 4, gave the same
+  values.csv line for line. signoff words every row "on
   the schematic" while any block of the bench has no layout: here that is the bias, the banks and the
   switches, not the OTA.
 
@@ -169,42 +170,43 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 
 ### Where the time goes
 
-`time bash .ci/run` on a clean clone with an empty HOME, on this machine (8 cores) on 2026-12-25, took
-7 min 38 s real, 49.6 min user and 2.6 min sys. The table below is that run's, written by `make cost`
-(`tools/cost.py`), which reads the run folders of the last sign-off runs. A run's seconds are the span of
-its folder's file times; each run is one ngspice thread on a core of its own, so they stand for its CPU
-seconds. The corner runs of a bench add up its modes, supplies and ramps at that corner. This is the
-budget that later benches are planned against: CI's aim is 30 minutes real and 200 CPU-minutes, and a
-machine of 2 cores takes about four times this run's real time.
+`time bash .ci/run` on a clean clone with an empty HOME and the lock beside it, on this machine (8 cores)
+on 2026-12-25, took 8 min 29 s real, 50.3 min user and 2.8 min sys, `make filter` included. The table
+below is that run's, written by `make cost` (`tools/cost.py`), which reads the run folders of the last
+sign-off runs and which CI prints at its end. A run's seconds are the span of its folder's file times;
+each run is one ngspice thread on a core of its own, so they stand for its CPU seconds. The corner runs
+of a bench add up its modes, supplies and ramps at that corner. This is the budget that later benches
+are planned against: CI's aim is 30 minutes real and 200 CPU-minutes. No machine of 2 cores was tried;
+at this run's 53 CPU-minutes one would need about half an hour.
 
 | bench | corner | kind | runs | seconds | longest run |
 |---|---|---|---|---|---|
-| func | ff | corner runs | 1 | 161 | 161 |
-| func | ss | corner runs | 1 | 175 | 175 |
-| func | tt | corner runs | 1 | 162 | 162 |
-| hd3 | ff | corner runs | 2 | 60 | 31 |
-| hd3 | ss | corner runs | 2 | 77 | 40 |
-| hd3 | tt | corner runs | 2 | 74 | 39 |
-| noise | ff | corner runs | 1 | 15 | 15 |
-| noise | ss | corner runs | 1 | 18 | 18 |
-| noise | tt | corner runs | 1 | 17 | 17 |
-| ota | ff | corner runs | 3 | 75 | 28 |
-| ota | ss | corner runs | 3 | 102 | 35 |
-| ota | ss | mismatch samples | 80 | 1034 | 32 |
-| ota | tt | corner runs | 3 | 92 | 33 |
-| startup | ff | corner runs | 8 | 208 | 36 |
-| startup | ss | corner runs | 8 | 226 | 40 |
-| startup | tt | corner runs | 8 | 209 | 41 |
+| func | ff | corner runs | 1 | 172 | 172 |
+| func | ss | corner runs | 1 | 183 | 183 |
+| func | tt | corner runs | 1 | 167 | 167 |
+| hd3 | ff | corner runs | 2 | 54 | 29 |
+| hd3 | ss | corner runs | 2 | 72 | 37 |
+| hd3 | tt | corner runs | 2 | 65 | 33 |
+| noise | ff | corner runs | 1 | 12 | 12 |
+| noise | ss | corner runs | 1 | 16 | 16 |
+| noise | tt | corner runs | 1 | 16 | 16 |
+| ota | ff | corner runs | 3 | 82 | 29 |
+| ota | ss | corner runs | 3 | 113 | 40 |
+| ota | ss | mismatch samples | 80 | 1024 | 30 |
+| ota | tt | corner runs | 3 | 104 | 37 |
+| startup | ff | corner runs | 8 | 191 | 32 |
+| startup | ss | corner runs | 8 | 218 | 39 |
+| startup | tt | corner runs | 8 | 210 | 35 |
 | trim | ff | corner runs | 1 | 18 | 18 |
 | trim | ss | corner runs | 1 | 25 | 25 |
 | trim | tt | corner runs | 1 | 22 | 22 |
-| fault feedforward_mirror_swapped | | build and runs | 6 | 186 | 36 |
-| fault startup_device_removed | | build and runs | 6 | 120 | 23 |
-| all runs of `jacbiquad` | | | | 3076 | |
+| fault feedforward_mirror_swapped | | build and runs | 6 | 174 | 33 |
+| fault startup_device_removed | | build and runs | 6 | 104 | 20 |
+| all runs of `jacbiquad` | | | | 3044 | |
 | otacm (`jb_otacm`) | tt, ss, ff | corner runs | 3 | 10 | 5 |
 | fault first_pair_drain_crossed (`jb_otacm`) | | build | 0 | 2 | |
 
-The wall time of the checks, from the two report.json files: the filter's spec 358 s and faults 65 s; the
+The wall time of the checks, from the two report.json files: the filter's spec 361 s and faults 62 s; the
 drawn block's DRC 5 s, LVS 2 s, extraction 2 s, spec 8 s and fault 4 s. The former benches took 80.6 min
 real and 588 CPU-minutes on a clean clone of the same circuit (doc/failures.md, I10).
 

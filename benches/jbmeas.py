@@ -305,12 +305,12 @@ def ota_figures(folder, log_name, skip=frozenset(), open_loop=True):
         frequency, gains = read_complex(folder / "ol-trimmed.txt", 2)
         for ota, gain in enumerate(gains, 1):
             figures.append(("ugf_trimmed_mhz", f"ota{ota}_", crossing(frequency, np.abs(gain), 1.0) / 1e6))
-    for code in CODES:
-        if open_loop:
+        for code in CODES:
             frequency, gains = read_complex(folder / f"ol-{code}.txt", 2)
             for ota, gain in enumerate(gains, 1):
                 tag = f"ota{ota}_code{code}_"
                 figures += [("gain_db", tag, db(gain[0])), ("ugf_mhz", tag, crossing(frequency, np.abs(gain), 1.0) / 1e6)]
+    for code in CODES:
         for ota in (1, 2):
             tag = f"ota{ota}_code{code}_"
             for dm, kind in ((1, "dm"), (0, "cm")):

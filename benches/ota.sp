@@ -55,12 +55,9 @@ foreach code 0 8 15
   * (b) one OTA and one loop at a time: dm = 1 antiphase, dm = 0 in phase
   foreach ota 1 2
     foreach dm 1 0
-      let sign = 1 - 2 * $dm
-      let half = 1 - 0.5 * $dm
-
-      * voltage injection
-      alter @v.xprobe{$ota}.vtp[acmag] = half
-      alter @v.xprobe{$ota}.vtn[acmag] = sign * half
+      * voltage injection: 0.5 and -0.5 (dm = 1), or 1 and 1 (dm = 0)
+      alter @v.xprobe{$ota}.vtp[acmag] = 1 - 0.5 * $dm
+      alter @v.xprobe{$ota}.vtn[acmag] = 1 - 1.5 * $dm
       ac dec 10 10k 5g
       if $ota = 1
         let va = v(ox1p) + (1 - 2 * $dm) * v(ox1n)
@@ -74,10 +71,9 @@ foreach code 0 8 15
       alter @v.xprobe{$ota}.vtp[acmag] = 0
       alter @v.xprobe{$ota}.vtn[acmag] = 0
 
-      * current injection
-      let sign = 1 - 2 * $dm
+      * current injection: 0.5 and -0.5 (dm = 1), or 0.5 and 0.5 (dm = 0)
       alter @i.xprobe{$ota}.itp[acmag] = 0.5
-      alter @i.xprobe{$ota}.itn[acmag] = sign * 0.5
+      alter @i.xprobe{$ota}.itn[acmag] = 0.5 - $dm
       ac dec 10 10k 5g
       if $ota = 1
         let id = i(v.xprobe1.vtp) + (1 - 2 * $dm) * i(v.xprobe1.vtn)

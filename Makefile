@@ -21,11 +21,12 @@ MODE      ?= wide
 TRIM      ?= -1
 SAMPLES   ?= 40
 CROSSINGS := ss_hot,ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
+BENCHES   := func ota startup trim noise hd3 model
 
 WIDE      = $(if $(filter narrow,$(MODE)),0,1)
 CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all netlist schematics layout ota filter mc crossings test pytest signoff cost venv clean
+.PHONY: all netlist schematics layout ota filter mc crossings model-check test pytest signoff cost datasheet venv clean
 
 all: netlist
 
@@ -82,6 +83,11 @@ crossings: netlist layout
 	  --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) tools/crossings.py build/signoff/crossings/spec doc/crossings.md && exit $$status
 
+# the model against the transistors at one corner: its block runs, Icarus and Verilator, the table
+model-check: netlist layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+	$(PYTHON) benches/jbmodel.py table build/signoff/jacbiquad.sim.model/spec/model
+
 # ------------------------------------------------------------------
 # tests: the measurements' own, then every configuration as CI runs it
 # ------------------------------------------------------------------
@@ -97,16 +103,24 @@ test: pytest signoff
 pytest: venv netlist
 	$(VENV)/bin/python -m pytest -q tests
 
-# jb_otacm.toml and the filter's configuration judge the drawn block: draw and extract it first
+# jb_otacm.toml and the filter's configuration judge the drawn block: draw and extract it first.
+# Then every bench once more with every leaf from its schematic, no mismatch samples, for the
+# datasheet's schematic column.
 signoff: netlist layout
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic --samples 0 --out build/signoff/schematic || status=1; \
+	exit $$status
 
 # seconds each bench took in the last sign-off runs, from their run folders
 cost:
 	$(PYTHON) tools/cost.py build/signoff/jacbiquad build/signoff/jb_otacm
+
+# tables and plots of doc/datasheet.md from the last sign-off runs (no simulation)
+datasheet: venv
+	$(VENV)/bin/python tools/datasheet.py build/signoff doc
 
 clean:
 	rm -rf build

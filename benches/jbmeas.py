@@ -90,6 +90,48 @@ def tone(time, value, frequency, start, stop):
     return 2 * np.sum((phasor[1:] + phasor[:-1]) / 2 * steps) / (stop - start)
 
 
+def sampled_response(impulse, sample_hz, frequency):
+    """Frequency response of a sampled system from its impulse response (the DTFT at each frequency)."""
+    impulse = np.asarray(impulse, dtype=float)
+    if impulse.size < 2 or not np.all(np.isfinite(impulse)):
+        raise MeasureError("the impulse response is empty or not finite")
+    if np.any(np.asarray(frequency) >= sample_hz / 2):
+        raise MeasureError(f"a frequency reaches half the sample rate, {sample_hz / 2:g} Hz")
+    if abs(impulse[-1]) > 1e-9 * np.abs(impulse).max():
+        raise MeasureError("the impulse response has not died away by the end of its record")
+    steps = np.arange(impulse.size)
+    return np.array([np.sum(impulse * np.exp(-2j * np.pi * each * steps / sample_hz)) for each in frequency])
+
+
+def two_tone(record, sample_hz, first, second):
+    """(peak amplitude of each tone, of each third-order product 2f1-f2 and 2f2-f1, and the spectrum
+    as frequencies and peak amplitudes) of a record that holds whole periods of both tones."""
+    record = np.asarray(record, dtype=float)
+    if record.size < 16 or not np.all(np.isfinite(record)):
+        raise MeasureError("the two-tone record is empty or not finite")
+    resolution = sample_hz / record.size
+    bins = []
+    for each in (first, second, 2 * first - second, 2 * second - first):
+        index = each / resolution
+        if abs(index - round(index)) > 1e-6 or not 0 < round(index) < record.size // 2:
+            raise MeasureError(f"{each:g} Hz is not a bin of a {record.size}-sample record at {sample_hz:g} Hz")
+        bins.append(int(round(index)))
+    amplitude = 2 * np.abs(np.fft.rfft(record)) / record.size
+    frequency = np.arange(amplitude.size) * resolution
+    return amplitude[bins[:2]], amplitude[bins[2:]], (frequency, amplitude)
+
+
+def odd_transfer(drive, response, span):
+    """(linear gain a1, cubic a3, least saturated level) of a static transfer curve: a cubic fitted
+    where the response lies within +-span, and the smaller of its two extremes."""
+    drive, response = np.asarray(drive, dtype=float), np.asarray(response, dtype=float)
+    inside = np.abs(response) <= span
+    if inside.sum() < 8 or response.max() <= span or response.min() >= -span:
+        raise MeasureError(f"the transfer curve does not pass through +-{span:g} on both sides")
+    cubic, _, linear, _ = np.polyfit(drive[inside], response[inside], 3)
+    return linear, cubic, min(response.max(), -response.min())
+
+
 def require_true_operating_point(log, where):
     """ngspice falls back to a transient when Newton's method fails; the state that it reaches can
     leave a self-biased loop off, and .noise then drops every MOS noise source."""

@@ -155,7 +155,10 @@ def search(folder, wide):
     log = simulate(folder, name, deck("trim", wide=wide))
     cutoffs, gains = {}, {}
     for code in range(16):
-        frequency, (response,) = jbmeas.read_complex(folder / f"search-{code}.txt", 1)
+        # each mode keeps its own responses
+        kept = folder / f"search{wide}-{code}.txt"
+        (folder / f"search-{code}.txt").replace(kept)
+        frequency, (response,) = jbmeas.read_complex(kept, 1)
         cutoffs[code] = jbmeas.cutoff(frequency, response)
         gains[code] = abs(np.interp(np.log(1e6), np.log(frequency), np.abs(response)))
     return cutoffs, gains, log

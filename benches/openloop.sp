@@ -33,8 +33,10 @@ Cw_ol1p olx1p 0 30f
 Cw_ol1n olx1n 0 30f
 Lfb1p olx1p olg1n {lfb}
 Lfb1n olx1n olg1p {lfb}
-Cin1p olg1p olacp {cfb}
-Cin1n olg1n olacn {cfb}
+Cin1p olg1p olin1p {cfb}
+Cin1n olg1n olin1n {cfb}
+Vin1p olacp olin1p dc 0
+Vin1n olacn olin1n dc 0
 
 * OTA2 into R3, its banks and the next stage
 Xol2 olg2p olg2n olx2p olx2n olx2p olx2n olvcm olib1b olib2b olib3b olibcb vdda 0 jb_otacm
@@ -45,8 +47,10 @@ Cl_ol2p olx2p 0 1p
 Cl_ol2n olx2n 0 1p
 Lfb2p olx2p olg2n {lfb}
 Lfb2n olx2n olg2p {lfb}
-Cin2p olg2p olacp {cfb}
-Cin2n olg2n olacn {cfb}
+Cin2p olg2p olin2p {cfb}
+Cin2n olg2n olin2n {cfb}
+Vin2p olacp olin2p dc 0
+Vin2n olacn olin2n dc 0
 
 Volacp olacp 0 dc 0 ac 0.5
 Volacn olacn 0 dc 0 ac -0.5
@@ -78,6 +82,9 @@ foreach code 0 8 15 -1
   let a1 = (v(olx1p) - v(olx1n)) / (v(olg1p) - v(olg1n))
   let a2 = (v(olx2p) - v(olx2n)) / (v(olg2p) - v(olg2n))
   wrdata ol-{$name}.txt a1 a2
+  let y1 = i(vin1p) / v(olg1p)
+  let y2 = i(vin2p) / v(olg2p)
+  wrdata olin-{$name}.txt y1 y2
 end
 .endc
 .end

@@ -283,3 +283,59 @@ def test_a_transient_operating_point_fails():
     jbmeas.require_true_operating_point("Note: Starting dynamic gmin stepping\nop finished", "run.log")
     with pytest.raises(jbmeas.MeasureError, match="transient fallback"):
         jbmeas.require_true_operating_point("Warning: source stepping failed\nNote: Transient op started\n", "run.log")
+
+
+# the model's records
+
+def test_sampled_response_of_a_one_pole_filter():
+    # y[n] = (1 - a) x[n] + a y[n-1], so H = (1 - a) / (1 - a z^-1)
+    a, rate = 0.9, 1e9
+    impulse = (1 - a) * a ** np.arange(2000)
+    frequency = np.array([1e6, 1e7, 1e8])
+    expected = (1 - a) / (1 - a * np.exp(-2j * np.pi * frequency / rate))
+    assert np.allclose(jbmeas.sampled_response(impulse, rate, frequency), expected, rtol=1e-9)
+
+
+def test_sampled_response_rejects_a_short_record_and_nyquist():
+    with pytest.raises(jbmeas.MeasureError, match="died away"):
+        jbmeas.sampled_response(0.9 ** np.arange(20), 1e9, [1e6])
+    with pytest.raises(jbmeas.MeasureError, match="half the sample rate"):
+        jbmeas.sampled_response(0.5 ** np.arange(200), 1e9, [5e8])
+
+
+def test_two_tone_products_of_a_cubic():
+    # y = x - k x^3 with two tones of A: each product 3/4 k A^3, each tone A (1 - 9/4 k A^2)
+    rate, samples, amplitude, k = 1e9, 100000, 0.2, 0.05
+    time = np.arange(samples) / rate
+    x = amplitude * (np.sin(2 * np.pi * 1e6 * time) + np.sin(2 * np.pi * 1.1e6 * time))
+    tones, products, (frequency, spectrum) = jbmeas.two_tone(x - k * x ** 3, rate, 1e6, 1.1e6)
+    assert np.allclose(tones, amplitude * (1 - 9 / 4 * k * amplitude ** 2), rtol=1e-6)
+    assert np.allclose(products, 3 / 4 * k * amplitude ** 3, rtol=1e-6)
+    assert frequency[1] == pytest.approx(rate / samples)
+
+
+def test_two_tone_rejects_tones_off_the_bins():
+    with pytest.raises(jbmeas.MeasureError, match="not a bin"):
+        jbmeas.two_tone(np.zeros(1000), 1e9, 1.5e6, 1.7e6)
+    with pytest.raises(jbmeas.MeasureError, match="not finite"):
+        jbmeas.two_tone(np.full(1000, np.nan), 1e9, 1e6, 2e6)
+
+
+def test_odd_transfer_of_a_tanh():
+    # 2 tanh(100 e): a1 = 200, a3 = -2 100^3 / 3, saturating at 2
+    drive = np.linspace(-0.04, 0.04, 4001)
+    a1, a3, swing = jbmeas.odd_transfer(drive, 2 * np.tanh(100 * drive), 0.2)
+    assert a1 == pytest.approx(200, rel=2e-3)
+    assert a3 == pytest.approx(-2e6 / 3, rel=2e-2)
+    assert swing == pytest.approx(2 * np.tanh(4), rel=1e-6)
+    # the smaller extreme counts, in either order
+    _, _, low = jbmeas.odd_transfer(drive, np.where(drive > 0, 1.5, 2) * np.tanh(100 * drive), 0.2)
+    assert low == pytest.approx(1.5 * np.tanh(4), rel=1e-6)
+    _, _, low = jbmeas.odd_transfer(drive, np.where(drive > 0, 2, 1.5) * np.tanh(100 * drive), 0.2)
+    assert low == pytest.approx(1.5 * np.tanh(4), rel=1e-6)
+
+
+def test_odd_transfer_needs_both_sides_of_the_span():
+    drive = np.linspace(-0.01, 0.01, 101)
+    with pytest.raises(jbmeas.MeasureError, match="both sides"):
+        jbmeas.odd_transfer(drive, 10 * drive, 0.4)

@@ -53,6 +53,18 @@ The pins of `jb_filter` are listed in the table below.
 | `t0`..`t3` | in | static CMOS trim code, `t3` the most significant bit; a higher code lowers the cutoff |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
+### Model
+
+`model/jb_filter_rnm.sv` is a real-number SystemVerilog model of the filter for chip-level simulation,
+with the filter's ports (`inp`, `inn`, `outp`, `outn` as `real` voltages, `mode`, `trim[3:0]`). It is a
+bilinear biquad sampled at 1 GHz, whose gain, f0 and Q follow from the network's resistors and banks and
+from each OTA's gain into its load, with an output cubic and a swing limit. The bench `model` takes every
+parameter from block runs of its own corner (the network alone, each OTA open loop, the output OTA on a
+slow large-signal ramp), writes them for that run, runs the model in Icarus Verilog and in Verilator, and
+compares its cutoff with the transistor filter's at the same trim code in both modes. It also takes the
+IM3 of a 1.2 ms two-tone record. The datasheet (section 8) gives the equations, the parameters of each
+corner and the use; `model/jb_filter_tb.sv` is the bench's testbench.
+
 ### Layout of `jb_otacm`
 
 ![jb_otacm layout](doc/plots/jb_otacm_layout.png)
@@ -154,7 +166,11 @@ loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch sampl
 `build/layout/jb_otacm.gds`, then `signoff extract signoff/jb_otacm.toml jb_otacm`, then draws
 `doc/plots/jb_otacm_layout.png` with KLayout's Python module from `$PYTHON_EXE`, or `python3` when that
 is unset; `make ota`, `make filter`, `make mc` and `make test` run it first, since their benches simulate
-the extracted block). `make filter` writes small plots of the response, the noise density and the output
+the extracted block), `make model-check CORNER=ss` (the model bench at one corner, then its table of the
+model's cutoff against the transistors') and `make datasheet` (rewrites the tables and plots of
+`doc/datasheet.md` from the last sign-off runs, without simulating). `make test` also runs every bench
+once more with every leaf from its schematic, without mismatch samples (`build/signoff/schematic`), for the
+datasheet's schematic columns, and `.ci/run` ends with `make datasheet`. `make filter` writes small plots of the response, the noise density and the output
 spectrum into `doc/plots/`; on a clean clone with an empty HOME it took 55 s real on 2026-12-25 (11 min
 47 s with the former benches), and `.ci/run` runs it before `make test`.
 
@@ -210,7 +226,8 @@ The wall time of the checks, from the two report.json files: the filter's spec 3
 drawn block's DRC 5 s, LVS 2 s, extraction 2 s, spec 8 s and fault 4 s. The former benches took 80.6 min
 real and 588 CPU-minutes on a clean clone of the same circuit (doc/failures.md, I10).
 
-The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy (the
+The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13 and
+Verilator 5 with a C++ compiler (for the model), Python 3 with NumPy (the
 Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sign-off command `signoff`.
 `signoff` runs every bench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is
@@ -222,3 +239,5 @@ listed in `signoff/pending`, which CI prints.
   each, and its status.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: the benches at the crossings, written by `make crossings`.
+- `doc/datasheet.md`: the datasheet, its tables and plots written by `make datasheet` from the last
+  sign-off runs.

@@ -132,3 +132,14 @@ against -0.0142946 dB, 29.8733 dB and 6.872532 mW at 50 ps to 4.5 us, in 183 s a
 | L9 | 8 of the 80 mismatch runs at ss gave no figures with MDN at 52.8 um, and 3 of 80 with MDN at 51.75 um and MT2 at 286.2 um (`signoff run signoff/jacbiquad.toml`, extracted block): in each, one OTA's output CM was 35 to 77 mV low and its open-loop copy had no gain | the CM device MCM carries what the pull-ups give beyond the pull-downs, 51 and then 89 uA at ss; with mismatch the difference varied by 38 uA (sigma; 40 samples of the otacm deck at ss on the schematic, whose MCM read 90.7 uA, least 8.1 uA), the same on both outputs (correlation 0.999), so some samples ran MCM dry and the loop lost the common mode. Doubling the area of one part at a time gave its share of that variance: the bias references about 39%, the NMOS mirrors 21%, the tails 19%, the PMOS mirrors 3% | more standing current in MCM and less spread, within the power limit: MT2 300.6 um (+11% over 270) with MT1 144 um (-20%) to pay for it, the NMOS mirrors at L 0.35 (W x 1.4), the bias's references and outputs twice as wide. On the schematic's otacm deck at ss: MCM 121.6 uA, sigma 35.5 uA (3.4 sigma), least of 40 samples 42.6 uA; on the extracted block MCM 119.1 uA at ss, otacm_ugf 208.7 MHz at ss, 267.4 at tt, 337.8 at ff |
 | L10 | Mismatch sample 32 at ss, wide mode, gave no figures: its `ota` run had not finished after 30 minutes (`signoff run signoff/jacbiquad.toml`, extracted block, the sizes of L9); the other 79 of 80 runs met every mismatch row (pm_dm at least 49.9 deg, pm_cm 48.3 deg, output CM within 15.4 mV) | the closed filter with its two open-loop copies has no operating point by Newton's method, gmin or source stepping in that sample: the first run converged only by ngspice's transient fallback, the power-up start that followed did not give Newton a start it converged from, and every analysis of the deck then fell back to the transient op (2.7 minutes each). A start from the fallback's own solution (tried by hand on a copy) converged by gmin stepping at code 8 and failed at code 0. Attempt 1, on a copy of that sample's deck: the closed filter alone, and each open-loop copy alone, converged by source stepping; together they did not, with itl1 500 or 2000, gminsteps 100 or srcsteps 100. The power-up transient could not help the copies: their DC loop (1 GH into 1 F) holds each copy's inputs at 0 V for the whole 30 us, so its end state was far from the copies' operating point | the ota deck's DC loops take `lfb` and `cfb`, 1 GH and 1 F as before, and 1 nH and 1 fF when benches/jbsearch.py sets powerup=1 for the power-up transient: the copies then settle with the filter, and Newton's method converged from that end state, at once and at every code. Sample 32 at ss, wide mode, then gave every figure (`python3 benches/jbsearch.py ota` with that sample's header and netlist from the sign-off run's folder, 8.4 minutes): pm_dm 58.2 deg, pm_cm 59.7 deg, output CM within 6.2 mV |
 
+
+## 7. Model (`model/jb_filter_rnm.sv`, the `model` bench)
+
+Figures from `signoff sim signoff/jacbiquad.toml model --corner CORNER`, with the extracted OTA, on
+2026-12-25. M1 and M2 are the model's first two cuts; the third is the model as it stands.
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| M1 | The model's cutoff 1.7% (tt, wide) to 3.0% (ss, wide) under the transistors' at the same code, each OTA taken as two real poles from its DC gain, -3 dB bandwidth and UGF, and each integrator's biquad matched at its f0 | the OTA's gain near the cutoff is only 40 to 60, so whatever loads a virtual-ground node moves Q, and the cutoff of a Q near 0.75 moves by 1.2% for 1% of Q. Left out were each node's own capacitance to ground, 0.96 to 1.05 pF a side at ss in wide mode and 1.5 to 1.7 pF in narrow mode (the banks' switch wells and plates and the wiring; read from the network deck), and the OTA's input admittance, 0.45 pF and 20 uS at 20 MHz (the first pair's Miller capacitance). Analysed at every frequency with the measured gains, the network with these admittances gave the transistors' cutoff within 0.03% at ss, wide; without them 2.1% low | the network deck reads each node's capacitance beyond its bank, the openloop deck each OTA's input admittance, and the model adds both to every admittance at an OTA's input |
+| M2 | With M1's admittances, the two-pole OTA from the UGF still left the cutoff 1.2% low at ss, wide; the biquad matched at f0 left it 2% under the same network analysed at every frequency | the UGF lies a decade above the cutoff, where the second pole fits the feedforward OTA's roll-off worst; and 1/A frozen at f0 also shifts the DC reference of the biquad | each OTA's A(s) = A0 / (1 + 2 zeta s/wn + (s/wn)^2) is fitted to its measured gain at the mode's cutoff, and the biquad equals the network's response at DC and at its own cutoff: the model then read +0.16%, +0.50% (tt, wide and narrow), -0.004%, +0.58% (ss), +0.19%, +0.50% (ff) |
+| M3 | The first model held its output at VCM in Icarus whatever the pins | Icarus 13 reads `$isunknown` of a concatenation, `{mode, trim}`, as unknown when neither is | each pin is tested on its own |

@@ -116,7 +116,7 @@ signoff: netlist layout
 
 # seconds each bench took in the last sign-off runs, from their run folders
 cost:
-	$(PYTHON) tools/cost.py build/signoff/jacbiquad build/signoff/jb_otacm
+	$(PYTHON) tools/cost.py build/signoff/jacbiquad build/signoff/jb_otacm build/signoff/schematic
 
 # tables and plots of doc/datasheet.md from the last sign-off runs (no simulation)
 datasheet: venv

@@ -268,17 +268,11 @@ def table(folder):
 
 
 def main(argv):
-    try:
-        if len(argv) == 3 and argv[1] == "table":
-            print(table(argv[2]))
-        elif len(argv) == 1:
-            model(pathlib.Path(jbsearch.environment("dir")))
-        else:
-            raise SystemExit("usage: jbmodel.py (through signoff) | jbmodel.py table FOLDER")
-    except jbmeas.MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    return 0
+    if len(argv) == 3 and argv[1] == "table":
+        return jbsearch.guarded(lambda: print(table(argv[2])))
+    if len(argv) == 1:
+        return jbsearch.guarded(lambda: model(pathlib.Path(jbsearch.environment("dir"))))
+    raise SystemExit("usage: jbmodel.py (through signoff) | jbmodel.py table FOLDER")
 
 
 if __name__ == "__main__":

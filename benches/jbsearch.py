@@ -238,16 +238,21 @@ def hd3(folder, output_vppd=0.8):
     print(f"headroom_mv = {1000 * worst:.6g}")
 
 
-def main(argv):
-    benches = {"ota": ota, "trim": trim, "noise": noise, "hd3": hd3}
-    if len(argv) != 2 or argv[1] not in benches:
-        raise SystemExit("usage: jbsearch.py " + "|".join(benches))
+def guarded(action, *arguments):
+    """Exit status of a bench: a failed measurement prints its reason as an error, which signoff reads."""
     try:
-        benches[argv[1]](pathlib.Path(environment("dir")))
+        action(*arguments)
     except jbmeas.MeasureError as error:
         print(f"Error: {error}")
         return 1
     return 0
+
+
+def main(argv):
+    benches = {"ota": ota, "trim": trim, "noise": noise, "hd3": hd3}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit("usage: jbsearch.py " + "|".join(benches))
+    return guarded(lambda: benches[argv[1]](pathlib.Path(environment("dir"))))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,9 @@ baseband of a SKY130 radio receiver. Its cutoff is 20 MHz in wide mode and 10 MH
 4-bit capacitor trim brings it within 4% of that at every corner. Two identical operational
 transconductance amplifiers (OTAs) close a Tow-Thomas network. Each OTA is compensated by feedforward
 through current mirrors, with no Miller capacitor: a PMOS feedforward pair drives the output through
-NMOS mirrors and adds a left-half-plane zero near gm1*gm2/(gm3*C01).
+NMOS mirrors and adds a left-half-plane zero near gm1*gm2/(gm3*C01). A real-number SystemVerilog model
+serves chip-level simulation, and the datasheet (`doc/datasheet.md`) gives the filter's figures at every
+corner.
 
 ## 1. Block diagram
 
@@ -91,15 +93,17 @@ Two sign-off runs of `signoff run signoff/jacbiquad.toml`, both on this machine 
 - **extracted OTA, this run**: `jb_otacm` drawn (`make layout`) and extracted, capacitance only, in place
   of its two leaves; `jb_bias`, `jb_capbank` and `jb_modesw` still from their schematics, the network's
   routing beyond the OTAs still estimated (`jb_core`). Run by `.ci/run` on a clean clone of the sources
-  with the faster benches of section 4; a second such run, whose cost table is in section 4, gave the same
-  values.csv line for line. signoff words every row "on
+  with the faster benches of section 4, whose cost table it gives; its values.csv equals that of the
+  run before the model line for line, with the model's rows added. signoff words every row "on
   the schematic" while any block of the bench has no layout: here that is the bias, the banks and the
   switches, not the OTA.
 
 Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C). The worst
 figure over every corner, mode and run of each row is shown; tramp is the supply ramp of the start-up
 bench in seconds, release its start with every OTA output at VDD (1) or VSS (-1). With the extracted OTA
-every row is met but the model's, not built yet, and all 80 mismatch runs gave figures. Against the former
+every row is met, the model's included, and all 80 mismatch runs gave figures; the verdict is SIGNOFF
+PASS, with the three planted faults caught. The datasheet's section 4 gives min, typ and max of every
+row in this run and in the same run of every bench with every leaf from its schematic. Against the former
 benches' run on the same circuit no worst figure moved by more than 0.21 dB (cm_loop_gain, 33.131
 against 32.927 dB), 0.1 deg, 0.3 MHz or 0.06 mV; doc/failures.md, section 4.1, gives the causes.
 
@@ -124,8 +128,8 @@ against 32.927 dB), 0.1 deg, 0.3 MHz or 0.06 mV; doc/failures.md, section 4.1, g
 | phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.892 deg (ss wide=1 sample 10) | 48.362 deg (80 of 80 runs) | ss wide=1 sample 35 | met |
 | each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 12.404 mV (ss wide=1 sample 19) | 15.358 mV (80 of 80 runs) | ss wide=1 sample 16 | met |
 | untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 6.2931 mV (ss wide=1, sigma of 40 samples) | 5.7168 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
-| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none (-) | none | - | not measured |
-| IM3 of the model's long two-tone record, stretch | at most -60 dBc | none (-) | none | - | not measured (stretch) |
+| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | none (-) | 0.57635 % | ss | met |
+| IM3 of the model's long two-tone record, stretch | at most -60 dBc | none (-) | -88.309 dBc | ff | met (stretch) |
 | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 3.944 mA (ss tramp=1e-07) | 10.707 mA | ff tramp=1e-07 | met |
 | settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.089 mA (ss tramp=0.0001 wide=0) | 5.807 mA | ff tramp=1e-07 wide=0 | met |
 | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 3.7261 mV (ss release=1 tramp=1e-07) | 4.444 mV | ss release=1 tramp=1e-07 | met |
@@ -187,42 +191,49 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 ### Where the time goes
 
 `time bash .ci/run` on a clean clone with an empty HOME and the lock beside it, on this machine (8 cores)
-on 2026-12-25, took 8 min 29 s real, 50.3 min user and 2.8 min sys, `make filter` included. The table
-below is that run's, written by `make cost` (`tools/cost.py`), which reads the run folders of the last
-sign-off runs and which CI prints at its end. A run's seconds are the span of its folder's file times;
-each run is one ngspice thread on a core of its own, so they stand for its CPU seconds. The corner runs
-of a bench add up its modes, supplies and ramps at that corner. This is the budget that later benches
-are planned against: CI's aim is 30 minutes real and 200 CPU-minutes. No machine of 2 cores was tried;
-at this run's 53 CPU-minutes one would need about half an hour.
+on 2026-12-25, took 13 min 8 s real, 73.0 min user and 3.9 min sys, with `make filter`, the schematic
+pass of `make test` and `make datasheet`. The table below is that run's, written by `make cost`
+(`tools/cost.py`), which reads the run folders of the last sign-off runs and which CI prints at its end. A
+run's seconds are the span of its folder's file times; each run is one ngspice thread on a core of its
+own, so they stand for its CPU seconds (the model bench also builds and runs the model in Icarus and
+Verilator, about 30 s of a run). The corner runs of a bench add up its modes, supplies and ramps at that
+corner. This is the budget that later benches are planned against: CI's aim is 30 minutes real and 200
+CPU-minutes. No machine of 2 cores was tried; at this run's 77 CPU-minutes one would need about 40
+minutes.
 
 | bench | corner | kind | runs | seconds | longest run |
 |---|---|---|---|---|---|
-| func | ff | corner runs | 1 | 172 | 172 |
-| func | ss | corner runs | 1 | 183 | 183 |
-| func | tt | corner runs | 1 | 167 | 167 |
-| hd3 | ff | corner runs | 2 | 54 | 29 |
-| hd3 | ss | corner runs | 2 | 72 | 37 |
-| hd3 | tt | corner runs | 2 | 65 | 33 |
+| func | ff | corner runs | 1 | 150 | 150 |
+| func | ss | corner runs | 1 | 153 | 153 |
+| func | tt | corner runs | 1 | 152 | 152 |
+| hd3 | ff | corner runs | 2 | 60 | 35 |
+| hd3 | ss | corner runs | 2 | 71 | 36 |
+| hd3 | tt | corner runs | 2 | 64 | 35 |
+| model | ff | corner runs | 1 | 97 | 97 |
+| model | ss | corner runs | 1 | 108 | 108 |
+| model | tt | corner runs | 1 | 101 | 101 |
 | noise | ff | corner runs | 1 | 12 | 12 |
-| noise | ss | corner runs | 1 | 16 | 16 |
-| noise | tt | corner runs | 1 | 16 | 16 |
-| ota | ff | corner runs | 3 | 82 | 29 |
-| ota | ss | corner runs | 3 | 113 | 40 |
-| ota | ss | mismatch samples | 80 | 1024 | 30 |
-| ota | tt | corner runs | 3 | 104 | 37 |
-| startup | ff | corner runs | 8 | 191 | 32 |
-| startup | ss | corner runs | 8 | 218 | 39 |
-| startup | tt | corner runs | 8 | 210 | 35 |
-| trim | ff | corner runs | 1 | 18 | 18 |
-| trim | ss | corner runs | 1 | 25 | 25 |
+| noise | ss | corner runs | 1 | 17 | 17 |
+| noise | tt | corner runs | 1 | 15 | 15 |
+| ota | ff | corner runs | 3 | 75 | 29 |
+| ota | ss | corner runs | 3 | 102 | 36 |
+| ota | ss | mismatch samples | 80 | 1093 | 34 |
+| ota | tt | corner runs | 3 | 90 | 32 |
+| startup | ff | corner runs | 8 | 197 | 32 |
+| startup | ss | corner runs | 8 | 215 | 40 |
+| startup | tt | corner runs | 8 | 207 | 36 |
+| trim | ff | corner runs | 1 | 17 | 17 |
+| trim | ss | corner runs | 1 | 23 | 23 |
 | trim | tt | corner runs | 1 | 22 | 22 |
-| fault feedforward_mirror_swapped | | build and runs | 6 | 174 | 33 |
-| fault startup_device_removed | | build and runs | 6 | 104 | 20 |
-| all runs of `jacbiquad` | | | | 3044 | |
+| fault feedforward_mirror_swapped | | build and runs | 6 | 184 | 36 |
+| fault startup_device_removed | | build and runs | 6 | 112 | 23 |
+| fault trim_switches_minimum_width | | build and runs | 3 | 313 | 118 |
+| all runs of `jacbiquad` | | | | 3651 | |
 | otacm (`jb_otacm`) | tt, ss, ff | corner runs | 3 | 10 | 5 |
 | fault first_pair_drain_crossed (`jb_otacm`) | | build | 0 | 2 | |
+| every bench with every leaf from its schematic (`build/signoff/schematic`) | tt, ss, ff | corner runs | 51 | 822 | 70 |
 
-The wall time of the checks, from the two report.json files: the filter's spec 361 s and faults 62 s; the
+The wall time of the checks, from the two report.json files: the filter's spec 397 s and faults 198 s; the
 drawn block's DRC 5 s, LVS 2 s, extraction 2 s, spec 8 s and fault 4 s. The former benches took 80.6 min
 real and 588 CPU-minutes on a clean clone of the same circuit (doc/failures.md, I10).
 

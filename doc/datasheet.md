@@ -131,34 +131,34 @@ with no limit.
 <!-- generated: electrical -->
 | row | parameter | limit | unit | schematic min | schematic typ | schematic max | schematic status | extracted OTA min | extracted OTA typ | extracted OTA max | extracted OTA status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.027366 | -0.027366 | -0.027366 | met | -0.027366 | -0.027366 | -0.027366 | met |
-| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.01 | 27.01 | 27.01 | met | 27.01 | 27.01 | 27.01 | met |
-| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.085554 | -0.027366 | -0.014295 | met | -0.085554 | -0.027366 | -0.014295 | met |
-| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 23.757 | 27.01 | 29.876 | met | 23.757 | 27.01 | 29.876 | met |
-| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 41.558 | 48.953 * | 52.565 | met | 41.558 | 48.953 * | 52.565 | met |
-| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 208.5 | 267.24 * | 545.22 | met | 208.5 | 267.24 * | 545.22 | met |
-| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 208.5 | 267.24 * | 545.22 | missed (stretch) | 208.5 | 267.24 * | 545.22 | missed (stretch) |
-| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 48.549 | 50.915 * | 70.302 | met | 48.549 | 50.915 * | 70.302 | met |
-| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 52.904 | 55.679 * | 73.246 | met | 52.904 | 55.679 * | 73.246 | met |
-| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | 0.42835 | 1.7053 * | 4.444 | met | 0.42835 | 1.7053 * | 4.444 | met |
-| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.753 | 20.141 | 20.477 | met | 19.753 | 20.141 | 20.477 | met |
-| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.8118 | 10.177 | 10.177 | met | 9.8118 | 10.177 | 10.177 | met |
-| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 137.84 | 139.53 | 143.26 | met | 137.84 | 139.53 | 143.26 | met |
-| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -92.357 | -91.406 * | -82.812 | met | -92.357 | -91.406 * | -82.812 | met |
-| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.939 | 11.939 | 11.939 | met | 11.939 | 11.939 | 11.939 | met |
-| `mc_pm_dm` | phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | section 5 | section 5 | section 5 | met | section 5 | section 5 | section 5 | met |
-| `mc_pm_cm` | phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | section 5 | section 5 | section 5 | met | section 5 | section 5 | section 5 | met |
-| `mc_vocm` | each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | -50 to 50 | mV | section 5 | section 5 | section 5 | met | section 5 | section 5 | section 5 | met |
-| `mc_offset` | untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | none | mV | section 5 | section 5 | section 5 | reported | section 5 | section 5 | section 5 | reported |
-| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | not run | not run | not run | not run | not run | not run | not run | not run |
-| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | not run | not run | not run | not run | not run | not run | not run | not run |
-| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.2541 | 6.6577 * | 10.707 | met | 4.2541 | 6.6577 * | 10.707 | met |
-| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.2539 | 3.5548 * | 5.807 | met | 2.2539 | 3.5548 * | 5.807 | met |
-| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | 0.42834 | 1.7053 * | 4.444 | met | 0.42834 | 1.7053 * | 4.444 | met |
-| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -5.4919 | -2.0772 * | 1.8739 | met | -5.4919 | -2.0772 * | 1.8739 | met |
-| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 40.47 | 48.322 * | 52.329 | met | 40.47 | 48.322 * | 52.329 | met |
-| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 26.89 | 168.04 * | 224.39 | met | 26.89 | 168.04 * | 224.39 | met |
-| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 33.131 | 36.853 * | 39.087 | met | 33.131 | 36.853 * | 39.087 | met |
+| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.027607 | -0.027607 | -0.027607 | met | -0.027366 | -0.027366 | -0.027366 | met |
+| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.263 | 27.263 | 27.263 | met | 27.01 | 27.01 | 27.01 | met |
+| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.081703 | -0.027607 | -0.014728 | met | -0.085554 | -0.027366 | -0.014295 | met |
+| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 23.939 | 27.263 | 30.154 | met | 23.757 | 27.01 | 29.876 | met |
+| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 42.074 | 48.967 * | 52.547 | met | 41.558 | 48.953 * | 52.565 | met |
+| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 216.9 | 278.46 * | 574.11 | met | 208.5 | 267.24 * | 545.22 | met |
+| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 216.9 | 278.46 * | 574.11 | missed (stretch) | 208.5 | 267.24 * | 545.22 | missed (stretch) |
+| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 49.243 | 51.855 * | 72.942 | met | 48.549 | 50.915 * | 70.302 | met |
+| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 56.446 | 59.454 * | 74.137 | met | 52.904 | 55.679 * | 73.246 | met |
+| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | 0.30989 | 1.6592 * | 4.4059 | met | 0.42835 | 1.7053 * | 4.444 | met |
+| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.71 | 20.054 | 20.352 | met | 19.753 | 20.141 | 20.477 | met |
+| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.7638 | 10.142 | 10.142 | met | 9.8118 | 10.177 | 10.177 | met |
+| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 137.19 | 139.17 | 143.26 | met | 137.84 | 139.53 | 143.26 | met |
+| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -92.697 | -91.707 * | -83.919 | met | -92.357 | -91.406 * | -82.812 | met |
+| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.951 | 11.951 | 11.951 | met | 11.939 | 11.939 | 11.939 | met |
+| `mc_pm_dm` | phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
+| `mc_pm_cm` | phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
+| `mc_vocm` | each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | -50 to 50 | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
+| `mc_offset` | untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | none | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | reported |
+| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | -0.0030952 | 0.50338 * | 0.58404 | met | -0.0038155 | 0.5026 * | 0.57635 | met |
+| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -102.05 | -99.236 * | -89.475 | met (stretch) | -101.73 | -99.258 * | -88.309 | met (stretch) |
+| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.2859 | 6.6644 * | 10.679 | met | 4.2541 | 6.6577 * | 10.707 | met |
+| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.2755 | 3.5597 * | 5.7877 | met | 2.2539 | 3.5548 * | 5.807 | met |
+| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | 0.30988 | 1.6592 * | 4.4059 | met | 0.42834 | 1.7053 * | 4.444 | met |
+| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -5.5112 | -2.0996 * | 1.8405 | met | -5.4919 | -2.0772 * | 1.8739 | met |
+| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 41.008 | 48.332 * | 52.289 | met | 40.47 | 48.322 * | 52.329 | met |
+| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 35.555 | 168.44 * | 224.62 | met | 26.89 | 168.04 * | 224.39 | met |
+| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 33.335 | 36.938 * | 39.159 | met | 33.131 | 36.853 * | 39.087 | met |
 | `otacm_ugf` | unity-gain frequency of the extracted OTA with its common-mode loop, loaded by the wide-mode filter at the largest trim code | >= 200 | MHz | not run | not run | not run | not run | 208.65 | 267.44 | 337.82 | met |
 
 A typ marked * is the worst of several values at tt (one for each OTA, trim code, mode, ramp or release that the row covers), worst in the row's own sense: the least for a lower limit, the greatest for an upper one, the nearest either limit for a window.
@@ -452,7 +452,7 @@ of -60 dBc.
 <!-- generated: fig_model_twotone -->
 ![Two-tone spectra of the model](plots/ds_model_twotone.png)
 
-Output spectrum of the model's 1 ms two-tone record at 1.0 and 1.1 MHz from 0.6 to 1.5 MHz, which holds the tones and their third-order products at 0.9 and 1.2 MHz, wide mode above and narrow mode below, on each simulator. Model bench at tt, at the transistors' chosen codes of the extracted-OTA sign-off run.
+Output spectrum of the model's 1.2 ms two-tone record at 1.0 and 1.1 MHz from 0.6 to 1.5 MHz, which holds the tones and their third-order products at 0.9 and 1.2 MHz, wide mode above and narrow mode below, on each simulator. Model bench at tt, at the transistors' chosen codes of the extracted-OTA sign-off run.
 <!-- end: fig_model_twotone -->
 
 ## 9. Layout and schematics

@@ -132,6 +132,14 @@ def odd_transfer(drive, response, span):
     return linear, cubic, min(response.max(), -response.min())
 
 
+def printed(log, name):
+    """The one value that a run printed as `name = value`."""
+    values = re.findall(rf"(?m)^{name} = (\S+)", log)
+    if len(values) != 1:
+        raise MeasureError(f"the run printed {len(values)} values of {name}, not one")
+    return float(values[0])
+
+
 def require_true_operating_point(log, where):
     """ngspice falls back to a transient when Newton's method fails; the state that it reaches can
     leave a self-biased loop off, and .noise then drops every MOS noise source."""

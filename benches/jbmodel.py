@@ -48,30 +48,23 @@ FIT_SPAN_V = 0.4
 # block runs
 # ------------------------------------------------------------------
 
-def printed(log, name):
-    values = re.findall(rf"(?m)^{name} = (\S+)", log)
-    if len(values) != 1:
-        raise jbmeas.MeasureError(f"the run printed {len(values)} values of {name}, not one")
-    return float(values[0])
-
-
 def network(folder, wide):
     """Resistors (Ohm), each bank's fixed part and bits (F), and each virtual-ground node's
     capacitance to AC ground at the middle code (F), at one mode."""
     log = jbsearch.simulate(folder, f"network{wide}", jbsearch.deck("network", wide=wide))
-    values = {name: printed(log, f"{name}_ohm") for name in ("r_in", "r_2", "r_3")}
-    values["r_q"] = printed(log, "r_q_ohm_code0")
+    values = {name: jbmeas.printed(log, f"{name}_ohm") for name in ("r_in", "r_2", "r_3")}
+    values["r_q"] = jbmeas.printed(log, "r_q_ohm_code0")
     for bank in ("c1", "c2"):
-        fixed = printed(log, f"{bank}_f_code0")
+        fixed = jbmeas.printed(log, f"{bank}_f_code0")
         values[f"{bank}_fixed"] = fixed
-        bits = [printed(log, f"{bank}_f_code{1 << bit}") - fixed for bit in range(4)]
+        bits = [jbmeas.printed(log, f"{bank}_f_code{1 << bit}") - fixed for bit in range(4)]
         for bit, value in enumerate(bits):
             values[f"{bank}_bit{bit}"] = value
-        every = printed(log, f"{bank}_f_code15")
+        every = jbmeas.printed(log, f"{bank}_f_code15")
         if abs(fixed + sum(bits) - every) > 0.01 * every:
             raise jbmeas.MeasureError(f"{bank} at code 15 is {every:.4g} F, not the sum of its parts, {fixed + sum(bits):.4g} F")
         # the node's own capacitance is what its total holds beyond the bank
-        values[f"cvg{bank[1]}"] = printed(log, f"cvg{bank[1]}_f_code8") - printed(log, f"{bank}_f_code8")
+        values[f"cvg{bank[1]}"] = jbmeas.printed(log, f"cvg{bank[1]}_f_code8") - jbmeas.printed(log, f"{bank}_f_code8")
     return values
 
 
@@ -202,7 +195,7 @@ def record(folder, command, simulator, wide, code, kind):
         (folder / out).unlink()
     if values.size != (IMPULSE_SAMPLES if kind == "impulse" else RECORD_SAMPLES):
         raise jbmeas.MeasureError(f"{out} holds {values.size} samples")
-    design = {name: printed(log, name) for name in ("model_f0_hz", "model_q", "model_gain")}
+    design = {name: jbmeas.printed(log, name) for name in ("model_f0_hz", "model_q", "model_gain")}
     return values, design
 
 
@@ -259,10 +252,10 @@ def table(folder):
     for log in logs:
         text = log.read_text()
         for _, mode in MODES:
-            row = [log.parent.name, mode, f"{printed(text, f'code_{mode}'):.0f}", f"{printed(text, f'transistor_fc_{mode}_mhz'):.4f}"]
+            row = [log.parent.name, mode, f"{jbmeas.printed(text, f'code_{mode}'):.0f}", f"{jbmeas.printed(text, f'transistor_fc_{mode}_mhz'):.4f}"]
             for simulator in SIMULATORS:
-                row += [f"{printed(text, f'{simulator}_fc_{mode}_mhz'):.4f}", f"{printed(text, f'{simulator}_{mode}_fc_err_pct'):+.2f}"]
-            row.append(f"{printed(text, f'{SIMULATORS[0]}_{mode}_im3_dbc'):.1f}")
+                row += [f"{jbmeas.printed(text, f'{simulator}_fc_{mode}_mhz'):.4f}", f"{jbmeas.printed(text, f'{simulator}_{mode}_fc_err_pct'):+.2f}"]
+            row.append(f"{jbmeas.printed(text, f'{SIMULATORS[0]}_{mode}_im3_dbc'):.1f}")
             lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines)
 

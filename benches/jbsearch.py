@@ -206,11 +206,9 @@ def noise(folder):
     wide = int(float(environment("wide", "1")))
     code, _ = chosen_code(folder, wide)
     log = simulate(folder, "noise", deck("noise", wide=wide, trim=code))
-    value = re.findall(r"(?m)^noise_uvrms = (\S+)", log)
-    if len(value) != 1:
-        raise jbmeas.MeasureError("the noise run printed no noise_uvrms")
+    value = jbmeas.printed(log, "noise_uvrms")
     print(f"code = {code}")
-    print(f"noise_uvrms = {float(value[0]):.6g}")
+    print(f"noise_uvrms = {value:.6g}")
 
 
 # ------------------------------------------------------------------

@@ -5,9 +5,11 @@
 * Every port of jb_ttnet sits on its own source at VCM, so each AC current
 * into a virtual-ground port is one element's admittance from the driven
 * port: R_IN (inp to vg1n), R_Q and bank 1 (o1p to vg1n), R_2 (o1p to vg2n),
-* R_3 (o2p to vg1p) and bank 2 (o2p to vg2n). At 1 MHz a switch's R_on in
-* series with its bit is 0.1% of the bit's reactance even at a few kOhm, so
-* the capacitance read is the bank's own. benches/jbmodel.py runs it.
+* R_3 (o2p to vg1p) and bank 2 (o2p to vg2n). Driving a virtual-ground port
+* itself gives its whole capacitance, bank and the node's own. At 1 MHz a
+* switch's R_on in series with its bit moves the capacitance read by
+* (w R_on C)^2, under 0.1% even at 5.6 kOhm on the 0.8 pF bit, so it is the
+* bank's own. benches/jbmodel.py runs it.
 
 .include ../cells/jb_ttnet.spice
 

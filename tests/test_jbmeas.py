@@ -339,3 +339,11 @@ def test_odd_transfer_needs_both_sides_of_the_span():
     drive = np.linspace(-0.01, 0.01, 101)
     with pytest.raises(jbmeas.MeasureError, match="both sides"):
         jbmeas.odd_transfer(drive, 10 * drive, 0.4)
+
+
+def test_printed_takes_exactly_one_value():
+    assert jbmeas.printed("a = 1\nnoise_uvrms = 139.5\n", "noise_uvrms") == 139.5
+    with pytest.raises(jbmeas.MeasureError, match="printed 0 values"):
+        jbmeas.printed("noise = 1\n", "noise_uvrms")
+    with pytest.raises(jbmeas.MeasureError, match="printed 2 values"):
+        jbmeas.printed("noise_uvrms = 1\nnoise_uvrms = 2\n", "noise_uvrms")

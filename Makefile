@@ -21,12 +21,13 @@ MODE      ?= wide
 TRIM      ?= -1
 SAMPLES   ?= 40
 CROSSINGS := ss_hot,ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
-BENCHES   := func ota startup trim noise hd3 model
+RANGES    := tt_low_rc,tt_high_rc,ss_low_rc,ss_high_rc,ff_low_rc,ff_high_rc,sf_low_rc,sf_high_rc,fs_low_rc,fs_high_rc
+BENCHES   := func ota startup trim noise hd3 model rejection
 
 WIDE      = $(if $(filter narrow,$(MODE)),0,1)
 CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all netlist schematics layout ota filter mc crossings model-check test pytest signoff cost datasheet venv clean
+.PHONY: all netlist schematics layout ota filter mc mc-otacm crossings ranges model-check test pytest signoff cost datasheet venv clean
 
 all: netlist
 
@@ -83,6 +84,21 @@ crossings: netlist layout
 	  --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) tools/crossings.py build/signoff/crossings/spec doc/crossings.md && exit $$status
 
+# the CM loop's range over 200 fixed-seed mismatch samples of the otacm deck at ss, outside CI;
+# the row (benches/mc-otacm.toml) holds sigma over mean at 0.2 or less; the mean and sigma of
+# every figure go to doc/mc-otacm.md
+mc-otacm: netlist layout
+	status=0; $(SIGNOFF) sim benches/mc-otacm.toml otacm --corner ss --samples 200 --out build/signoff/mc-otacm \
+	  > build/signoff/mc-otacm.log 2>&1 || status=$$?; cat build/signoff/mc-otacm.log; \
+	$(PYTHON) tools/samples.py build/signoff/mc-otacm/spec/otacm doc/mc-otacm.md && exit $$status
+
+# the ota bench at every process corner (skewed ones too) with R and C low and high, both ends
+# of supply and temperature, both modes, outside CI; the table goes to doc/ranges.md
+ranges: netlist layout
+	status=0; $(SIGNOFF) sim benches/ranges.toml ota --corner $(RANGES) --at vdd=1.62,1.98 --at temp=-20,100 \
+	  --at wide=0,1 --samples 0 --out build/signoff/ranges || status=$$?; \
+	$(PYTHON) tools/crossings.py build/signoff/ranges/spec doc/ranges.md benches/ranges.toml && exit $$status
+
 # the model against the transistors at one corner: its block runs, Icarus and Verilator, the table
 model-check: netlist layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
@@ -100,7 +116,7 @@ $(VENV)/done:
 
 test: pytest signoff
 
-pytest: venv netlist
+pytest: venv netlist layout
 	$(VENV)/bin/python -m pytest -q tests
 
 # jb_otacm.toml and the filter's configuration judge the drawn block: draw and extract it first.

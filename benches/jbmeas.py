@@ -305,11 +305,13 @@ def subcircuits(paths):
     return found
 
 
-def ota_devices(paths, prefixes, top="jb_otacm", dummies=False):
+def ota_devices(paths, prefixes, top="jb_otacm", dummies=False, channel_on=None):
     """ngspice names (m.PREFIX.x...msky130_fd_pr__...) of every transistor inside each OTA instance
     PREFIX, whose cell is `top`, found by walking the subcircuits of the netlists given (the
     schematic's hierarchy or the extracted block's flat list). A transistor whose drain is its
-    source is a dummy of the drawn block: it is left out, or with dummies=True the only kind given."""
+    source is a dummy of the drawn block: it is left out, or with dummies=True the only kind given.
+    With channel_on a net's name, only the transistors with a drain or source on a net of that name
+    in their own cell (in both netlists the error amplifier's output devices, on `cmc`)."""
     cells = subcircuits(paths)
     if top not in cells:
         raise MeasureError(f"no .subckt {top} in {', '.join(map(str, paths))}")
@@ -319,12 +321,31 @@ def ota_devices(paths, prefixes, top="jb_otacm", dummies=False):
             if child in cells:
                 yield from walk(child, f"{path}.{instance}")
             elif re.match(r"sky130_fd_pr__[np]fet", child) and (len(nodes) >= 3 and nodes[0] == nodes[2]) == dummies:
-                yield f"m.{path}.{instance}.m{child}"
+                if channel_on is None or channel_on in (nodes[0], nodes[2]):
+                    yield f"m.{path}.{instance}.m{child}"
 
     devices = [device for prefix in prefixes for device in walk(top, prefix.lower())]
     if not devices and not dummies:
-        raise MeasureError(f"no transistor inside {top}")
+        raise MeasureError(f"no transistor inside {top}" + (f" on {channel_on}" if channel_on else ""))
     return devices
+
+
+def ota_node(paths, prefix, net, top="jb_otacm"):
+    """ngspice name of the net `net` (a path below `top`, such as "xota.t3") inside the OTA instance
+    PREFIX. The schematic keeps the hierarchy; the extracted block is flat, and its extraction names
+    that net with the levels joined by underscores (xota_t3)."""
+    cells = subcircuits(paths)
+    if top not in cells:
+        raise MeasureError(f"no .subckt {top} in {', '.join(map(str, paths))}")
+    flat = net.replace(".", "_")
+    if any(flat in nodes for _, _, nodes in cells[top]):
+        return f"{prefix}.{flat}"
+    instance, _, rest = net.partition(".")
+    children = {name: child for name, child, _ in cells[top]}
+    child = children.get(instance)
+    if rest and child in cells and any(rest in nodes for _, _, nodes in cells[child]):
+        return f"{prefix}.{net}"
+    raise MeasureError(f"no net {net} inside {top}")
 
 
 def swing_headroom(log, devices):

@@ -68,11 +68,13 @@ def simulate(folder, name, text, first_op=None):
     """Run a deck; one with no transient (or with first_op) starts from the operating point that a
     first run found.
 
-    Where Newton's method, gmin and source stepping all fail (a few mismatch samples), the first
-    run powers the circuit up instead: a transient from 0 V with the fixture's supply ramp, whose
-    last time point is the start for the real deck's own operating point. That transient sets
-    powerup=1 (the openloop deck then closes its copies' DC loops fast) and settled=0 (every
-    source ramps, whatever the deck holds)."""
+    Where Newton's method, gmin and source stepping all fail (a few mismatch samples; the openloop
+    deck at some corners of the specification's ranges), the first run is tried again with 50
+    source steps and 1000 Newton iterations, and after that powers the circuit up instead: a
+    transient from 0 V with the fixture's supply ramp, whose last time point is the start for the
+    real deck's own operating point. That transient sets powerup=1 (the openloop deck then closes
+    its copies' DC loops fast) and settled=0 (every source ramps, whatever the deck holds). Neither
+    changes the real deck, which starts from what the attempt found."""
     if first_op is None:
         first_op = not re.search(r"(?im)^\s*\.?tran\b", text)
     if first_op:
@@ -81,15 +83,16 @@ def simulate(folder, name, text, first_op=None):
             raise jbmeas.MeasureError(f"the deck {name} has no .control block")
         start = folder / f"{name}-op.ic"
         failures = []
-        for how, analysis in (("op", "op"), ("power-up", "tran 20n 30u uic")):
+        attempts = (("op", "op", ""), ("op-steps", "op", ".option srcsteps=50 itl1=1000\n"),
+                    ("power-up", "tran 20n 30u uic", ".param powerup=1\n.param settled=0\n"))
+        for how, analysis, before in attempts:
             start.unlink(missing_ok=True)
             try:
                 deck = control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1)
-                if how == "power-up":
-                    deck = control.sub(lambda match: ".param powerup=1\n.param settled=0\n" + match[0], deck, count=1)
+                deck = control.sub(lambda match: before + match[0], deck, count=1)
                 log = run(folder, f"{name}-{how}", deck)
-                if how == "op":
-                    jbmeas.require_true_operating_point(log, folder / f"{name}-op.sp")
+                if analysis == "op":
+                    jbmeas.require_true_operating_point(log, folder / f"{name}-{how}.sp")
             except jbmeas.MeasureError as error:
                 failures.append(f"{how}: {error}")
                 continue
@@ -100,7 +103,7 @@ def simulate(folder, name, text, first_op=None):
         else:
             raise jbmeas.MeasureError(f"no operating point for {name}: " + "; ".join(failures))
         for failure in failures:
-            print(f"note: {name}: the first operating-point run failed ({failure}); started from a power-up transient", file=sys.stderr)
+            print(f"note: {name}: an operating-point attempt failed ({failure}); started from the next one", file=sys.stderr)
         nodes = [line.replace(".ic ", ".nodeset ", 1) for line in start.read_text().splitlines() if line.startswith(".ic ")]
         (folder / f"{name}-op.nodeset").write_text("\n".join(nodes) + "\n")
         text = control.sub(lambda match: f".include {name}-op.nodeset\n" + match[0], text, count=1)
@@ -124,7 +127,32 @@ def ota(folder):
     so it runs ota.sp only; a corner's own run adds the trim search and the open-loop deck."""
     wide = int(float(environment("wide", "1")))
     sample = environment("seed", "") != ""
-    log = simulate(folder, "ota", deck("ota", wide=wide))
+    # at the operating point, each OTA's feedforward well bias (source t3 over well nw) and the
+    # least Vds - Vdsat of its error amplifier's output devices (drain or source on cmc)
+    otas = ("xcore.xota1", "xcore.xota2")
+    cmfb = [jbmeas.ota_devices(ota_netlists(), (prefix,), channel_on="cmc") for prefix in otas]
+    lines = []
+    for index, (prefix, devices) in enumerate(zip(otas, cmfb), 1):
+        source, well = (jbmeas.ota_node(ota_netlists(), prefix, net) for net in ("xota.t3", "xota.nw"))
+        lines.append(f"let ota{index}_well_forward_mv = (v({source}) - v({well})) * 1000")
+        lines.append(f"print ota{index}_well_forward_mv")
+        margins = [f"abs(@{device}[vds]) - abs(@{device}[vdsat])" for device in devices]
+        lines.append(f"let ota{index}_cmfb_margin_mv = {margins[0]}")
+        for margin in margins[1:]:
+            lines += [f"let next = {margin}", f"if next lt ota{index}_cmfb_margin_mv",
+                      f"let ota{index}_cmfb_margin_mv = next", "end"]
+        lines.append(f"let ota{index}_cmfb_margin_mv = ota{index}_cmfb_margin_mv * 1000")
+        lines.append(f"print ota{index}_cmfb_margin_mv")
+    text = deck("ota", wide=wide)
+    if "\nshow m : vds vdsat\n" not in text:
+        raise jbmeas.MeasureError("ota.sp has no `show m : vds vdsat` line to follow")
+    text = text.replace("\nshow m : vds vdsat\n", "\nshow m : vds vdsat\n" + "\n".join(lines) + "\n", 1)
+    log = simulate(folder, "ota", text)
+    for name in ("well_forward_mv", "cmfb_margin_mv"):
+        for index in (1, 2):
+            value = jbmeas.printed(log, f"ota{index}_{name}")
+            print(f"ota{index}_{name} = {value:.6g}")
+            print(f"{name} = {value:.6g}")
     for name in ("vocm_err_mv", "offset_mv"):
         values = re.findall(rf"(?m)^{name} = (\S+)", log)
         if not values:

@@ -47,8 +47,15 @@ Rt2 t2s t2 1k
 Vt3 t3s 0 dc {bit3*vdd}
 Rt3 t3s t3 1k
 
-* bias: OTA2's outputs (b) feed the block; the a outputs, OTA1's, stay open
+* bias: OTA2's outputs (b) feed the block; the a outputs, OTA1's, feed the
+* reference diodes that OTA1 would give them (MB1, MB2, MBC: nfet 10/0.5; MB3:
+* pfet lvt 20/1), so the bias runs as in the filter. Left open, they sat at the
+* rails and some mismatch samples' transients failed at their first step.
 Xbias mode vcm ib1_a ib2_a ib3_a ibc_a ib1_b ib2_b ib3_b ibc_b vdda 0 jb_bias
+XMB1a ib1_a ib1_a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB2a ib2_a ib2_a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBCa ibc_a ibc_a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB3a ib3_a ib3_a vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * the block, its sense taps joined to its drains as in jb_filter
 Xdut gp gn oxp oxn oxp oxn vcm ib1_b ib2_b ib3_b ibc_b vdda 0 jb_otacm
@@ -69,10 +76,19 @@ Cinn gn acn 1
 Vacp acp 0 dc 0 ac 0.5
 Vacn acn 0 dc 0 ac -0.5
 
+* range of the common-mode loop: a common-mode current into both drains, set by
+* Vinj (1 V stands for 1 A a side); zero but in the transient
+Vinj inj 0 dc 0 pwl(0 0 15u 2m)
+Ginjp 0 oxp inj 0 1
+Ginjn 0 oxn inj 0 1
+
 .control
 op
 let vocm_err_mv = ((v(oxp) + v(oxn)) / 2 - v(vdda) / 2) * 1000
 echo "vocm_err_mv = $&vocm_err_mv"
+let well_forward_mv = (v(xdut.xota.t3) - v(xdut.xota.nw)) * 1000
+echo "well_forward_mv = $&well_forward_mv"
+set vocm0 = "$&vocm_err_mv"
 
 ac dec 50 1k 5g
 let a = (v(oxp) - v(oxn)) / (v(gp) - v(gn))
@@ -92,5 +108,41 @@ let pm_deg = 180 + phase_at_ugf
 echo "ugf_mhz = $&ugf_mhz"
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
+
+* range of the common-mode loop: the common-mode current a side that the loop can
+* still take, sunk (into the drains) and sourced, each the current at which the
+* output CM has moved 10 mV from its rest. Two transients from the operating
+* point ramp the injection to +2 mA and to -1 mA a side in 15 us, slow against
+* the CM loop (1 mA over 4 us read 18% short). For them the DC loop becomes
+* 1 nH and 1 fF: each drain then feeds its input straight, as in the operating
+* point (with 1 GH and 1 F some mismatch samples' transients failed at their
+* first step). Gear integration and an operating point each, not a .dc sweep:
+* the sweep needed gmin or source stepping at nearly every point, and single
+* operating points past the limit failed in some samples.
+alter lfbp = 1e-9
+alter lfbn = 1e-9
+alter cinp = 1e-15
+alter cinn = 1e-15
+option method=gear
+tran 40n 15u
+let shift_mv = ((v(oxp) + v(oxn)) / 2 - v(vdda) / 2) * 1000 - $vocm0
+let injected_ua = v(inj) * 1e6
+meas tran sink_at find injected_ua when shift_mv=10 rise=1
+let cm_sink_ua = sink_at
+set sink = "$&cm_sink_ua"
+alter @vinj[pwl] = [ 0 0 15u -1m ]
+tran 40n 15u
+let shift_mv = ((v(oxp) + v(oxn)) / 2 - v(vdda) / 2) * 1000 - $vocm0
+let injected_ua = v(inj) * 1e6
+meas tran source_at find injected_ua when shift_mv=-10 fall=1
+let cm_source_ua = -source_at
+let cm_sink_ua = $sink
+let cm_margin_ua = cm_sink_ua
+if cm_source_ua lt cm_sink_ua
+  let cm_margin_ua = cm_source_ua
+end
+echo "cm_sink_ua = $&cm_sink_ua"
+echo "cm_source_ua = $&cm_source_ua"
+echo "cm_margin_ua = $&cm_margin_ua"
 .endc
 .end

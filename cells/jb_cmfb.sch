@@ -14,15 +14,25 @@ T {MEP1, MEP2: mirror load, 1:1; balanced cmc
 sits at vdd - Vsg, near the CM devices'
 need at tt} 1000 -775 0 0 0.25 0.25 {}
 T {CCMC: 2.6 pF, dominant CM pole;
-crossover 8-17 MHz, PM 58-76 deg
-over corners and modes; four 18 x 18
+with RZ, its zero; four 18 x 18
 units (m = 4), as the kit's MIM
 generator draws 30 um at most} 1160 -665 0 0 0.25 0.25 {}
-T {ME1, ME2: 18 uA, gm 0.25 mS; L = 1
-for gain 35 dB; cmc rises when the
-sensed CM rises} 1160 -470 0 0 0.25 0.25 {}
+T {ME1, ME2: 5 uA each, in weak
+inversion; L = 1 for gain; cmc rises
+when the sensed CM rises} 1160 -330 0 0 0.25 0.25 {}
+T {RZ: about 3.3 kOhm in series with
+CCMC, a zero at 18 MHz near the CM
+loop's crossover (12-17 MHz with MCI's
+second way): the drawn OTA2's CM phase
+margin at ss 44 -> 76 deg, and the tail
+keeps its slew for the start-up} 1300 -500 0 0 0.25 0.25 {}
 T {MBC: reference diode, 20 uA} 120 -130 0 0 0.25 0.25 {}
-T {MTC: tail, 2 units: 37 uA} 920 -190 0 0 0.25 0.25 {}
+T {MTC: tail, half of MBC: 10 uA, a
+quarter of the first tail; with RZ it
+keeps the phase margin that MCI's gain
+took, and its slew charges CCMC in time
+at power-up. ME1/ME2 stay in weak
+inversion, so te keeps MTC saturated} 1160 -240 0 0 0.25 0.25 {}
 N 100 -800 1500 -800 {lab=vdd}
 N 100 0 1500 0 {lab=vss}
 N 200 -600 300 -600 {lab=senp}
@@ -70,7 +80,8 @@ N 940 -650 940 -580 {lab=cmc}
 N 940 -580 940 -510 {lab=cmc}
 N 940 -580 1140 -580 {lab=cmc}
 N 1140 -580 1220 -580 {lab=cmc}
-N 1140 -520 1140 0 {lab=vss}
+N 1140 -520 1140 -490 {lab=cz}
+N 1140 -430 1140 0 {lab=vss}
 C {devices/ipin.sym} 200 -600 0 0 {name=p1 lab=senp}
 C {devices/ipin.sym} 200 -360 0 0 {name=p2 lab=senn}
 C {devices/ipin.sym} 1060 -480 2 0 {name=p3 lab=vcm}
@@ -87,8 +98,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -480 0 1 {name=ME2 L=1 W=8 nf=2 ad=1.16 p
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -680 0 1 {name=MEP1 L=1 W=4 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -680 0 0 {name=MEP2 L=1 W=4 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 1 {name=MBC L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -200 0 0 {name=MTC L=0.5 W=20 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -200 0 0 {name=MTC L=0.5 W=5 nf=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -550 0 0 {name=CCMC W=18 L=18 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 -460 0 0 {name=RZ L=2.5 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -460 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -505 0 1 {name=l21 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 280 -540 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -480 0 1 {name=l3 sig_type=std_logic lab=sm}

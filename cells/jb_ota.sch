@@ -31,10 +31,10 @@ T {MT1: first tail, 14.4 x MB1 (drawn as
 T {MLS: 4 uA through the load resistors
 lifts the first-stage CM 0.15 V
 (M2 tail room at ss)} 1240 -830 0 0 0.25 0.25 {}
-T {MUPA, MUPB: pull-up, ratio 3.15:
-0.9 mA; 50.4 um (from 48) with MDN
-brings the drawn block's UGF back over
-200 MHz at ss} 1660 -1060 0 0 0.25 0.25 {}
+T {MUPA, MUPB: pull-up, ratio 3.75:
+0.82 mA; sized with MDN so that the
+pull-up needs about 0.15 mA of MCI at ss
+(the CM loop's range both ways)} 1660 -1060 0 0 0.25 0.25 {}
 T {MP2A, MP2B: mirror diodes,
 0.26 mA; wide for M2 room
 at ff} 2180 -1060 0 0 0.25 0.25 {}
@@ -42,19 +42,20 @@ T {M2A, M2B: 0.26 mA,
 gm 2.9 mS; wide for
 low Vgs at ss} 2180 -700 0 0 0.25 0.25 {}
 T {MB2: reference diode, 20 uA} 1700 -190 0 0 0.25 0.25 {}
-T {MT2: second tail, 30 x MB2
-(18 fingers of 16.7 um): 0.6 mA;
-11% over 27 keeps MCM at 120 uA at
-ss, 3.4 sigma of its mismatch} 2440 -190 0 0 0.25 0.25 {}
+T {MT2: second tail, 33 x MB2
+(18 fingers of 18.45 um): 0.65 mA,
+of which MCI gives about a third, the
+CM loop's range to pull the outputs up} 2440 -190 0 0 0.25 0.25 {}
 T {MB3: reference diode, 20 uA} 2800 -1190 0 0 0.25 0.25 {}
 T {MT3: feedforward tail, 22 units:
 0.43 mA; L = 1 for its ro (CM loop
 at ss)} 3560 -1230 0 0 0.25 0.25 {}
-T {RW: about 60 kOhm; n-well 0.27 V below
-the pair's source, so |Vgs| falls 50 mV
-and the tail keeps 0.1 V} 3700 -990 0 0 0.25 0.25 {}
+T {RW: about 20 kOhm; n-well 0.10 V below
+the pair's source (0.16 V at ff, 100 C,
+drawn block; the junction stays off: at
+most 0.2 V)} 3700 -990 0 0 0.25 0.25 {}
 T {M3A, M3B: 0.21 mA, gm 2.2 mS (gm/Id
-10.5); n-well 0.27 V below its source} 2800 -930 0 0 0.25 0.25 {}
+10.5); n-well 0.10 V below its source} 2800 -930 0 0 0.25 0.25 {}
 T {MW: 4 uA well sink; I*R
 tracks with the constant-gm
 bias} 3270 -560 0 0 0.25 0.25 {}
@@ -62,19 +63,18 @@ T {MN3A, MN3B: lvt mirror diodes,
 0.21 mA; lvt and wide so M3
 keeps its Vds at ff, 1.62 V} 3280 -330 0 0 0.25 0.25 {}
 T {MDNA, MDNB: pull-down, lvt,
-72.45/22.4 at L 0.35: 0.73 mA;
-3.2 x gm3 sets the UGF with the
+80/22.4 at L 0.35: 0.8 mA;
+3.6 x gm3 sets the UGF with the
 drawn block's wiring; L 0.35 for
 matching. The lvt diode sits at
-lower Vds, so the ratio stays
-where MCM keeps 120 uA at ss} 2700 -200 0 0 0.25 0.25 {}
-T {MCMA, MCMB: 0.13 mA at tt (otacm
-deck, drawn block). At the earlier
-mirror sizes 0.78 mA at ss with cmc
-at 1.45 V, over the 0.68 mA pull-up
-(no latch at vdd)} 4540 -230 0 0 0.25 0.25 {}
-N 200 -1300 4860 -1300 {lab=vdd}
-N 200 0 4860 0 {lab=vss}
+lower Vds} 2700 -200 0 0 0.25 0.25 {}
+T {MCMA, MCMB: the CM loop's pull-down,
+about 20 uA at tt. With the outputs held
+at VDD, cmc rails high: MCI then takes the
+whole second tail, the pull-ups stop and
+MCM pulls down (no latch at vdd)} 4800 -420 0 0 0.25 0.25 {}
+N 200 -1300 5600 -1300 {lab=vdd}
+N 200 0 5600 0 {lab=vss}
 N 640 -1300 640 -1210 {lab=vdd}
 N 640 -1210 640 -1180 {lab=vdd}
 N 1160 -1300 1160 -1210 {lab=vdd}
@@ -244,26 +244,26 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.5 W=64 nf=8 ad=9.2
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -170 0 1 {name=MB1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=144 nf=9 ad=23.2 pd=162.9 as=23.2 ps=162.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1180 0 1 {name=MUPA L=0.35 W=50.4 nf=6 ad=7.308 pd=52.14 as=9.744 ps=69.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1180 0 1 {name=MUPA L=0.35 W=60 nf=6 ad=8.7 pd=61.74 as=11.6 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -1180 0 0 {name=MP2A L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -1180 0 1 {name=MP2B L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=50.4 nf=6 ad=7.308 pd=52.14 as=9.744 ps=69.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=60 nf=6 ad=8.7 pd=61.74 as=11.6 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -480 0 0 {name=M2A L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -480 0 1 {name=M2B L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 1 {name=MB2 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=300.6 nf=18 ad=43.587 pd=305.82 as=48.43 ps=339.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=332.1 nf=18 ad=48.1545 pd=337.82 as=53.505 ps=375.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=440 nf=22 ad=63.8 pd=446.38 as=69.6 ps=486.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=64 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=20 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.35 W=72.45 nf=6 ad=10.5053 pd=74.19 as=14.007 ps=98.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.35 W=80 nf=6 ad=11.6 pd=81.74 as=15.4667 ps=108.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.35 W=22.4 nf=2 ad=3.248 pd=22.98 as=6.496 ps=45.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.35 W=22.4 nf=2 ad=3.248 pd=22.98 as=6.496 ps=45.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.35 W=72.45 nf=6 ad=10.5053 pd=74.19 as=14.007 ps=98.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=6 nf=3 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.35 W=80 nf=6 ad=11.6 pd=81.74 as=15.4667 ps=108.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=1 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=1 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l1 sig_type=std_logic lab=x1a}
 C {devices/lab_pin.sym} 1160 -600 0 1 {name=l2 sig_type=std_logic lab=x1b}
 C {devices/lab_pin.sym} 900 -1130 0 1 {name=l3 sig_type=std_logic lab=xm}
@@ -294,3 +294,38 @@ C {devices/lab_pin.sym} 3260 -380 0 1 {name=l31 sig_type=std_logic lab=d3a}
 C {devices/lab_pin.sym} 3540 -380 0 0 {name=l32 sig_type=std_logic lab=d3b}
 C {devices/lab_pin.sym} 3040 -300 0 0 {name=l33 sig_type=std_logic lab=oxp}
 C {devices/lab_pin.sym} 3760 -300 0 1 {name=l34 sig_type=std_logic lab=oxn}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -200 0 0 {name=MCC L=1 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4740 -1180 0 1 {name=MCD L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4920 -1180 0 0 {name=MCI L=0.5 W=16 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4640 -200 0 0 {name=l40 sig_type=std_logic lab=cmc}
+C {devices/lab_pin.sym} 4940 -1000 0 1 {name=l41 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 4840 -1100 0 1 {name=l42 sig_type=std_logic lab=cd}
+N 4720 -170 4720 0 {lab=vss}
+N 4720 -200 4720 -170 {lab=vss}
+N 4640 -200 4680 -200 {lab=cmc}
+N 4720 -1300 4720 -1210 {lab=vdd}
+N 4720 -1210 4720 -1180 {lab=vdd}
+N 4720 -1150 4720 -1100 {lab=cd}
+N 4720 -1100 4720 -230 {lab=cd}
+N 4760 -1180 4840 -1180 {lab=cd}
+N 4840 -1180 4900 -1180 {lab=cd}
+N 4840 -1180 4840 -1100 {lab=cd}
+N 4840 -1100 4720 -1100 {lab=cd}
+N 4940 -1300 4940 -1210 {lab=vdd}
+N 4940 -1210 4940 -1180 {lab=vdd}
+N 4940 -1150 4940 -1000 {lab=t2}
+T {MCC, MCD, MCI: the CM loop's second
+way. cmc also sets MCC's current, and
+MCI, 8 x MCD, puts it into the second
+tail node t2: what MCI gives, the second
+pair no longer takes, so the pull-ups
+fall as cmc rises and rise as it falls.
+About 0.15 mA into t2 at ss (0.25 at tt);
+the pull-ups run that far over what the
+pair alone would give, so the loop can
+still pull each output up by 0.24 mA at
+ss (otacm deck, drawn block; 6.1 sigma
+of its mismatch over 200 samples). Gate at
+cmc like MCM: cmc keeps one level at
+every corner. MCC L 1 and W 2 for the
+CM loop's phase margin} 4980 -900 0 0 0.25 0.25 {}

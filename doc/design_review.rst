@@ -9,10 +9,9 @@ The plan was reviewed before circuits were drawn by reading the requirements and
 concrete cases through them (DR1 to DR11). A second review of the plan found R1 and R2, and a review of
 the netlists and benches of the first transistor-level filter found RV1 to RV11. Drawing the OTA with its
 common-mode loop and putting the extracted block back into the filter found LY1 to LY7, and a review of
-that filter and its CI run found RV12 to RV19, of which RV19 (the cost of the sign-off) is in the table so
-far. The table below keeps every finding with its failing case, its fix, the row, run or test that guards
-it, and its status (on the schematic for DR, R and RV1 to RV11; on the filter with the extracted block for
-LY and RV19). Figures are quoted in the README with the run that made them.
+that filter and its CI run found RV12 to RV19. The table below keeps every finding with its failing case,
+its fix, the row, run or test that guards it, and its status (on the schematic for DR, R and RV1 to RV11;
+on the filter with the extracted block for LY and RV12 to RV19). Figures are quoted in the README with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +237,76 @@ LY and RV19). Figures are quoted in the README with the run that made them.
      - sample 32 converged at every code (pm_dm 58.2 deg, pm_cm 59.7 deg, output CM 6.2 mV); in the
        next whole sign-off (``.ci/run`` on a clean clone) all 80 mismatch runs at ss gave figures and met
        their rows (pm_dm 49.9 deg, pm_cm 48.3 deg, output CM 15.4 mV at worst)
+   * - RV12
+     - In the filter at ff (extracted, ``ota`` operating point) the feedforward pair's source t3 sat 0.397 V
+       above its n-well nw (0.285 V at tt): M3A's threshold fell to -0.025 V, the model's source-well
+       current was 54 nA a half, and the vertical PNP of that junction, which the model leaves out, starts
+       a latch-up path
+     - high
+     - RW 64 to 20 um (about 20 kOhm), so the well sits one smaller drop below the source (jacbiquad design
+       failures, V1)
+     - row well_forward (each OTA, both modes, at most 200 mV at tt, ss, ff) and row otacm_well_forward;
+       ``make crossings``; ``make ranges``
+     - met: 155.4 mV at most in the sign-off (ff, wide), 152.8 mV at the crossings, 155.9 mV
+       over the ranges (``make ranges``)
+   * - RV13
+     - Only the CM device MCM sank: it carried what the pull-ups gave beyond the pull-downs, 121.6 uA with a
+       sigma of 35.5 uA at ss (3.4 sigma), so about 7 in 10,000 slow filters would lose their output CM;
+       and at a point of the specification's ranges the error amplifier's MEP2 came 111 mV short of
+       saturation, cmc at 1.158 V
+     - high
+     - a second way: MCC on cmc into the PMOS mirror MCD/MCI, which feeds the second tail node t2, so the
+       pull-ups fall as cmc rises and rise as it falls; MUP and MDN ratios 3.75 and 3.6; the error pair in
+       weak inversion; RZ in series with CCMC for the loop's phase margin (jacbiquad design failures,
+       V2 to V9)
+     - ``make mc-otacm`` (200 samples at ss, outside CI; its row mc_cm_margin); rows otacm_cm_margin,
+       cmfb_margin, pm_cm, mc_pm_cm; ``make ranges`` (every process corner, skewed ones included, R and C
+       low and high, both supplies, both temperatures, both modes)
+     - met: the CM margin 237.2 uA mean, deviation 39.15 uA, 6.06 sigma over 200 samples at ss;
+       cmfb_margin 347.4 mV at least in the sign-off, 301.5 mV at the crossings,
+       211.5 mV over the ranges (fs, 100 C, 1.62 V, low R and C); there OTA1's DC gain misses (39.55 dB,
+       pending, jacbiquad design failures, X6)
+   * - RV14
+     - 11.939 mW at tt against the 12 mW limit (0.5%), while the bias outputs vary by 5% (one sigma)
+     - medium
+     - the standing current freed by RV13: MCM at 1 um, MT2 332.1 um against the larger MUP and MDN
+     - row power (12 mW) in the sign-off; the review's aim, 11.4 mW at tt, read from its figure
+     - met: 11.19 mW at tt (``func``, extracted OTA), 6.8% under the limit
+   * - RV15
+     - ``headroom_swing`` -10.1 mV at ff transistors, 1.62 V, 100 C, low R and C, wide mode (OTA2's
+       pull-up MUP on oxp)
+     - medium
+     - MUP 60 um at ratio 3.75 (jacbiquad design failures, V5 and X5)
+     - row headroom_swing at the crossings (``make crossings``) and in the sign-off
+     - met: 32.35 mV at that crossing, 29.8 mV at ff in the sign-off
+   * - RV16
+     - Noise at the hot, high R and C crossings 172.3 and 169.5 uVrms against 150
+     - high
+     - none in this revision; taken up next
+     - ``make crossings``; ``signoff/pending`` prints it
+     - open: 172.0 and 169.2 uVrms after the revision (pending, jacbiquad design failures, X2)
+   * - RV17
+     - The extraction of ``jb_otacm`` coupled the halves unequally: oxp-xm 4.96 fF against oxn-xm 0.05 fF,
+       inp-nw 8.02 against inn-nw 4.95 fF, inp 59.4 against inn 51.9 fF in all; the second pair
+       A B A B A B with its centroids 2.37 um apart
+     - high
+     - the block redrawn as its own mirror image about its axis outside the arrays, shared nets on the
+       axis or at mirrored tracks, the second pair in common centroid, each array framed by shared lines
+       (jacbiquad design failures, L11 to L14)
+     - ``tests/test_symmetry.py`` (``tools/symmetry.py`` on the extraction: every A/B pair within 10% or
+       0.5 fF to each shared net, to ground and to the other pairs; it fails on a hand-written case with one
+       asymmetry); the ``rejection`` deck's CMRR and PSRR rows (reported)
+     - met: 12 pairs within tolerance, the worst inp/inn to t1, 3.299 against 3.181 fF; CMRR 120.1 dB at
+       1 MHz and 100.8 dB at 10 MHz, PSRR 122.3 and 91.8 dB (tt, without mismatch)
+   * - RV18
+     - The narrow-mode UGF, 94.8 MHz at ss (OTA2, code 15), is under the 200 MHz of the UGF row
+     - low
+     - the UGF row is read as the wide mode's: narrow mode halves the OTA currents and doubles the
+       capacitance by the specification's own plan; the ``ota`` bench prints the narrow-mode UGF
+     - the README gives both modes' UGF with their ratios to the cutoff; rows pm_dm and pm_cm in both
+       modes
+     - documented: 215.6 MHz in wide mode (10.8 times the cutoff) and 94.5 MHz in narrow mode (9.5 times)
+       at ss
    * - RV19
      - The whole CI took 80.6 minutes real and 588 CPU-minutes on 8 cores: 80 mismatch runs of the whole
        ``ota`` deck on the extracted OTA at about 4 CPU-minutes each, every analysis parsing the netlist

@@ -22,3 +22,11 @@ def test_without_a_layout_every_figure_is_the_schematics():
 def test_the_configuration_lists_every_leaf_block():
     _, _, cells = crossings.configuration()
     assert cells["jb_otacm"] and set(cells) >= {"jb_bias", "jb_capbank", "jb_modesw"}
+
+
+def test_a_row_takes_only_the_settings_that_it_names():
+    row = {"name": "ota_ugf", "min": 200.0, "at": {"wide": 1}}
+    assert crossings.in_row(row, "ss_low_rc temp=-20.0 vdd=1.62 wide=1.0")
+    assert not crossings.in_row(row, "ss_low_rc temp=-20.0 vdd=1.62 wide=0.0")
+    assert crossings.in_row({"name": "pm_dm", "at": {"wide": [0, 1]}}, "ss_low_rc wide=0.0")
+    assert crossings.in_row({"name": "noise"}, "ss_hot")

@@ -70,6 +70,17 @@ def test_ota_devices_fail_without_the_block(tmp_path):
         jbmeas.ota_devices([tmp_path / "none.spice"], ("x1",))
 
 
+def test_ota_node_in_the_hierarchy_and_in_the_flat_extracted_block(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "otacm.spice").write_text(OTACM)
+    (tmp_path / "extracted.spice").write_text(FLAT)
+    schematic = [tmp_path / "cells.spice", tmp_path / "otacm.spice"]
+    assert jbmeas.ota_node(schematic, "xcore.xota1", "xota.t3") == "xcore.xota1.xota.t3"
+    assert jbmeas.ota_node([tmp_path / "extracted.spice"], "xcore.xota1", "xota.t1") == "xcore.xota1.xota_t1"
+    with pytest.raises(jbmeas.MeasureError, match="no net xota.t9"):
+        jbmeas.ota_node(schematic, "xcore.xota1", "xota.t9")
+
+
 @pytest.mark.parametrize("first, second", [(0.12, 0.05), (0.05, 0.12)])
 def test_swing_headroom_takes_the_least_in_both_orders(first, second):
     log = f"headroom_0 = {first}\nheadroom_1 = {second}\n"
@@ -125,7 +136,7 @@ def test_a_failed_first_op_powers_up_with_powerup_set_and_starts_from_its_end(mo
 
     def fake_run(folder, name, text):
         decks[name] = text
-        if name == "ota-op":
+        if name in ("ota-op", "ota-op-steps"):
             return "Note: Transient op started\nNote: Transient op finished successfully\n"
         if name == "ota-power-up":
             (folder / "ota-op.ic").write_text(".ic v(out) = 0.81\n")
@@ -134,11 +145,31 @@ def test_a_failed_first_op_powers_up_with_powerup_set_and_starts_from_its_end(mo
     monkeypatch.setattr(jbsearch, "run", fake_run)
     text = "* deck\n.param powerup=0\nL1 a b {powerup ? 1n : 1e9}\n.control\nop\n.endc\n.end\n"
     jbsearch.simulate(tmp_path, "ota", text)
+    assert list(decks) == ["ota-op", "ota-op-steps", "ota-power-up", "ota"]
     assert ".param powerup=0" in decks["ota-op"]
+    assert ".option srcsteps=50 itl1=1000\n.control\nop\n" in decks["ota-op-steps"]
     assert ".param powerup=1\n.param settled=0\n.control" in decks["ota-power-up"]
     assert "tran 20n 30u uic" in decks["ota-power-up"]
     assert ".param powerup=0" in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
     assert (tmp_path / "ota-op.nodeset").read_text() == ".nodeset v(out) = 0.81\n"
+
+
+def test_a_first_op_found_by_more_source_steps_needs_no_power_up(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        if name == "ota-op":
+            return "Note: Transient op started\nNote: Transient op finished successfully\n"
+        if name == "ota-op-steps":
+            (folder / "ota-op.ic").write_text(".ic v(out) = 0.8\n")
+        return "op done\n"
+
+    monkeypatch.setattr(jbsearch, "run", fake_run)
+    text = "* deck\n.control\nop\n.endc\n.end\n"
+    jbsearch.simulate(tmp_path, "ota", text)
+    assert list(decks) == ["ota-op", "ota-op-steps", "ota"]
+    assert "srcsteps" not in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
 
 
 def test_a_transient_deck_starts_from_the_operating_point_only_when_asked(monkeypatch, tmp_path):

@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------
 # crossings.py  Writes the crossings table from a sign-off run
 # ------------------------------------------------------------------
-"""python3 tools/crossings.py SPEC_FOLDER OUT.md
+"""python3 tools/crossings.py SPEC_FOLDER OUT.md [CONFIG]
 
-Reads values.csv of `signoff sim benches/crossings.toml ...` (the run that `make crossings`
-makes) and the rows of the configuration, and writes a table of the worst figure of each row
-at each crossing, with the row's limit and whether it holds there.
+Reads values.csv of `signoff sim CONFIG ...` (CONFIG benches/crossings.toml, the run that
+`make crossings` makes, or benches/ranges.toml, that of `make ranges`) and the rows of the
+configuration, and writes a table of the worst figure of each row at each of CONFIG's corners,
+with the row's limit and whether it holds there.
 """
 
 import csv
@@ -15,15 +16,29 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/jacbiquad.limits.toml", "signoff/jacbiquad.toml", "benches/crossings.toml")
+CONFIGS = ("signoff/jacbiquad.limits.toml", "signoff/jacbiquad.toml")
+# each configuration of extra corners: its title, the target that runs it, and what its corners are
+KINDS = {
+    "benches/crossings.toml": ("jacbiquad at the crossings", "make crossings", "crossing",
+                               "The crossings are corners that the specification's ranges allow beyond the three locked ones.\n"
+                               "Each bench ran once at each of them, outside CI."),
+    "benches/ranges.toml": ("jacbiquad over the specification's ranges", "make ranges", "corner",
+                            "Every process corner of the kit (the skewed sf and fs too), each with R and C both low and both\n"
+                            "high, at both ends of the supply and the temperature range and in both modes: the ota bench ran\n"
+                            "once at each, outside CI."),
+}
+
+# configurations whose runs set supply and temperature by --at (the Makefile's `ranges`)
+SWEEPS = ("benches/ranges.toml",)
+SWEPT = ("1.62 and 1.98", "-20 and 100")
 
 
-def configuration():
+def configuration(extra="benches/crossings.toml"):
     """(rows by name, crossings as {name: corner}, cells as {name: layout}): the rows of every
-    file, the corners that benches/crossings.toml adds to the locked ones, and the blocks with
-    the layout each is simulated from ("" for its schematic)."""
+    file, the corners that `extra` (benches/crossings.toml or benches/ranges.toml) adds to the
+    locked ones, and the blocks with the layout each is simulated from ("" for its schematic)."""
     rows, corners, cells = {}, {}, {}
-    for name in CONFIGS:
+    for name in CONFIGS + (extra,):
         data = tomllib.loads((ROOT / name).read_text())
         for row in data.get("spec", []):
             rows[row["name"]] = row
@@ -31,7 +46,7 @@ def configuration():
             cells.setdefault(cell, "")
         for cell in data.get("cell", []):
             cells[cell["name"]] = cell.get("layout", "")
-        if name == "benches/crossings.toml":
+        if name == extra:
             corners = {corner["name"]: corner for corner in data.get("corner", [])}
     return rows, corners, cells
 
@@ -58,6 +73,18 @@ def margin(row, value):
     return min(sides) if sides else 0.0
 
 
+def in_row(row, where):
+    """Whether a run's settings (the `where` of values.csv, "corner key=value ...") are among those
+    that the row names in its `at`: a run that --at widened beyond them (make ranges runs both
+    modes) is not a figure of that row."""
+    settings = dict(word.split("=", 1) for word in where.split()[1:] if "=" in word)
+    for key, allowed in row.get("at", {}).items():
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        if key in settings and float(settings[key]) not in [float(value) for value in allowed]:
+            return False
+    return True
+
+
 def limit(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -69,19 +96,25 @@ def limit(row):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
     spec, out = pathlib.Path(argv[1]), pathlib.Path(argv[2])
+    extra = argv[3] if len(argv) == 4 else "benches/crossings.toml"
+    if extra not in KINDS:
+        raise SystemExit(f"crossings: {extra} is none of {', '.join(KINDS)}")
+    title, target, kind, intro = KINDS[extra]
     values = spec / "values.csv"
     if not values.exists():
-        raise SystemExit(f"crossings: {values} is missing; run `make crossings`")
-    rows, corners, cells = configuration()
+        raise SystemExit(f"crossings: {values} is missing; run `{target}`")
+    rows, corners, cells = configuration(extra)
     worst = {}
     with values.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             row = rows.get(entry["row"])
             if corner not in corners or row is None or row.get("stretch") or row.get("samples"):
+                continue
+            if not in_row(row, entry["where"]):
                 continue
             try:
                 value = float(entry["value"])
@@ -91,24 +124,26 @@ def main(argv):
             if key not in worst or margin(row, value) < margin(row, worst[key][0]):
                 worst[key] = (value, entry["where"])
     if not worst:
-        raise SystemExit(f"crossings: {values} holds no figure at a crossing")
+        raise SystemExit(f"crossings: {values} holds no figure at a {kind}")
     names = [name for name in corners if any(key[1] == name for key in worst)]
     lines = [
-        "# jacbiquad at the crossings",
+        f"# {title}",
         "",
-        f"Generated by `make crossings` (tools/crossings.py) on {datetime.date.today().isoformat()} from",
+        f"Generated by `{target}` (tools/crossings.py) on {datetime.date.today().isoformat()} from",
         f"`{values}`. {netlists(cells)} Do not edit this file by hand.",
         "",
-        "The crossings are corners that the specification's ranges allow beyond the three locked ones.",
-        "Each bench ran once at each of them, outside CI. The table below gives, for each row, its limit and",
-        "the worst figure at each crossing; a figure outside its limit is marked **missed**.",
+        intro,
+        f"The table below gives, for each row, its limit and the worst figure at each {kind}, with the",
+        "settings where it fell; a figure outside its limit is marked **missed**. A row is judged only in",
+        "the settings that it names itself (the UGF and DC-gain rows in wide mode).",
         "",
-        "| crossing | process | supply (V) | temperature (C) | R and C |",
+        f"| {kind} | process | supply (V) | temperature (C) | R and C |",
         "|---|---|---|---|---|",
     ]
     for name in names:
         corner = corners[name]
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {corner.get('res', 'typical')} |")
+        supply, temperature = (SWEPT if extra in SWEEPS else (f"{corner['vdd']:g}", f"{corner['temp']:g}"))
+        lines.append(f"| {name} | {corner['process']} | {supply} | {temperature} | {corner.get('res', 'typical')} |")
     lines += ["", "| row | unit | limit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for row_name, row in rows.items():
         cells = []

@@ -25,7 +25,8 @@ every bias current.
 Neither OTA has a Miller capacitor. Each is compensated by feedforward through current mirrors: a PMOS
 feedforward pair drives the output through NMOS mirrors, which adds a left-half-plane zero near
 gm1 gm2 / (gm3 C01). Each OTA has its own common-mode loop, with a resistive sense and a one-stage error
-amplifier. A constant-gm beta multiplier with a start-up circuit biases both OTAs, switches their
+amplifier that acts two ways: an NMOS device at each output sinks, and a current into the second stage's
+tail takes current from its pull-ups, so the loop corrects the output common mode up and down. A constant-gm beta multiplier with a start-up circuit biases both OTAs, switches their
 currents with the mode and sets the common-mode target VCM = VDD/2.
 
 The block diagram below shows one side of the differential network.
@@ -118,7 +119,17 @@ the figure, the bench that prints it, the conditions it is judged at, and the fi
 | `ota_gain_low_supply` | `ota.gain_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff | vdd = 1.62 | none | project of jacbiquad |
 | `headroom_swing` | `hd3.headroom_mv` | `python3 benches/jbsearch.py hd3` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
 | `cm_loop_gain` | `ota.cm_loop_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
+| `well_forward` | `ota.well_forward_mv` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
+| `cmfb_margin` | `ota.cmfb_margin_mv` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
+| `cmrr_1mhz` | `rejection.cmrr_1mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
+| `cmrr_10mhz` | `rejection.cmrr_10mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
+| `psrr_1mhz` | `rejection.psrr_1mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
+| `psrr_10mhz` | `rejection.psrr_10mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
+| `psr_cm_1mhz` | `rejection.psr_cm_1mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
+| `psr_cm_10mhz` | `rejection.psr_cm_10mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
 | `otacm_ugf` | `otacm.ugf_mhz` | `benches/otacm.sp`, then `python3 benches/opcheck.py` | tt, ss, ff | defaults | none | locked specification of jb_otacm |
+| `otacm_cm_margin` | `otacm.cm_margin_ua` | `benches/otacm.sp`, then `python3 benches/opcheck.py` | tt, ss, ff | defaults | none | project of jb_otacm |
+| `otacm_well_forward` | `otacm.well_forward_mv` | `benches/otacm.sp`, then `python3 benches/opcheck.py` | tt, ss, ff | defaults | none | project of jb_otacm |
 <!-- end: sources -->
 
 The table below gives every row of the specification and of the project with its limit, and min, typ and
@@ -131,35 +142,45 @@ with no limit.
 <!-- generated: electrical -->
 | row | parameter | limit | unit | schematic min | schematic typ | schematic max | schematic status | extracted OTA min | extracted OTA typ | extracted OTA max | extracted OTA status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.027607 | -0.027607 | -0.027607 | met | -0.027366 | -0.027366 | -0.027366 | met |
-| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.263 | 27.263 | 27.263 | met | 27.01 | 27.01 | 27.01 | met |
-| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.081703 | -0.027607 | -0.014728 | met | -0.085554 | -0.027366 | -0.014295 | met |
-| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 23.939 | 27.263 | 30.154 | met | 23.757 | 27.01 | 29.876 | met |
-| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 42.074 | 48.967 * | 52.547 | met | 41.558 | 48.953 * | 52.565 | met |
-| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 216.9 | 278.46 * | 574.11 | met | 208.5 | 267.24 * | 545.22 | met |
-| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 216.9 | 278.46 * | 574.11 | missed (stretch) | 208.5 | 267.24 * | 545.22 | missed (stretch) |
-| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 49.243 | 51.855 * | 72.942 | met | 48.549 | 50.915 * | 70.302 | met |
-| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 56.446 | 59.454 * | 74.137 | met | 52.904 | 55.679 * | 73.246 | met |
-| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | 0.30989 | 1.6592 * | 4.4059 | met | 0.42835 | 1.7053 * | 4.444 | met |
-| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.71 | 20.054 | 20.352 | met | 19.753 | 20.141 | 20.477 | met |
-| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.7638 | 10.142 | 10.142 | met | 9.8118 | 10.177 | 10.177 | met |
-| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 137.19 | 139.17 | 143.26 | met | 137.84 | 139.53 | 143.26 | met |
-| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -92.697 | -91.707 * | -83.919 | met | -92.357 | -91.406 * | -82.812 | met |
-| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.951 | 11.951 | 11.951 | met | 11.939 | 11.939 | 11.939 | met |
+| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.026451 | -0.026451 | -0.026451 | met | -0.026175 | -0.026175 | -0.026175 | met |
+| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.339 | 27.339 | 27.339 | met | 27.084 | 27.084 | 27.084 | met |
+| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.073802 | -0.026451 | -0.014314 | met | -0.076666 | -0.026175 | -0.013859 | met |
+| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 23.994 | 27.339 | 30.352 | met | 23.798 | 27.084 | 30.082 | met |
+| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 43.001 | 49.218 * | 52.904 | met | 42.556 | 49.223 * | 52.936 | met |
+| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 224.41 | 285.31 * | 595.58 | met | 215.61 | 273.55 * | 563.42 | met |
+| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 224.41 | 285.31 * | 595.58 | missed (stretch) | 215.61 | 273.55 * | 563.42 | missed (stretch) |
+| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 49.983 | 54.244 * | 75.214 | met | 49.106 | 52.93 * | 72.316 | met |
+| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 83.035 | 85.19 * | 97.1 | met | 76.793 | 80.033 * | 90.4 | met |
+| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | -7.9297 | -4.1317 * | 0.32846 | met | -7.9254 | -4.1053 * | 0.38734 | met |
+| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.716 | 20.045 | 20.337 | met | 19.759 | 20.132 | 20.462 | met |
+| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.7762 | 10.154 | 10.154 | met | 9.826 | 10.191 | 10.191 | met |
+| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 137.03 | 138.99 | 143.06 | met | 137.7 | 139.36 | 143.09 | met |
+| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -94.578 | -93.897 * | -87.84 | met | -94.366 | -93.586 * | -87.162 | met |
+| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.191 | 11.191 | 11.191 | met | 11.19 | 11.19 | 11.19 | met |
 | `mc_pm_dm` | phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_pm_cm` | phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_vocm` | each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | -50 to 50 | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_offset` | untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | none | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | reported |
-| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | -0.0030952 | 0.50338 * | 0.58404 | met | -0.0038155 | 0.5026 * | 0.57635 | met |
-| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -102.05 | -99.236 * | -89.475 | met (stretch) | -101.73 | -99.258 * | -88.309 | met (stretch) |
-| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.2859 | 6.6644 * | 10.679 | met | 4.2541 | 6.6577 * | 10.707 | met |
-| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.2755 | 3.5597 * | 5.7877 | met | 2.2539 | 3.5548 * | 5.807 | met |
-| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | 0.30988 | 1.6592 * | 4.4059 | met | 0.42834 | 1.7053 * | 4.444 | met |
-| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -5.5112 | -2.0996 * | 1.8405 | met | -5.4919 | -2.0772 * | 1.8739 | met |
-| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 41.008 | 48.332 * | 52.289 | met | 40.47 | 48.322 * | 52.329 | met |
-| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 35.555 | 168.44 * | 224.62 | met | 26.89 | 168.04 * | 224.39 | met |
-| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 33.335 | 36.938 * | 39.159 | met | 33.131 | 36.853 * | 39.087 | met |
-| `otacm_ugf` | unity-gain frequency of the extracted OTA with its common-mode loop, loaded by the wide-mode filter at the largest trim code | >= 200 | MHz | not run | not run | not run | not run | 208.65 | 267.44 | 337.82 | met |
+| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | -0.0027516 | 0.5013 * | 0.56895 | met | -0.0049149 | 0.50038 * | 0.55968 | met |
+| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -105.35 | -101.84 * | -94.032 | met (stretch) | -105.18 | -101.85 * | -93.192 | met (stretch) |
+| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.0992 | 6.2391 * | 9.9415 | met | 4.0772 | 6.2383 * | 9.9697 | met |
+| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.1119 | 3.2216 * | 5.1761 | met | 2.0976 | 3.2208 * | 5.1944 | met |
+| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | -7.9297 | -4.1317 * | 0.32846 | met | -7.9254 | -4.1053 * | 0.38734 | met |
+| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -12.937 | -7.745 * | -2.2647 | met | -12.961 | -7.7299 * | -2.2075 | met |
+| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 42.19 | 48.674 * | 52.411 | met | 41.75 | 48.682 * | 52.461 | met |
+| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 38.189 | 189.55 * | 236.81 | met | 29.812 | 189.23 * | 236.63 | met |
+| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 43.407 | 44.363 * | 45.187 | met | 43.329 | 44.347 * | 45.142 | met |
+| `well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | <= 200 | mV | 31.983 | 90.173 * | 137.17 | met | 36.468 | 102.53 * | 155.44 | met |
+| `cmfb_margin` | least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | >= 50 | mV | 346.96 | 425.04 * | 592.86 | met | 347.38 | 425.43 * | 591.81 | met |
+| `cmrr_1mhz` | differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | none | dB | 234.84 | 234.84 | 234.84 | reported | 120.07 | 120.07 | 120.07 | reported |
+| `cmrr_10mhz` | differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | none | dB | 217.81 | 217.81 | 217.81 | reported | 100.78 | 100.78 | 100.78 | reported |
+| `psrr_1mhz` | differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 231.18 | 231.18 | 231.18 | reported | 122.31 | 122.31 | 122.31 | reported |
+| `psrr_10mhz` | differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 213.08 | 213.08 | 213.08 | reported | 91.843 | 91.843 | 91.843 | reported |
+| `psr_cm_1mhz` | output common mode over the supply's AC at 1 MHz, wide mode (reported) | none | dB | -7.5382 | -7.5382 | -7.5382 | reported | -7.5627 | -7.5627 | -7.5627 | reported |
+| `psr_cm_10mhz` | output common mode over the supply's AC at 10 MHz, wide mode (reported) | none | dB | -13.121 | -13.121 | -13.121 | reported | -12.851 | -12.851 | -12.851 | reported |
+| `otacm_ugf` | unity-gain frequency of the extracted OTA with its common-mode loop, loaded by the wide-mode filter at the largest trim code | >= 200 | MHz | not run | not run | not run | not run | 215.72 | 273.69 | 348.42 | met |
+| `otacm_cm_margin` | CM current a side that the CM loop can still sink or source before the output CM moves 10 mV, the nearer of the two | >= 150 | uA | not run | not run | not run | not run | 237.6 | 432.18 | 697.43 | met |
+| `otacm_well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) | <= 200 | mV | not run | not run | not run | not run | 73.052 | 102.53 | 155.42 | met |
 
 A typ marked * is the worst of several values at tt (one for each OTA, trim code, mode, ramp or release that the row covers), worst in the row's own sense: the least for a lower limit, the greatest for an upper one, the nearest either limit for a window.
 <!-- end: electrical -->
@@ -176,13 +197,13 @@ their standard deviation is the one that signoff judged.
 <!-- generated: mismatch -->
 | row | mode | runs | values | mean | sigma | worst | limit | unit | read from |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `mc_pm_dm` | wide | 40 | 240 | 60.867 | 4.8336 | 49.877 | >= 40 | deg | values.csv |
-| `mc_pm_dm` | narrow | 40 | 240 | 63.84 | 5.5353 | 51.608 | >= 40 | deg | values.csv |
-| `mc_pm_cm` | wide | 40 | 240 | 58.266 | 5.81 | 48.362 | >= 40 | deg | values.csv |
-| `mc_pm_cm` | narrow | 40 | 240 | 67.05 | 5.4751 | 55.311 | >= 40 | deg | values.csv |
-| `mc_vocm` | wide | 40 | 80 | 4.0665 | 4.4 | 15.358 | -50 to 50 | mV | values.csv |
-| `mc_vocm` | narrow | 40 | 80 | 1.4589 | 4.5822 | 13.024 | -50 to 50 | mV | values.csv |
-| `mc_offset` | wide | 40 | 40 | 0.55054 | 5.7168 | -13.675 | none | mV | the runs' command.log |
+| `mc_pm_dm` | wide | 40 | 240 | 62.472 | 4.0829 | 54.95 | >= 40 | deg | values.csv |
+| `mc_pm_dm` | narrow | 40 | 240 | 66.486 | 4.4575 | 58.438 | >= 40 | deg | values.csv |
+| `mc_pm_cm` | wide | 40 | 240 | 82.761 | 3.5979 | 75.881 | >= 40 | deg | values.csv |
+| `mc_pm_cm` | narrow | 40 | 240 | 83.388 | 1.5721 | 79.52 | >= 40 | deg | values.csv |
+| `mc_vocm` | wide | 40 | 80 | 0.6854 | 4.2325 | 8.9459 | -50 to 50 | mV | values.csv |
+| `mc_vocm` | narrow | 40 | 80 | -1.9305 | 4.5488 | -11.932 | -50 to 50 | mV | values.csv |
+| `mc_offset` | wide | 40 | 40 | -1.1341 | 5.9088 | -19.308 | none | mV | the runs' command.log |
 <!-- end: mismatch -->
 
 ## 6. Trim
@@ -196,64 +217,64 @@ The table below gives the cutoff at every code at tt, where the search chose cod
 
 | code | wide cutoff (MHz) | narrow cutoff (MHz) |
 | --- | --- | --- |
-| 0 | 26.955 | 13.616 |
-| 1 | 25.537 | 12.904 |
-| 2 | 24.209 | 12.235 |
-| 3 | 23.067 | 11.658 |
-| 4 | 21.984 | 11.11 |
-| 5 | 21.042 | 10.634 |
-| 6 | **20.141** (chosen) | **10.177** (chosen) |
-| 7 | 19.351 | 9.7764 |
-| 8 | 18.589 | 9.3896 |
-| 9 | 17.916 | 9.0479 |
-| 10 | 17.263 | 8.7161 |
-| 11 | 16.683 | 8.4214 |
-| 12 | 16.116 | 8.1333 |
-| 13 | 15.61 | 7.8763 |
-| 14 | 15.114 | 7.6241 |
-| 15 | 14.669 | 7.3979 |
+| 0 | 26.932 | 13.644 |
+| 1 | 25.517 | 12.929 |
+| 2 | 24.192 | 12.257 |
+| 3 | 23.052 | 11.678 |
+| 4 | 21.971 | 11.128 |
+| 5 | 21.032 | 10.65 |
+| 6 | **20.132** (chosen) | **10.191** (chosen) |
+| 7 | 19.343 | 9.7896 |
+| 8 | 18.582 | 9.4016 |
+| 9 | 17.91 | 9.0589 |
+| 10 | 17.257 | 8.7261 |
+| 11 | 16.678 | 8.4305 |
+| 12 | 16.112 | 8.1418 |
+| 13 | 15.607 | 7.8841 |
+| 14 | 15.111 | 7.6312 |
+| 15 | 14.666 | 7.4046 |
 
 The table below gives the cutoff at every code at ss, where the search chose code 1 in wide mode and code 2 in narrow mode.
 
 | code | wide cutoff (MHz) | narrow cutoff (MHz) |
 | --- | --- | --- |
-| 0 | 21.652 | 10.953 |
-| 1 | **20.477** (chosen) | 10.363 |
-| 2 | 19.385 | **9.8118** (chosen) |
-| 3 | 18.445 | 9.3369 |
-| 4 | 17.56 | 8.8887 |
-| 5 | 16.79 | 8.498 |
-| 6 | 16.057 | 8.1257 |
-| 7 | 15.413 | 7.7987 |
-| 8 | 14.796 | 7.4846 |
-| 9 | 14.25 | 7.2066 |
-| 10 | 13.722 | 6.9379 |
-| 11 | 13.253 | 6.6988 |
-| 12 | 12.796 | 6.4662 |
-| 13 | 12.388 | 6.2582 |
-| 14 | 11.989 | 6.0549 |
-| 15 | 11.631 | 5.8723 |
+| 0 | 21.634 | 10.97 |
+| 1 | **20.462** (chosen) | 10.378 |
+| 2 | 19.372 | **9.826** (chosen) |
+| 3 | 18.434 | 9.3499 |
+| 4 | 17.551 | 8.9004 |
+| 5 | 16.782 | 8.5087 |
+| 6 | 16.05 | 8.1354 |
+| 7 | 15.407 | 7.8076 |
+| 8 | 14.791 | 7.4927 |
+| 9 | 14.245 | 7.214 |
+| 10 | 13.718 | 6.9447 |
+| 11 | 13.249 | 6.705 |
+| 12 | 12.793 | 6.4719 |
+| 13 | 12.385 | 6.2634 |
+| 14 | 11.987 | 6.0597 |
+| 15 | 11.629 | 5.8768 |
 
 The table below gives the cutoff at every code at ff, where the search chose code 13 in wide mode and code 13 in narrow mode.
 
 | code | wide cutoff (MHz) | narrow cutoff (MHz) |
 | --- | --- | --- |
-| 0 | 33.801 | 17.137 |
-| 1 | 32.063 | 16.263 |
-| 2 | 30.424 | 15.437 |
-| 3 | 29.018 | 14.727 |
-| 4 | 27.677 | 14.048 |
-| 5 | 26.514 | 13.458 |
-| 6 | 25.394 | 12.89 |
-| 7 | 24.415 | 12.393 |
-| 8 | 23.466 | 11.91 |
-| 9 | 22.63 | 11.485 |
-| 10 | 21.814 | 11.07 |
-| 11 | 21.092 | 10.702 |
-| 12 | 20.383 | 10.341 |
-| 13 | **19.753** (chosen) | **10.02** (chosen) |
-| 14 | 19.131 | 9.7027 |
-| 15 | 18.575 | 9.4195 |
+| 0 | 33.751 | 17.162 |
+| 1 | 32.023 | 16.285 |
+| 2 | 30.393 | 15.457 |
+| 3 | 28.993 | 14.744 |
+| 4 | 27.658 | 14.063 |
+| 5 | 26.5 | 13.472 |
+| 6 | 25.384 | 12.903 |
+| 7 | 24.409 | 12.405 |
+| 8 | 23.463 | 11.921 |
+| 9 | 22.63 | 11.495 |
+| 10 | 21.816 | 11.079 |
+| 11 | 21.096 | 10.71 |
+| 12 | 20.389 | 10.349 |
+| 13 | **19.759** (chosen) | **10.027** (chosen) |
+| 14 | 19.139 | 9.7094 |
+| 15 | 18.584 | 9.4257 |
 <!-- end: trim_codes -->
 
 The table below sums up the chosen code of each corner and mode, its cutoff, and its distance from the
@@ -262,12 +283,12 @@ target.
 <!-- generated: trim_chosen -->
 | corner | mode | code | cutoff (MHz) | off target (%) | 4% band |
 | --- | --- | --- | --- | --- | --- |
-| tt | wide | 6 | 20.141 | +0.71 | within |
-| tt | narrow | 6 | 10.177 | +1.77 | within |
-| ss | wide | 1 | 20.477 | +2.38 | within |
-| ss | narrow | 2 | 9.8118 | -1.88 | within |
-| ff | wide | 13 | 19.753 | -1.24 | within |
-| ff | narrow | 13 | 10.02 | +0.20 | within |
+| tt | wide | 6 | 20.132 | +0.66 | within |
+| tt | narrow | 6 | 10.191 | +1.92 | within |
+| ss | wide | 1 | 20.462 | +2.31 | within |
+| ss | narrow | 2 | 9.826 | -1.74 | within |
+| ff | wide | 13 | 19.759 | -1.20 | within |
+| ff | narrow | 13 | 10.027 | +0.27 | within |
 <!-- end: trim_chosen -->
 
 <!-- generated: fig_codes -->
@@ -290,7 +311,7 @@ the corner's chosen code and integrates the differential output noise from 1 kHz
 <!-- generated: fig_noise -->
 ![Output noise density](plots/ds_noise.png)
 
-Differential output noise density in wide mode at the corner's chosen code, 139.5 uVrms at tt (code 6), 137.8 uVrms at ss (code 1), 143.3 uVrms at ff (code 13) from 1 kHz to 20 MHz. Noise bench at tt, ss and ff, extracted-OTA sign-off run.
+Differential output noise density in wide mode at the corner's chosen code, 139.4 uVrms at tt (code 6), 137.7 uVrms at ss (code 1), 143.1 uVrms at ff (code 13) from 1 kHz to 20 MHz. Noise bench at tt, ss and ff, extracted-OTA sign-off run.
 <!-- end: fig_noise -->
 
 The distortion bench drives the filter to 0.8 Vppd of differential output at 1 MHz and takes the third
@@ -299,7 +320,7 @@ harmonic over the last microsecond of the record.
 <!-- generated: fig_hd3 -->
 ![Output spectrum at 1 MHz](plots/ds_hd3.png)
 
-Spectrum of the last microsecond of the output, 1 MHz at 0.8 Vppd, code 6, with HD3 at -92.36 dBc. HD3 bench at tt, wide mode, extracted-OTA sign-off run.
+Spectrum of the last microsecond of the output, 1 MHz at 0.8 Vppd, code 6, with HD3 at -94.37 dBc. HD3 bench at tt, wide mode, extracted-OTA sign-off run.
 <!-- end: fig_hd3 -->
 
 The OTA bench opens each loop in the closed filter by Tian's probe and combines its two injections by
@@ -308,7 +329,7 @@ Middlebrook's formula. The phase margin of a loop is the least over all its 0 dB
 <!-- generated: fig_loops -->
 ![Loop gains of the two OTAs](plots/ds_loops.png)
 
-Loop gain of each OTA's differential (DM) and common-mode (CM) loop by Tian's probe in the closed filter, magnitude above and phase below. The least phase margins are OTA1 DM 59.6 deg at 404.1 MHz, OTA2 DM 51.9 deg at 298.4 MHz, OTA1 CM 64.9 deg at 14.28 MHz, OTA2 CM 56 deg at 16.82 MHz. OTA bench at tt, wide mode, code 8, extracted-OTA sign-off run.
+Loop gain of each OTA's differential (DM) and common-mode (CM) loop by Tian's probe in the closed filter, magnitude above and phase below. The least phase margins are OTA1 DM 61.5 deg at 419.4 MHz, OTA2 DM 53.9 deg at 306.9 MHz, OTA1 CM 90.2 deg at 15.24 MHz, OTA2 CM 82.4 deg at 18.26 MHz. OTA bench at tt, wide mode, code 8, extracted-OTA sign-off run.
 <!-- end: fig_loops -->
 
 ## 8. Model
@@ -377,18 +398,18 @@ set keeps the model's default.
 | `C2_BIT1_WIDE` | `1.92689731e-13` | `2.21539376e-13` | `1.66310032e-13` |
 | `C2_BIT2_WIDE` | `3.85268528e-13` | `4.42891628e-13` | `3.32542095e-13` |
 | `C2_BIT3_WIDE` | `7.70167152e-13` | `8.85175055e-13` | `6.64847649e-13` |
-| `CVG1_WIDE` | `1.51070244e-12` | `1.46092662e-12` | `1.62611903e-12` |
-| `GVG1_WIDE` | `2.78683194e-05` | `2.06145759e-05` | `2.81143061e-05` |
-| `CVG2_WIDE` | `1.50579325e-12` | `1.45414483e-12` | `1.62206275e-12` |
-| `GVG2_WIDE` | `2.77406767e-05` | `2.05424447e-05` | `2.7833183e-05` |
-| `A1_GAIN_WIDE` | `280.332797` | `265.360874` | `119.64497` |
-| `A1_FN_WIDE` | `18874458` | `16588117.9` | `33304535.3` |
-| `A1_ZETA_WIDE` | `2.21196336` | `2.53498507` | `1.48544521` |
-| `A2_GAIN_WIDE` | `424.864211` | `413.482911` | `175.663468` |
-| `A2_FN_WIDE` | `12708138.6` | `10616991.1` | `23267895.6` |
-| `A2_ZETA_WIDE` | `1.62688205` | `1.78478184` | `1.20797417` |
-| `SWING_WIDE` | `1.4985365` | `1.35996016` | `1.04859336` |
-| `K3_WIDE` | `-0.000274975885` | `-0.00028852688` | `-0.00130703366` |
+| `CVG1_WIDE` | `1.49446493e-12` | `1.4534113e-12` | `1.59855761e-12` |
+| `GVG1_WIDE` | `2.57444607e-05` | `1.90438408e-05` | `2.61352071e-05` |
+| `CVG2_WIDE` | `1.4900002e-12` | `1.446496e-12` | `1.59424132e-12` |
+| `GVG2_WIDE` | `2.53522368e-05` | `1.87922292e-05` | `2.55471834e-05` |
+| `A1_GAIN_WIDE` | `289.172815` | `268.179561` | `134.219585` |
+| `A1_FN_WIDE` | `18717294.8` | `16732602.5` | `32262006.3` |
+| `A1_ZETA_WIDE` | `2.19931265` | `2.56075461` | `1.45156682` |
+| `A2_GAIN_WIDE` | `443.389151` | `419.796036` | `200.649201` |
+| `A2_FN_WIDE` | `12506446.1` | `10600166.7` | `22453077.9` |
+| `A2_ZETA_WIDE` | `1.61162745` | `1.79093652` | `1.18609995` |
+| `SWING_WIDE` | `1.54160468` | `1.40812566` | `1.16354539` |
+| `K3_WIDE` | `-0.000184749573` | `-0.000192168678` | `-0.00074329763` |
 | `C1_FIXED_NARROW` | `3.62621593e-12` | `4.07599022e-12` | `3.20215054e-12` |
 | `C1_BIT0_NARROW` | `1.87482038e-13` | `2.15430137e-13` | `1.61719072e-13` |
 | `C1_BIT1_NARROW` | `3.83782301e-13` | `4.40326034e-13` | `3.31706219e-13` |
@@ -399,18 +420,18 @@ set keeps the model's default.
 | `C2_BIT1_NARROW` | `3.83782301e-13` | `4.40326034e-13` | `3.31706219e-13` |
 | `C2_BIT2_NARROW` | `7.67583687e-13` | `8.80668195e-13` | `6.63397284e-13` |
 | `C2_BIT3_NARROW` | `1.53519788e-12` | `1.76137777e-12` | `1.32677434e-12` |
-| `CVG1_NARROW` | `2.17080316e-12` | `2.04278722e-12` | `2.29994433e-12` |
-| `GVG1_NARROW` | `1.54899592e-05` | `1.13779625e-05` | `1.82097732e-05` |
-| `CVG2_NARROW` | `2.16651878e-12` | `2.03617584e-12` | `2.2973678e-12` |
-| `GVG2_NARROW` | `1.53474873e-05` | `1.12934733e-05` | `1.79763159e-05` |
-| `A1_GAIN_NARROW` | `204.143981` | `170.567351` | `157.702776` |
-| `A1_FN_NARROW` | `11215065.1` | `9821693.26` | `15428180.1` |
-| `A1_ZETA_NARROW` | `1.97303756` | `2.1842225` | `1.54886572` |
-| `A2_GAIN_NARROW` | `339.01173` | `291.154055` | `254.748209` |
-| `A2_FN_NARROW` | `7611298` | `6412231.93` | `10841458.9` |
-| `A2_ZETA_NARROW` | `1.47764657` | `1.58087657` | `1.24233624` |
-| `SWING_NARROW` | `1.43121922` | `1.21114977` | `1.35081486` |
-| `K3_NARROW` | `-0.000364999712` | `-0.000730622832` | `-0.00051583997` |
+| `CVG1_NARROW` | `2.16183297e-12` | `2.03972611e-12` | `2.28007477e-12` |
+| `GVG1_NARROW` | `1.44130208e-05` | `1.0585616e-05` | `1.70051786e-05` |
+| `CVG2_NARROW` | `2.15705436e-12` | `2.03291944e-12` | `2.27587999e-12` |
+| `GVG2_NARROW` | `1.41347801e-05` | `1.04149188e-05` | `1.65921601e-05` |
+| `A1_GAIN_NARROW` | `192.804622` | `161.126485` | `154.430834` |
+| `A1_FN_NARROW` | `11221260.5` | `9981666.22` | `15191985.2` |
+| `A1_ZETA_NARROW` | `1.9782084` | `2.22233562` | `1.53235354` |
+| `A2_GAIN_NARROW` | `327.208717` | `278.917773` | `256.065231` |
+| `A2_FN_NARROW` | `7489747.34` | `6386792.28` | `10540887.3` |
+| `A2_ZETA_NARROW` | `1.4671822` | `1.58750861` | `1.22522738` |
+| `SWING_NARROW` | `1.49772653` | `1.30789872` | `1.40884253` |
+| `K3_NARROW` | `-0.000270865797` | `-0.000489585281` | `-0.000388573077` |
 | `VCM` | `0.9` | `0.81` | `0.99` |
 <!-- end: model_params -->
 
@@ -420,12 +441,12 @@ and mode, at the chosen trim code.
 <!-- generated: model_figures -->
 | corner | mode | code | f0 (MHz) | Q | DC gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| tt | wide | 6 | 18.717 | 0.7674 | -0.03149 |
-| tt | narrow | 6 | 9.5555 | 0.761 | -0.03815 |
-| ss | wide | 1 | 18.422 | 0.7974 | -0.01895 |
-| ss | narrow | 2 | 8.9481 | 0.7892 | -0.03121 |
-| ff | wide | 13 | 18.76 | 0.7484 | -0.09228 |
-| ff | narrow | 13 | 9.6391 | 0.7403 | -0.06677 |
+| tt | wide | 6 | 18.746 | 0.7656 | -0.02994 |
+| tt | narrow | 6 | 9.5335 | 0.7643 | -0.03941 |
+| ss | wide | 1 | 18.432 | 0.796 | -0.01827 |
+| ss | narrow | 2 | 8.9179 | 0.7939 | -0.03305 |
+| ff | wide | 13 | 18.855 | 0.7445 | -0.08217 |
+| ff | narrow | 13 | 9.6337 | 0.7413 | -0.06633 |
 <!-- end: model_figures -->
 
 The table below compares the model's cutoff with the transistors' at the same corner and trim code on
@@ -435,18 +456,18 @@ of -60 dBc.
 <!-- generated: model_fc -->
 | corner | mode | simulator | code | transistor cutoff (MHz) | model cutoff (MHz) | error (%) | IM3 (dBc) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | wide | icarus | 6 | 20.141 | 20.174 | +0.16 | -101.7 |
-| tt | wide | verilator | 6 | 20.141 | 20.174 | +0.16 | -101.7 |
-| tt | narrow | icarus | 6 | 10.177 | 10.228 | +0.50 | -99.26 |
-| tt | narrow | verilator | 6 | 10.177 | 10.228 | +0.50 | -99.26 |
-| ss | wide | icarus | 1 | 20.477 | 20.476 | -0.00 | -101.3 |
-| ss | wide | verilator | 1 | 20.477 | 20.476 | -0.00 | -101.3 |
-| ss | narrow | icarus | 2 | 9.8118 | 9.8683 | +0.58 | -93.2 |
-| ss | narrow | verilator | 2 | 9.8118 | 9.8683 | +0.58 | -93.2 |
-| ff | wide | icarus | 13 | 19.753 | 19.79 | +0.19 | -88.31 |
-| ff | wide | verilator | 13 | 19.753 | 19.79 | +0.19 | -88.31 |
-| ff | narrow | icarus | 13 | 10.02 | 10.07 | +0.50 | -96.32 |
-| ff | narrow | verilator | 13 | 10.02 | 10.07 | +0.50 | -96.32 |
+| tt | wide | icarus | 6 | 20.132 | 20.166 | +0.17 | -105.2 |
+| tt | wide | verilator | 6 | 20.132 | 20.166 | +0.17 | -105.2 |
+| tt | narrow | icarus | 6 | 10.191 | 10.242 | +0.50 | -101.8 |
+| tt | narrow | verilator | 6 | 10.191 | 10.242 | +0.50 | -101.8 |
+| ss | wide | icarus | 1 | 20.462 | 20.461 | -0.00 | -104.8 |
+| ss | wide | verilator | 1 | 20.462 | 20.461 | -0.00 | -104.8 |
+| ss | narrow | icarus | 2 | 9.826 | 9.881 | +0.56 | -96.67 |
+| ss | narrow | verilator | 2 | 9.826 | 9.881 | +0.56 | -96.67 |
+| ff | wide | icarus | 13 | 19.759 | 19.798 | +0.20 | -93.19 |
+| ff | wide | verilator | 13 | 19.759 | 19.798 | +0.20 | -93.19 |
+| ff | narrow | icarus | 13 | 10.027 | 10.076 | +0.50 | -98.78 |
+| ff | narrow | verilator | 13 | 10.027 | 10.076 | +0.50 | -98.78 |
 <!-- end: model_fc -->
 
 <!-- generated: fig_model_twotone -->

@@ -107,15 +107,16 @@ sign-off's worst figures stay: hd3 -82.812 dBc (-82.883 before), headroom_swing 
 `func` at ss with a 100 ps step to 4 us: pass_db -0.0142947 dB, stop_db 29.8762 dB and power 6.872523 mW,
 against -0.0142946 dB, 29.8733 dB and 6.872532 mW at 50 ps to 4.5 us, in 183 s against 390 s.
 
-## 5. Crossings (`make crossings`; X1 to X4 on the schematic, X5 with the extracted OTA)
+## 5. Crossings (`make crossings`; X1 to X4 on the schematic, X5 with the extracted OTA; X6 from `make ranges`)
 
 | # | what failed | cause | fix |
 |---|---|---|---|
 | X1 | `noise` stopped at slow transistors with low R and C, -20 C: no operating point but ngspice's transient fallback | the first operating-point run itself converged only by the fallback, whose node voltages (all near 0 V at time 0) made a useless nodeset; with it the noise analysis's own op also fell back | a first run that needs the fallback counts as failed, so the power-up transient gives the start; the noise analysis's own op gets a 10 GOhm shunt: 113.2 uVrms there |
-| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left. With the extracted OTA (`make crossings`, the sizes of L9): 172.3 and 169.5 uVrms there |
+| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left. With the extracted OTA (`make crossings`, the sizes of L9): 172.3 and 169.5 uVrms there; after the OTA revision of section 8, 172.0 and 169.2 uVrms |
 | X3 | ota_ugf 199.8 MHz at fast, hot, 1.62 V, high R and C (OTA2, code 15) | high R lowers the constant-gm bias current and high C adds load; the transmission gates added about 2% of load | see the OTA's attempt 3. With the extracted OTA and the sizes of L1 and L9 (`make crossings`): 205.8 MHz there, met |
 | X4 | pm_dm 43.8 deg at fast, cold, 1.98 V, low R and C (wide mode) | the fastest devices and the lightest load push the crossover up against the PMOS mirror pole | see the OTA's attempt 3. With the extracted OTA and the sizes of L1 and L9 (`make crossings`): 46.2 deg there, met |
-| X5 | headroom_swing -10.1 mV at fast, hot (100 C), 1.62 V, low R and C, wide mode (`make crossings`, extracted OTA); 9.6 mV there on the schematic before the layout | OTA2's PMOS pull-up MUP on oxp comes 10 mV short of Vdsat at its least point over the 0.8 Vppd, 1 MHz period: the lowest supply with the hottest, fastest devices | open, listed pending; no attempt yet |
+| X5 | headroom_swing -10.1 mV at fast, hot (100 C), 1.62 V, low R and C, wide mode (`make crossings`, extracted OTA); 9.6 mV there on the schematic before the layout | OTA2's PMOS pull-up MUP on oxp comes 10 mV short of Vdsat at its least point over the 0.8 Vppd, 1 MHz period: the lowest supply with the hottest, fastest devices | met by the OTA revision of section 8 (MUP 60 um at ratio 3.75, MT2 332.1 um; V5): 32.3 mV there, 29.8 mV at ff in the sign-off (`make crossings` and `signoff run signoff/jacbiquad.toml`, extracted OTA); removed from the pending list |
+| X6 | The first `make ranges` (the `ota` bench at every process corner, skewed ones included; extracted OTA, the revision of section 8): OTA1's DC gain 39.55 dB at fs transistors (fast NMOS, slow PMOS), 1.62 V, 100 C, low R and C, wide mode, under the 40 dB of ota_gain and ota_gain_low_supply (41.04 dB there with high R and C, 41.75 dB at ff); every other row of that run is met there | not analysed yet; at that point the least Vds - Vdsat of any OTA or CMFB device is 7.5 mV, so a device sits at the edge of saturation, as the feedforward pair does at ff, hot, 1.62 V (the row ota_gain_low_supply) | open, listed pending; no attempt yet |
 
 ## 6. Layout (`jb_otacm`, `layout/jb_otacm.tcl`)
 
@@ -131,6 +132,10 @@ against -0.0142946 dB, 29.8733 dB and 6.872532 mW at 50 ps to 4.5 us, in 183 s a
 | L8 | Magic DRC: m3 spacing in R7 | a drop from R7's upper rail to R8 at x = -1.185 ran 0.24 um beside a drop between R7's rails | those drops moved to x = +-2.0 |
 | L9 | 8 of the 80 mismatch runs at ss gave no figures with MDN at 52.8 um, and 3 of 80 with MDN at 51.75 um and MT2 at 286.2 um (`signoff run signoff/jacbiquad.toml`, extracted block): in each, one OTA's output CM was 35 to 77 mV low and its open-loop copy had no gain | the CM device MCM carries what the pull-ups give beyond the pull-downs, 51 and then 89 uA at ss; with mismatch the difference varied by 38 uA (sigma; 40 samples of the otacm deck at ss on the schematic, whose MCM read 90.7 uA, least 8.1 uA), the same on both outputs (correlation 0.999), so some samples ran MCM dry and the loop lost the common mode. Doubling the area of one part at a time gave its share of that variance: the bias references about 39%, the NMOS mirrors 21%, the tails 19%, the PMOS mirrors 3% | more standing current in MCM and less spread, within the power limit: MT2 300.6 um (+11% over 270) with MT1 144 um (-20%) to pay for it, the NMOS mirrors at L 0.35 (W x 1.4), the bias's references and outputs twice as wide. On the schematic's otacm deck at ss: MCM 121.6 uA, sigma 35.5 uA (3.4 sigma), least of 40 samples 42.6 uA; on the extracted block MCM 119.1 uA at ss, otacm_ugf 208.7 MHz at ss, 267.4 at tt, 337.8 at ff |
 | L10 | Mismatch sample 32 at ss, wide mode, gave no figures: its `ota` run had not finished after 30 minutes (`signoff run signoff/jacbiquad.toml`, extracted block, the sizes of L9); the other 79 of 80 runs met every mismatch row (pm_dm at least 49.9 deg, pm_cm 48.3 deg, output CM within 15.4 mV) | the closed filter with its two open-loop copies has no operating point by Newton's method, gmin or source stepping in that sample: the first run converged only by ngspice's transient fallback, the power-up start that followed did not give Newton a start it converged from, and every analysis of the deck then fell back to the transient op (2.7 minutes each). A start from the fallback's own solution (tried by hand on a copy) converged by gmin stepping at code 8 and failed at code 0. Attempt 1, on a copy of that sample's deck: the closed filter alone, and each open-loop copy alone, converged by source stepping; together they did not, with itl1 500 or 2000, gminsteps 100 or srcsteps 100. The power-up transient could not help the copies: their DC loop (1 GH into 1 F) holds each copy's inputs at 0 V for the whole 30 us, so its end state was far from the copies' operating point | the ota deck's DC loops take `lfb` and `cfb`, 1 GH and 1 F as before, and 1 nH and 1 fF when benches/jbsearch.py sets powerup=1 for the power-up transient: the copies then settle with the filter, and Newton's method converged from that end state, at once and at every code. Sample 32 at ss, wide mode, then gave every figure (`python3 benches/jbsearch.py ota` with that sample's header and netlist from the sign-off run's folder, 8.4 minutes): pm_dm 58.2 deg, pm_cm 59.7 deg, output CM within 6.2 mV |
+| L11 | The redrawn block (symmetric halves, for RV17) failed LVS: MDN read W = 78 against 80 | Tcl's integer division made each of its six fingers 80/6 = 13 um | finger widths in floating point, rounded to 10 nm (MDN drawn 79.98 um, inside LVS's 1%) |
+| L12 | Magic DRC: via3 width and m1 spacing at 13.335 um fingers | a finger's half-width off the 5 nm grid | finger widths rounded to 10 nm, so that their halves lie on the grid |
+| L13 | LVS: x1a shorted to d2a | the load resistors' lines ran in m2 through a trunk's via | those lines run in m4 |
+| L14 | The mirrored trunks alone left inp-nw at 8.17 against 5.90 fF, and inp-x1a against inn-x1b, x1a-d3a against x1b-d3b out of tolerance (tools/symmetry.py on the extraction) | an A line leaves an array at another height than its B twin, so it passes nearer one shared net | each array framed above and below by shared lines at equal distances from its centre (vss on the NMOS rings, vdd beside the loads, the nw ring tapped at all four corners): 12 pairs within tolerance, the worst inp/inn to t1, 3.299 against 3.181 fF |
 
 
 ## 7. Model (`model/jb_filter_rnm.sv`, the `model` bench)
@@ -143,3 +148,23 @@ Figures from `signoff sim signoff/jacbiquad.toml model --corner CORNER`, with th
 | M1 | The model's cutoff 1.7% (tt, wide) to 3.0% (ss, wide) under the transistors' at the same code, each OTA taken as two real poles from its DC gain, -3 dB bandwidth and UGF, and each integrator's biquad matched at its f0 | the OTA's gain near the cutoff is only 40 to 60, so whatever loads a virtual-ground node moves Q, and the cutoff of a Q near 0.75 moves by 1.2% for 1% of Q. Left out were each node's own capacitance to ground, 0.96 to 1.05 pF a side at ss in wide mode and 1.5 to 1.7 pF in narrow mode (the banks' switch wells and plates and the wiring; read from the network deck), and the OTA's input admittance, 0.45 pF and 20 uS at 20 MHz (the first pair's Miller capacitance). Analysed at every frequency with the measured gains, the network with these admittances gave the transistors' cutoff within 0.03% at ss, wide; without them 2.1% low | the network deck reads each node's capacitance beyond its bank, the openloop deck each OTA's input admittance, and the model adds both to every admittance at an OTA's input |
 | M2 | With M1's admittances, the two-pole OTA from the UGF still left the cutoff 1.2% low at ss, wide; the biquad matched at f0 left it 2% under the same network analysed at every frequency | the UGF lies a decade above the cutoff, where the second pole fits the feedforward OTA's roll-off worst; and 1/A frozen at f0 also shifts the DC reference of the biquad | each OTA's A(s) = A0 / (1 + 2 zeta s/wn + (s/wn)^2) is fitted to its measured gain at the mode's cutoff, and the biquad equals the network's response at DC and at its own cutoff: the model then read +0.16%, +0.50% (tt, wide and narrow), -0.004%, +0.58% (ss), +0.19%, +0.50% (ff) |
 | M3 | The first model held its output at VCM in Icarus whatever the pins | Icarus 13 reads `$isunknown` of a concatenation, `{mode, trim}`, as unknown when neither is | each pin is tested on its own |
+
+## 8. OTA revision (the design review's RV12 to RV18)
+
+Runs named here are `signoff sim` runs of the benches named, on the schematic (`--schematic`) unless
+they say extracted. The otacm deck's CM range figures (cm_sink_ua, cm_source_ua, cm_margin_ua) are the
+common-mode current a side that the loop can still sink into or source from the outputs before the
+output CM moves 10 mV.
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| V1 | The feedforward pair's source to n-well junction 0.397 V forward at ff (extracted, `ota`), 0.273 V at tt (otacm, schematic) | the well sat one resistor drop (RW, about 65 kOhm, times the 4.2 uA of MW) below the pair's source, and the constant-gm current times the low-R resistance grows at ff, 100 C | RW 64 to 24 um: 107 mV at tt, 76 mV at ss, 163 mV at ff (otacm, schematic), but 181 mV at ff on the drawn block (`signoff run signoff/jb_otacm.toml`); RW 20 um (about 20 kOhm): 155 mV at ff, 103 mV at tt, 73 mV at ss there. The ota bench prints well_forward_mv, held at 200 mV by a row at every corner |
+| V2 | The otacm deck's first measure of the CM loop's range, a `.dc` sweep of a CM current: 9 min 18 s at ss (against 5 s for the deck before), and a transient fallback at some points | each point of the sweep needed gmin or source stepping (about 1 s each) | an operating point a step (50 uA steps, one halving): 22 s at ss, but 6 of 16 mismatch samples failed past the limit, where the fallback's transient itself failed |
+| V3 | A transient ramp of the CM current instead: 1 mA in 4 us read the source limit 18% short (136.8 against 168.8 uA, the operating points' figure); then 3 of 24 and 6 of 40 mismatch samples failed at the transient's first step ("timestep too small", at vdda or the bias's start-up node) | the CM loop's dominant pole (2.6 pF on cmc) lags a fast ramp; the 1 GH and 1 F of the DC loop, and the bias's unloaded a outputs at the rails, made the first step stiff | 15 us a ramp (168.4 uA), the a outputs into the reference diodes that OTA1 would give them, and for the transients the DC loop at 1 nH and 1 fF (each drain straight to its input, as in the operating point), Gear integration: 40 of 40 samples ran |
+| V4 | Two-way CM control, attempt 1: an NMOS MS from VDD into the second tail node t2, gate on cmc (it takes tail current from the second pair as cmc rises): cmc 1.56 V at ff, the error amplifier's PMOS MEP2 119 mV into triode, output CM 21 mV off (otacm, ff) | MS is a source follower on t2, which follows the first stage's CM: 0.17 V at ss, 0.47 V at tt, 0.78 V at ff, so cmc had to follow it up | the control current is made from cmc against ground and mirrored into t2: MCC (gate cmc) into the PMOS diode MCD, MCI = 8 x MCD into t2; cmc then sits at 0.84 to 0.91 V at ss, tt and ff |
+| V5 | Attempt 2 (MCC 4/0.5, MCI 4 x MCD, MUP and MDN unchanged): the source margin 203.1 uA mean over 24 samples at ss with a deviation of 41.5 uA, 4.9 sigma | the pull-ups ran only 0.13 mA over the pull-downs | MUP 60 um (ratio 3.75) and MDN 80 um (ratio 3.6): the pull-ups need more of MCI's current, and the UGF at ss rose from 209.6 to 224.1 MHz (otacm); MT2 332 um and MCI 8 x MCD (MCC 3.6/1) keep the power at 11.22 mW at tt (`func`): 5.8 sigma over 39 samples |
+| V6 | With that, the CM loop's phase margin 13.1 deg at ss (OTA2, code 15, crossover 33 MHz; `ota`), and the release from VSS ended in a CM oscillation of +-0.7 V (`startup`, ss) | MCI's path added about 10 dB of CM loop gain (47 against 37 dB), which took the crossover past the outputs' CM pole | attempt 3: the error pair 2/1 (from 8/1), its tail halved and MCC 2/1 gave 51.0 deg, but the CMFB tail MTC then lost its headroom at fast, hot, 1.62 V, low R and C (-2.5 mV over the swing; `hd3` at that crossing): the narrow pair's larger Vgs pulled te down |
+| V7 | (the schematic's design, before the layout) | - | the error pair back to 8/1, in weak inversion on a quarter of the former tail (MTC 5/0.5, 9 uA at tt), MCC 2/1: pm_cm 49.4 deg at ss, headroom 40.6 mV at that crossing, the CM range 241.8 uA mean against a deviation of 36.5 uA over 40 samples at ss (6.6 sigma); the error amplifier's output devices keep at least 533 mV of Vds - Vdsat at ss, tt, ff (otacm probe) |
+| V8 | On the drawn block the CM loop's phase margin 44.2 deg at ss (OTA2, wide mode, code 8, crossover 12.5 MHz), and 32.9 deg at worst over the 40 mismatch samples at ss (14 of 480 values under 40 deg; `signoff run signoff/jacbiquad.toml`, extracted) | MCI's second way raised the CM loop's gain to 44 dB, and its crossover (10 to 15 MHz over the samples) came near the outputs' CM pole, where the phase fell about 4 deg a MHz | attempt: the CMFB tail MTC 2.5 um (5 uA), half the error pair's gm: crossover 5.9 MHz, pm_cm 64.0 deg at ss and 58.1 deg at worst over 16 samples (ss, wide; `signoff sim ... ota` in a copy of the project), but the narrow-mode power-up at ss with a 100 ns ramp then failed startup_idd_narrow (1.06 mA against at least 1.6): cmc, charged by the halved tail at about 0.45 V/us, reached its 0.82 V 0.2 us after the measurement, and both outputs' CM stood 0.67 V high there (the same deck run on to 8 us settled at -3.8 mV and 2.09 mA) |
+| V9 | (the design taken) | - | MTC back to 5 um (10 uA) and RZ (res_high_po_0p35, 2.5 um, about 3.3 kOhm) in series with CCMC: a zero at about 18 MHz. With RZ put by hand into the extracted netlist of the design of V8, pm_cm at ss rose from 44.2 to 76.5 deg (RZ 2.5 um) or 84.3 deg (5 um). Drawn (RZ at the left end of the CCMC row, DRC and LVS clean): pm_cm at least 76.8 deg at tt, ss, ff in both modes and 75.9 deg over the 80 mismatch runs at ss, startup_idd_narrow 2.10 mA at ss, the CM range 237.6 uA at ss (otacm), power 11.19 mW at tt (`signoff run signoff/jacbiquad.toml` and `signoff run signoff/jb_otacm.toml`, extracted, SIGNOFF PASS both) |
+| V10 | `make ranges`, first try: at ss and at sf transistors, 100 C, 1.62 V, low R and C, wide mode, the open-loop deck had no operating point by Newton's method, ngspice's default gmin stepping or source stepping (the first try's node voltages NaN), and the power-up transient that jbsearch.py then runs had not ended after 13 minutes, so the whole run was stopped. Attempt: `.option gminsteps=50 srcsteps=50 itl1=1000` in `benches/openloop.sp`; its op converged on copies of those two decks, but in the second try of `make ranges` eight other open-loop decks (tt and ss, -20 C among them) then failed where the defaults had converged, and their power-up transients ran past 20 minutes: gminsteps above its default replaces ngspice's dynamic gmin stepping with the older one, and 50 source steps failed on a tt deck that the default steps solve | the copies' DC loops (1 GH, 1 F) hold each OTA's inputs on its own outputs, and from zero which stepping reaches the operating point differs from corner to corner (a nodeset of every loop node at VDD/2 did not help) | the options left at their defaults in every deck; where the first op fails, `benches/jbsearch.py` tries it again with `.option srcsteps=50 itl1=1000` before the power-up transient, and the real deck starts from whichever attempt found the operating point (`tests/test_jbsearch.py`). By hand on the three decks: the defaults solve the tt deck, the second attempt the ss and sf decks, each in seconds |

@@ -130,10 +130,11 @@ def ota(folder):
     # at the operating point, each OTA's feedforward well bias (source t3 over well nw) and the
     # least Vds - Vdsat of its error amplifier's output devices (drain or source on cmc)
     otas = ("xcore.xota1", "xcore.xota2")
-    cmfb = [jbmeas.ota_devices(ota_netlists(), (prefix,), channel_on="cmc") for prefix in otas]
+    paths = ota_netlists()
+    cmfb = [jbmeas.ota_devices(paths, (prefix,), channel_on="cmc") for prefix in otas]
     lines = []
     for index, (prefix, devices) in enumerate(zip(otas, cmfb), 1):
-        source, well = (jbmeas.ota_node(ota_netlists(), prefix, net) for net in ("xota.t3", "xota.nw"))
+        source, well = (jbmeas.ota_node(paths, prefix, net) for net in ("xota.t3", "xota.nw"))
         lines.append(f"let ota{index}_well_forward_mv = (v({source}) - v({well})) * 1000")
         lines.append(f"print ota{index}_well_forward_mv")
         margins = [f"abs(@{device}[vds]) - abs(@{device}[vdsat])" for device in devices]

@@ -30,3 +30,9 @@ def test_a_row_takes_only_the_settings_that_it_names():
     assert not crossings.in_row(row, "ss_low_rc temp=-20.0 vdd=1.62 wide=0.0")
     assert crossings.in_row({"name": "pm_dm", "at": {"wide": [0, 1]}}, "ss_low_rc wide=0.0")
     assert crossings.in_row({"name": "noise"}, "ss_hot")
+
+
+def test_a_swept_corner_gives_the_values_it_ran_at():
+    corner = {"name": "ss_low_rc", "vdd": 1.8, "temp": 27}
+    assert crossings.swept(corner, {"vdd": {1.98, 1.62}}, "vdd") == "1.62 and 1.98"
+    assert crossings.swept(corner, {"vdd": {1.98, 1.62}}, "temp") == "27"

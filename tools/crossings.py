@@ -28,9 +28,6 @@ KINDS = {
                             "once at each, outside CI."),
 }
 
-# configurations whose runs set supply and temperature by --at (the Makefile's `ranges`)
-SWEEPS = ("benches/ranges.toml",)
-SWEPT = ("1.62 and 1.98", "-20 and 100")
 
 
 def configuration(extra="benches/crossings.toml"):
@@ -85,6 +82,15 @@ def in_row(row, where):
     return True
 
 
+def swept(corner, settings, key):
+    """The values of `key` that a corner ran at: those --at set (make ranges sweeps supply and
+    temperature), else the corner's own."""
+    values = sorted(settings.get(key, ()))
+    if not values:
+        return f"{corner[key]:g}"
+    return " and ".join(f"{value:g}" for value in values)
+
+
 def limit(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -108,9 +114,14 @@ def main(argv):
         raise SystemExit(f"crossings: {values} is missing; run `{target}`")
     rows, corners, cells = configuration(extra)
     worst = {}
+    settings = {}
     with values.open() as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
+            for word in entry["where"].split()[1:]:
+                key, _, number = word.partition("=")
+                if key in ("vdd", "temp"):
+                    settings.setdefault(corner, {}).setdefault(key, set()).add(float(number))
             row = rows.get(entry["row"])
             if corner not in corners or row is None or row.get("stretch") or row.get("samples"):
                 continue
@@ -142,7 +153,7 @@ def main(argv):
     ]
     for name in names:
         corner = corners[name]
-        supply, temperature = (SWEPT if extra in SWEEPS else (f"{corner['vdd']:g}", f"{corner['temp']:g}"))
+        supply, temperature = (swept(corner, settings.get(name, {}), key) for key in ("vdd", "temp"))
         lines.append(f"| {name} | {corner['process']} | {supply} | {temperature} | {corner.get('res', 'typical')} |")
     lines += ["", "| row | unit | limit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for row_name, row in rows.items():

@@ -20,7 +20,7 @@ T         ?=
 MODE      ?= wide
 TRIM      ?= -1
 SAMPLES   ?= 40
-CROSSINGS := ss_hot,ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
+CROSSINGS := ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
 RANGES    := tt_low_rc,tt_high_rc,ss_low_rc,ss_high_rc,ff_low_rc,ff_high_rc,sf_low_rc,sf_high_rc,fs_low_rc,fs_high_rc
 BENCHES   := func ota startup trim noise hd3 model rejection
 

@@ -5,8 +5,8 @@
 * 1 MHz and 100 MHz at 0.2 Vpp differential each, switched on after an idle
 * window. The post script takes both tones by product integrals over the last
 * microsecond (whole periods of both), which starts 0.5 us after the tones, over
-* 40 time constants of the wide mode's poles. The 100 ps step gives the 100 MHz
-* tone 100 points a period.
+* 40 time constants of the wide mode's poles. The 200 ps step gives the 100 MHz
+* tone 50 points a period.
 
 .include ../cells/jb_filter.spice
 .include fixture.spice
@@ -25,7 +25,7 @@ Ehn sign 0 s2 0 -0.5
 Xdut inp inn outp outn mode t0 t1 t2 t3 vdda 0 jb_filter
 
 .save v(sp) v(sn) v(outp) v(outn) v(vdda) i(vsup)
-.tran 100p {stop} 0 100p
+.tran 200p {stop} 0 200p
 
 .control
 run

@@ -286,22 +286,31 @@ def headroom(log, skip=frozenset()):
     return min(margins)
 
 
-def subcircuits(paths):
-    """{name: [(instance, cell, nodes), ...]} of the X lines of every .subckt in the given netlists;
-    the first file that defines a name wins."""
+def subckt_blocks(paths):
+    """{name: (header, body)} of every .subckt in the given netlists, continuation lines joined;
+    the first file that defines a name wins. A missing file fails."""
     found = {}
     for path in paths:
         path = pathlib.Path(path)
         if not path.exists():
             raise MeasureError(f"{path} is missing")
         text = re.sub(r"\n\+", " ", path.read_text())
-        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends\b", text):
-            instances = []
-            for line in match[2].splitlines():
-                words = [word for word in line.split() if "=" not in word]
-                if len(words) >= 2 and words[0][0] in "Xx":
-                    instances.append((words[0].lower(), words[-1].lower(), [word.lower() for word in words[1:-1]]))
-            found.setdefault(match[1].lower(), instances)
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)(.*?)^\.ends\b", text):
+            found.setdefault(match[1].lower(), (match[2], match[3]))
+    return found
+
+
+def subcircuits(paths):
+    """{name: [(instance, cell, nodes), ...]} of the X lines of every .subckt in the given netlists;
+    the first file that defines a name wins."""
+    found = {}
+    for name, (_, body) in subckt_blocks(paths).items():
+        instances = []
+        for line in body.splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) >= 2 and words[0][0] in "Xx":
+                instances.append((words[0].lower(), words[-1].lower(), [word.lower() for word in words[1:-1]]))
+        found[name] = instances
     return found
 
 
@@ -393,6 +402,151 @@ def ota_figures(folder, log_name, skip=frozenset(), open_loop=True):
                 figures += [(f"pm_{kind}_deg", tag, margin), (f"fc_{kind}_mhz", tag, crossover / 1e6),
                             (f"{kind}_loop_db", tag, low), (f"{kind}_crossings", tag, count)]
     return figures
+
+
+# ------------------------------------------------------------------
+# Noise budget
+# ------------------------------------------------------------------
+
+# ngspice's per-generator totals after `.noise ... PTS_PER_SUMMARY`: a transistor's own total
+# is `onoise_total.m.PATH.mMODEL`, followed by its parts (.id, .1overf, .rd, ...); any other
+# element's is `onoise_total_LETTER.PATH` or `onoise_total_NAME`, followed by _thermal and _1overf
+NOISE_LINE = re.compile(r"^onoise_total(\S*) = (.*)$")
+NOISE_PART = re.compile(r"_(thermal|1overf)$|^\.m\..*\.[^m.][^.]*$")
+
+
+def noise_totals(text):
+    """(total, {generator: rms}) from what `print all` wrote in the noise2 plot: the integrated output
+    noise in V rms and each noise generator's own share of it in V rms. The generators' powers
+    must add up to the total's within 1%, or some were not read."""
+    total, generators = None, {}
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match[1], match[2].strip()
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"an unreadable noise total: {line.strip()}") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"a noise total that is not a finite rms value: {line.strip()}")
+        if name == "":
+            total = value
+        elif not NOISE_PART.search(name):
+            # the element's path: a transistor's is its instance of the kit's cell
+            generator = name.lstrip("._")
+            if generator.startswith("m."):
+                generator = generator[2:].rsplit(".", 1)[0]
+            elif re.match(r"[a-z]\.", generator):
+                generator = generator[2:]
+            generators[generator] = generators.get(generator, 0.0) + value ** 2
+    if total is None or total <= 0:
+        raise MeasureError("the noise run printed no integrated output noise (onoise_total)")
+    if not generators:
+        raise MeasureError("the noise run printed no noise generator's total: run .noise with a points-per-summary argument")
+    summed = sum(generators.values())
+    if abs(summed / total ** 2 - 1) > 0.01:
+        raise MeasureError(f"the noise generators add up to {100 * summed / total ** 2:.2f}% of the total's power, not 100%")
+    return total, {name: math.sqrt(power) for name, power in generators.items()}
+
+
+def noise_budget(total, generators, group):
+    """{group: percent of the integrated output noise power}, each generator put in the group that
+    group(name) gives; every percentage of power, so they add to 100."""
+    shares = {}
+    for name, value in generators.items():
+        key = group(name)
+        shares[key] = shares.get(key, 0.0) + 100 * value ** 2 / total ** 2
+    return shares
+
+
+def subcircuit_ports(paths):
+    """{name: [port, ...]} of every .subckt in the given netlists; the first file that defines a
+    name wins, as in subcircuits()."""
+    return {name: [word.lower() for word in header.split() if "=" not in word]
+            for name, (header, _) in subckt_blocks(paths).items()}
+
+
+def primitive_elements(paths):
+    """{cell: {element: nodes}} of the resistors, capacitors, inductors and diodes (R, C, L and D
+    lines, two nodes each) of every .subckt in the given netlists; the first file that defines a
+    cell wins."""
+    found = {}
+    for name, (_, body) in subckt_blocks(paths).items():
+        elements = {}
+        for line in body.splitlines():
+            words = line.split()
+            if len(words) >= 3 and words[0][0] in "RrCcLlDd":
+                elements[words[0].lower()] = [word.lower() for word in words[1:3]]
+        found[name] = elements
+    return found
+
+
+def filter_noise_group(paths, top):
+    """A function that names the noise group of a generator of the filter (its path, as
+    noise_totals gives it). top maps the deck's own instances to their cells ({"xdut": "jb_filter"}).
+    Groups follow the nets of each device, since the drawn block's devices have other names than
+    the schematic's: in each OTA (jb_otacm) the first pair (gate on inp or inn, channel on the
+    first-stage outputs x1a, x1b), its loads (gate on the load midpoint xm, channel on x1a or x1b)
+    and the rest; in the network (jb_ttnet) R_in, R_Q, R2 and R3 by the nets that they join, and the
+    switches of the banks and mode switches; the bias; what sits at the deck's own level."""
+    cells, ports, primitives = subcircuits(paths), subcircuit_ports(paths), primitive_elements(paths)
+    anchors = {"jb_otacm", "jb_ttnet", "jb_bias"}
+    resistors = {("in", "vg1"): "r_in", ("o1", "vg1"): "r_q", ("o1", "vg2"): "r2", ("o2", "vg1"): "r3"}
+
+    def device(path):
+        """(anchor cell, its instance, the device's cell, its nets in the anchor's names, cells on the way)."""
+        first, *rest = path.split(".")
+        if first not in top:
+            raise MeasureError(f"the noise generator {path} is in no instance of the deck that is known")
+        cell, anchor, where, nets, below, passed = top[first], None, first, {}, [], [top[first]]
+        for segment in rest:
+            if cell in anchors and anchor is None:
+                anchor, where, nets, below = cell, where, {port: port for port in ports[cell]}, []
+            instances = {name: (child, nodes) for name, child, nodes in cells.get(cell, [])}
+            instances.update({name: (name[0], nodes) for name, nodes in primitives.get(cell, {}).items()})
+            if segment not in instances:
+                raise MeasureError(f"the noise generator {path}: no instance {segment} in {cell}")
+            child, nodes = instances[segment]
+            mapped = [nets.get(node, "_".join(below + [node])) for node in nodes]
+            if child not in cells:
+                return anchor, where, child, mapped, passed
+            nets = dict(zip(ports[child], mapped))
+            below.append(segment)
+            if anchor is None:
+                where = f"{where}.{segment}"
+            cell = child
+            passed.append(cell)
+        raise MeasureError(f"the noise generator {path} ends inside the cell {cell}, not on a device")
+
+    def group(path):
+        if "." not in path and path not in top:
+            return "source"
+        anchor, where, child, nets, passed = device(path)
+        name = where.rsplit(".", 1)[-1].lstrip("x")
+        if anchor == "jb_otacm":
+            mos = re.match(r"sky130_fd_pr__[np]fet", child) and len(nets) >= 3
+            channel = set(nets[0:3:2]) if mos else set()
+            outputs = {"xota_x1a", "xota_x1b"}
+            if mos and nets[1] in ("inp", "inn") and channel & outputs:
+                return f"{name}_pair"
+            if mos and nets[1] == "xota_xm" and channel & outputs:
+                return f"{name}_load"
+            return f"{name}_rest"
+        if anchor == "jb_ttnet":
+            if "jb_capbank" in passed or "jb_modesw" in passed:
+                return "switches"
+            ends = {re.sub(r"[pn]$", "", net) for net in nets[:2]}
+            for (one, other), key in resistors.items():
+                if ends == {one, other}:
+                    return key
+            return "network_rest"
+        if anchor == "jb_bias":
+            return "bias"
+        return "core_rest"
+
+    return group
 
 
 def main(argv):

@@ -64,17 +64,28 @@ def run(folder, name, text):
     return log
 
 
+# what the power-up start watches for motion at its end: each deck's differential outputs
+WATCH = {"ota": (("outp", "outn"), ("o1p", "o1n")), "openloop": (("olx1p", "olx1n"), ("olx2p", "olx2n"))}
+POWER_UP = ("4u", "3u")
+SETTLED_V = 1e-3
+
+
 def simulate(folder, name, text, first_op=None):
     """Run a deck; one with no transient (or with first_op) starts from the operating point that a
     first run found.
 
     Where Newton's method, gmin and source stepping all fail (a few mismatch samples; the openloop
-    deck at some corners of the specification's ranges), the first run is tried again with 50
-    source steps and 1000 Newton iterations, and after that powers the circuit up instead: a
+    deck at some corners of the specification's ranges; a few mismatch samples), the first run is
+    tried again with a 10 GOhm shunt on every node (the real deck's own op then starts from that point
+    with the configuration's shunt), then powers the circuit up instead, and last tries 50 source
+    steps and 1000 Newton iterations, which cost the most when they fail. The power-up is a
     transient from 0 V with the fixture's supply ramp, whose last time point is the start for the
     real deck's own operating point. That transient sets powerup=1 (the openloop deck then closes
-    its copies' DC loops fast) and settled=0 (every source ramps, whatever the deck holds). Neither
-    changes the real deck, which starts from what the attempt found."""
+    its copies' DC loops fast), settled=0 (every source ramps, whatever the deck holds) and, in a
+    deck with a tone, amplitude=0. None of them changes the real deck, which starts from what the
+    attempt found. A circuit whose outputs still
+    move over the transient's last microsecond oscillates and has no operating point to give: the
+    attempt fails then, rather than hand on a point of the oscillation."""
     if first_op is None:
         first_op = not re.search(r"(?im)^\s*\.?tran\b", text)
     if first_op:
@@ -83,16 +94,33 @@ def simulate(folder, name, text, first_op=None):
             raise jbmeas.MeasureError(f"the deck {name} has no .control block")
         start = folder / f"{name}-op.ic"
         failures = []
-        attempts = (("op", "op", ""), ("op-steps", "op", ".option srcsteps=50 itl1=1000\n"),
-                    ("power-up", "tran 20n 30u uic", ".param powerup=1\n.param settled=0\n"))
+        pairs = WATCH.get(name, (("outp", "outn"),))
+        stop, since = POWER_UP
+        # the operating point is the quiet circuit's: a deck's tone is off while it powers up
+        quiet = ".param amplitude=0\n" if re.search(r"(?m)^\.param\b.*\bamplitude=", text) else ""
+        watch = "".join(f"\nlet power_up_out{index} = v({a}) - v({b})"
+                        f"\nmeas tran power_up_swing{index} pp power_up_out{index} from={since} to={stop}"
+                        f"\nprint power_up_swing{index}" for index, (a, b) in enumerate(pairs))
+        attempts = (("op", "op", ""), ("op-shunt", "op", ".option rshunt=1e10\n"),
+                    ("power-up", f"tran 20n {stop} uic{watch}", ".param powerup=1\n.param settled=0\n" + quiet),
+                    ("op-steps", "op", ".option srcsteps=50 itl1=1000\n"))
         for how, analysis, before in attempts:
             start.unlink(missing_ok=True)
             try:
+                if analysis != "op":
+                    for pair in pairs:
+                        if not all(re.search(rf"\b{node}\b", text) for node in pair):
+                            raise jbmeas.MeasureError(f"the deck has no nodes {' and '.join(pair)} to watch")
                 deck = control.sub(f".control\n{analysis}\nwrnodev {name}-op.ic\n.endc", text, count=1)
                 deck = control.sub(lambda match: before + match[0], deck, count=1)
                 log = run(folder, f"{name}-{how}", deck)
                 if analysis == "op":
                     jbmeas.require_true_operating_point(log, folder / f"{name}-{how}.sp")
+                else:
+                    swing = max(jbmeas.printed(log, f"power_up_swing{index}") for index in range(len(pairs)))
+                    if swing > SETTLED_V:
+                        raise jbmeas.MeasureError(f"the outputs still swing {1000 * swing:.4g} mV peak to peak from {since} "
+                                                  f"to {stop} of the power-up: the circuit oscillates")
             except jbmeas.MeasureError as error:
                 failures.append(f"{how}: {error}")
                 continue
@@ -236,8 +264,18 @@ def noise(folder):
     code, _ = chosen_code(folder, wide)
     log = simulate(folder, "noise", deck("noise", wide=wide, trim=code))
     value = jbmeas.printed(log, "noise_uvrms")
+    totals = folder / "noise-totals.txt"
+    if not totals.exists():
+        raise jbmeas.MeasureError(f"the noise run wrote no {totals.name}")
+    total, generators = jbmeas.noise_totals(totals.read_text())
+    if abs(total * 1e6 / value - 1) > 1e-6:
+        raise jbmeas.MeasureError(f"{totals.name} holds {total * 1e6:.6g} uVrms, the run printed {value:.6g}")
+    paths = ota_netlists() + [ROOT / "cells" / name for name in ("jb_filter.spice", "jb_core.spice", "jb_ttnet.spice")]
+    shares = jbmeas.noise_budget(total, generators, jbmeas.filter_noise_group(paths, {"xdut": "jb_filter"}))
     print(f"code = {code}")
     print(f"noise_uvrms = {value:.6g}")
+    for group in sorted(shares, key=shares.get, reverse=True):
+        print(f"noise_share_{group}_pct = {shares[group]:.3f}")
 
 
 # ------------------------------------------------------------------

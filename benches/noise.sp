@@ -22,11 +22,13 @@ Ehn sign 0 s 0 -0.5
 * nodeset; at slow transistors with low R and C, -20 C, Newton's method gets
 * there only with a 10 GOhm shunt on every node (negligible beside 3.3 kOhm).
 option rshunt=1e10
-noise v(outp, outn) vsig dec 50 1k 20meg
+* the last argument, one point a summary, gives each generator's integrated total
+noise v(outp, outn) vsig dec 50 1k 20meg 1
 setplot noise1
 wrdata noise-density.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
 print noise_uvrms
+print all > noise-totals.txt
 .endc
 .end

@@ -20,10 +20,13 @@ Vref vref 0 dc {vdd/2}
 
 * Each copy's DC loop: 1 GH and 1 F leave it open above a millihertz. In the power-up
 * transient (powerup=1, set by benches/jbsearch.py) the loop closes within nanoseconds
-* instead, so that the copies settle and the end state starts the op (doc/failures.md,
-* L10).
+* instead, so that the copies settle and the end state starts the op (jacbiquad design
+* failures, L10). There 100 Ohm in series damps the tank of 1 nH with the first pair's
+* gate capacitance (about 9 GHz), which otherwise rang up out of numerical noise (I13);
+* in the real deck that resistor is 1 uOhm in series with 1 GH: the gains read the same to
+* the eighth digit and the input conductance moves by 1 pS (at tt, 100 C, 1.62 V, low R, C).
 .param powerup=0
-.param lfb='powerup ? 1n : 1e9' cfb='powerup ? 1f : 1'
+.param lfb='powerup ? 1n : 1e9' cfb='powerup ? 1f : 1' rfb='powerup ? 100 : 1u'
 Xolbias mode olvcm olib1a olib2a olib3a olibca olib1b olib2b olib3b olibcb vdda 0 jb_bias
 
 * OTA1 into R_Q, R2 and its banks
@@ -31,8 +34,10 @@ Xol1 olg1p olg1n olx1p olx1n olx1p olx1n olvcm olib1a olib2a olib3a olibca vdda 
 Xolnet1 vref vref vref vref olx1p olx1n vref vref vref vref mode t0 t1 t2 t3 vdda 0 jb_ttnet
 Cw_ol1p olx1p 0 30f
 Cw_ol1n olx1n 0 30f
-Lfb1p olx1p olg1n {lfb}
-Lfb1n olx1n olg1p {lfb}
+Lfb1p olx1p olf1p {lfb}
+Rfb1p olf1p olg1n {rfb}
+Lfb1n olx1n olf1n {lfb}
+Rfb1n olf1n olg1p {rfb}
 Cin1p olg1p olin1p {cfb}
 Cin1n olg1n olin1n {cfb}
 Vin1p olacp olin1p dc 0
@@ -45,8 +50,10 @@ Cw_ol2p olx2p 0 30f
 Cw_ol2n olx2n 0 30f
 Cl_ol2p olx2p 0 1p
 Cl_ol2n olx2n 0 1p
-Lfb2p olx2p olg2n {lfb}
-Lfb2n olx2n olg2p {lfb}
+Lfb2p olx2p olf2p {lfb}
+Rfb2p olf2p olg2n {rfb}
+Lfb2n olx2n olf2n {lfb}
+Rfb2n olf2n olg2p {rfb}
 Cin2p olg2p olin2p {cfb}
 Cin2n olg2n olin2n {cfb}
 Vin2p olacp olin2p dc 0

@@ -18,7 +18,8 @@
 Vref vref 0 dc {vdd/2}
 
 .param powerup=0
-.param lfb='powerup ? 1n : 1e9' cfb='powerup ? 1f : 1'
+* the DC loop as in openloop.sp, with its 100 Ohm damping in the power-up transient
+.param lfb='powerup ? 1n : 1e9' cfb='powerup ? 1f : 1' rfb='powerup ? 100 : 1u'
 Xolbias mode olvcm olib1a olib2a olib3a olibca olib1b olib2b olib3b olibcb vdda 0 jb_bias
 
 * OTA2 into R3, its banks and the next stage
@@ -28,8 +29,10 @@ Cw_ol2p olx2p 0 30f
 Cw_ol2n olx2n 0 30f
 Cl_ol2p olx2p 0 1p
 Cl_ol2n olx2n 0 1p
-Lfb2p olx2p olg2n {lfb}
-Lfb2n olx2n olg2p {lfb}
+Lfb2p olx2p olf2p {lfb}
+Rfb2p olf2p olg2n {rfb}
+Lfb2n olx2n olf2n {lfb}
+Rfb2n olf2n olg2p {rfb}
 Cin2p olg2p oldrp {cfb}
 Cin2n olg2n oldrn {cfb}
 

@@ -34,7 +34,7 @@ Sc2p outp hold clamp 0 clampsw
 Sc2n outn hold clamp 0 clampsw
 
 .save v(o1p) v(o1n) v(outp) v(outn) v(vdda) i(vsup)
-.tran {min(tramp/200, 20n)} {tmeas + 10n} 0 {min(tramp/200, 20n)}
+.tran {min(tramp/100, 20n)} {tmeas + 10n} 0 {min(tramp/100, 20n)}
 
 .control
 run

@@ -7,8 +7,13 @@ E {}
 T {jb_ota.sch  Feedforward OTA with mirror outputs} 200 -1520 0 0 0.6 0.6 {}
 T {Currents are for wide mode at tt, 1.8 V, 27 C with 20 uA references; narrow mode halves all of them.} 200 -1420 0 0 0.3 0.3 {}
 T {ML1A, ML1B: load, gate on the resistor
-midpoint; gm 1.2 mS keeps its noise
-at a quarter} 200 -1215 0 0 0.25 0.25 {}
+midpoint; 0.34 mA at gm 2.4 mS, a third
+of gm1, so its noise is a quarter of the
+pair's; wide for a low Vgs, so that x1a
+leaves the second tail its room at slow,
+cold, low R (MT2); no wider, since x1a
+higher still lets the output CM ring on
+after a release from VDD there} 200 -1215 0 0 0.25 0.25 {}
 T {RL1A, RL1B: about 75 kOhm, differential
 load; first-stage gain 32 dB with the
 device ro} 200 -1110 0 0 0.25 0.25 {}
@@ -16,58 +21,68 @@ T {CFFA, CFFB: 0.61 pF (17.5 um; the drawn
 plates add 37 fF of fringe) across each
 load resistor; steadies the load's CM
 loop and adds to C01} 200 -980 0 0 0.25 0.25 {}
-T {C01A, C01B: C01 as two 0.27 pF halves
-(11.6 um; the drawn plates add 19 fF of
-fringe each), mirrored so each side gets
-one bottom plate; zero gm1*gm2/(gm3*C01)
-near the UGF, for 200 MHz at ss, code 15} 200 -650 0 0 0.25 0.25 {}
-T {M1A, M1B: 0.14 mA at gm/Id 16 for
-low noise; 32 um^2 for an 80 kHz
-flicker corner} 200 -450 0 0 0.25 0.25 {}
+T {C01A, C01B: C01 as two 1.4 pF halves
+(two 18.4 um units each, one instance
+with MF = 2), mirrored so each side gets one
+bottom plate; zero gm1*gm2/(gm3*C01)
+near the UGF. R01A, R01B: 0.4 kOhm in
+series with each half, a second zero at
+1/(R01*C01), about 0.29 GHz: above it the
+first stage is resistive, so the main path
+keeps its phase where the slow PMOS mirror
+pole bites (fs, hot): pm_dm 52.8 deg at
+fs_hot on the drawn block} 200 -650 0 0 0.25 0.25 {}
+T {M1A, M1B: 0.34 mA at gm/Id 21 (7.1 mS),
+L 0.26 and wide for gm per current: the
+filter's largest OTA noise, 10% of it at
+ss_hot; 64 um^2 keeps flicker out of band} 200 -450 0 0 0.25 0.25 {}
 T {MB1: reference diode, 20 uA} 200 -120 0 0 0.25 0.25 {}
-T {MT1: first tail, 14.4 x MB1 (drawn as
-9 fingers of 16 um): 0.29 mA, cut from
-0.36 mA to pay for MT2's share} 1040 -190 0 0 0.25 0.25 {}
-T {MLS: 4 uA through the load resistors
-lifts the first-stage CM 0.15 V
-(M2 tail room at ss)} 1240 -830 0 0 0.25 0.25 {}
+T {MT1: first tail, 36 x MB1: 0.67 mA,
+2.5 times the former tail for noise; the
+output stage at 0.8 of its former
+currents pays for it} 1040 -190 0 0 0.25 0.25 {}
+T {MLS: 3 uA through the load resistors
+lifts the first-stage CM 0.11 V
+(M2 tail room at ss); no more, since
+the lift grows hot and takes the loads'
+room at fs, 100 C, 1.62 V} 1240 -830 0 0 0.25 0.25 {}
 T {MUPA, MUPB: pull-up, ratio 3.75:
-0.82 mA; sized with MDN so that the
+0.66 mA; sized with MDN so that the
 pull-up needs about 0.15 mA of MCI at ss
-(the CM loop's range both ways)} 1660 -1060 0 0 0.25 0.25 {}
+(the CM loop's range both ways); wide
+for its Vds at fs, 100 C, 1.62 V} 1660 -1060 0 0 0.25 0.25 {}
 T {MP2A, MP2B: mirror diodes,
-0.26 mA; wide for M2 room
+0.16 mA; wide for M2 room
 at ff} 2180 -1060 0 0 0.25 0.25 {}
-T {M2A, M2B: 0.26 mA,
-gm 2.9 mS; wide for
+T {M2A, M2B: 0.16 mA,
+gm 2.2 mS; wide for
 low Vgs at ss} 2180 -700 0 0 0.25 0.25 {}
 T {MB2: reference diode, 20 uA} 1700 -190 0 0 0.25 0.25 {}
-T {MT2: second tail, 33 x MB2
-(18 fingers of 18.45 um): 0.65 mA,
-of which MCI gives about a third, the
+T {MT2: second tail, 31 x MB2
+(18 fingers of 17.31 um): 0.6 mA,
+of which MCI gives about half, the
 CM loop's range to pull the outputs up} 2440 -190 0 0 0.25 0.25 {}
 T {MB3: reference diode, 20 uA} 2800 -1190 0 0 0.25 0.25 {}
-T {MT3: feedforward tail, 22 units:
-0.43 mA; L = 1 for its ro (CM loop
-at ss)} 3560 -1230 0 0 0.25 0.25 {}
+T {MT3: feedforward tail, 17.6 x MB3
+(22 fingers of 16 um): 0.34 mA; L = 1
+for its ro (CM loop at ss)} 3560 -1230 0 0 0.25 0.25 {}
 T {RW: about 20 kOhm; n-well 0.10 V below
 the pair's source (0.16 V at ff, 100 C,
 drawn block; the junction stays off: at
 most 0.2 V)} 3700 -990 0 0 0.25 0.25 {}
-T {M3A, M3B: 0.21 mA, gm 2.2 mS (gm/Id
-10.5); n-well 0.10 V below its source} 2800 -930 0 0 0.25 0.25 {}
+T {M3A, M3B: 0.17 mA, gm 2.0 mS (gm/Id
+11.7); n-well 0.10 V below its source} 2800 -930 0 0 0.25 0.25 {}
 T {MW: 4 uA well sink; I*R
 tracks with the constant-gm
 bias} 3270 -560 0 0 0.25 0.25 {}
 T {MN3A, MN3B: lvt mirror diodes,
-0.21 mA; lvt and wide so M3
+0.17 mA; lvt and wide so M3
 keeps its Vds at ff, 1.62 V} 3280 -330 0 0 0.25 0.25 {}
 T {MDNA, MDNB: pull-down, lvt,
-80/22.4 at L 0.35: 0.8 mA;
-3.6 x gm3 sets the UGF with the
-drawn block's wiring; L 0.35 for
-matching. The lvt diode sits at
-lower Vds} 2700 -200 0 0 0.25 0.25 {}
+64.02/17.92 at L 0.35: 0.64 mA;
+3.6 x gm3 with the main path sets
+the UGF; L 0.35 for matching.
+The lvt diode sits at lower Vds} 2700 -200 0 0 0.25 0.25 {}
 T {MCMA, MCMB: the CM loop's pull-down,
 about 20 uA at tt. With the outputs held
 at VDD, cmc rails high: MCI then takes the
@@ -94,9 +109,13 @@ N 640 -1080 740 -1080 {lab=x1a}
 N 640 -1080 640 -940 {lab=x1a}
 N 640 -940 740 -940 {lab=x1a}
 N 640 -940 640 -660 {lab=x1a}
-N 640 -660 870 -660 {lab=x1a}
+N 640 -660 770 -660 {lab=x1a}
+N 830 -660 900 -660 {lab=c01a}
+N 900 -660 970 -660 {lab=c01a}
 N 640 -660 640 -520 {lab=x1a}
-N 640 -520 870 -520 {lab=x1a}
+N 640 -520 770 -520 {lab=x1a}
+N 830 -520 900 -520 {lab=c01b}
+N 900 -520 970 -520 {lab=c01b}
 N 640 -520 640 -470 {lab=x1a}
 N 640 -470 640 -390 {lab=x1a}
 N 1160 -1150 1160 -1080 {lab=x1b}
@@ -104,9 +123,9 @@ N 1060 -1080 1160 -1080 {lab=x1b}
 N 1160 -1080 1160 -940 {lab=x1b}
 N 1060 -940 1160 -940 {lab=x1b}
 N 1160 -940 1160 -660 {lab=x1b}
-N 930 -660 1160 -660 {lab=x1b}
+N 1030 -660 1160 -660 {lab=x1b}
 N 1160 -660 1160 -520 {lab=x1b}
-N 930 -520 1160 -520 {lab=x1b}
+N 1030 -520 1160 -520 {lab=x1b}
 N 1160 -520 1160 -470 {lab=x1b}
 N 1160 -470 1160 -390 {lab=x1b}
 N 520 -360 600 -360 {lab=inp}
@@ -231,19 +250,21 @@ C {devices/ipin.sym} 2000 -260 0 0 {name=p7 lab=ib2}
 C {devices/ipin.sym} 3100 -1120 0 0 {name=p8 lab=ib3}
 C {devices/iopin.sym} 200 -1300 0 1 {name=p9 lab=vdd}
 C {devices/iopin.sym} 200 0 0 1 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -1180 0 1 {name=ML1A L=1 W=80 nf=8 ad=11.6 pd=82.32 as=14.5 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -1180 0 0 {name=ML1B L=1 W=80 nf=8 ad=11.6 pd=82.32 as=14.5 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -1180 0 1 {name=ML1A L=1 W=184 nf=16 ad=26.68 pd=188.64 as=30.015 ps=212.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -1180 0 0 {name=ML1B L=1 W=184 nf=16 ad=26.68 pd=188.64 as=30.015 ps=212.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 770 -1080 3 0 {name=RL1A L=80 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1030 -1080 1 1 {name=RL1B L=80 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 770 -940 3 0 {name=CFFA W=17.5 L=17.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1030 -940 1 1 {name=CFFB W=17.5 L=17.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -660 3 0 {name=C01A W=11.6 L=11.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 1 0 {name=C01B W=11.6 L=11.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -800 0 0 {name=MLS L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.5 W=64 nf=8 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -660 3 0 {name=C01A W=18.4 L=18.4 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 -660 3 0 {name=R01A L=2.3 mult=1 model=res_high_po_2p85 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 -520 3 0 {name=R01B L=2.3 mult=1 model=res_high_po_2p85 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -520 1 0 {name=C01B W=18.4 L=18.4 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -800 0 0 {name=MLS L=0.5 W=1.5 nf=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=M1A L=0.26 W=256 nf=16 ad=37.12 pd=260.64 as=41.76 ps=293.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -360 0 1 {name=M1B L=0.26 W=256 nf=16 ad=37.12 pd=260.64 as=41.76 ps=293.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -170 0 1 {name=MB1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=144 nf=9 ad=23.2 pd=162.9 as=23.2 ps=162.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=MT1 L=0.5 W=360 nf=16 ad=52.2 pd=364.64 as=58.725 ps=410.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1180 0 1 {name=MUPA L=0.35 W=60 nf=6 ad=8.7 pd=61.74 as=11.6 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -1180 0 0 {name=MP2A L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -1180 0 1 {name=MP2B L=0.35 W=16 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -251,17 +272,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -1180 0 0 {name=MUPB L=0.35 W=60 nf=6 ad
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -480 0 0 {name=M2A L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -480 0 1 {name=M2B L=0.35 W=24 nf=6 ad=3.48 pd=25.74 as=4.64 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 1 {name=MB2 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=332.1 nf=18 ad=48.1545 pd=337.82 as=53.505 ps=375.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=440 nf=22 ad=63.8 pd=446.38 as=69.6 ps=486.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MT2 L=0.5 W=311.58 nf=18 ad=45.1791 pd=316.8 as=50.199 ps=352 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1180 0 1 {name=MB3 L=1 W=20 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -1180 0 0 {name=MT3 L=1 W=352 nf=22 ad=51.04 pd=358.38 as=55.68 ps=390.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -940 0 0 {name=RW L=20 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -860 0 0 {name=M3A L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3560 -860 0 1 {name=M3B L=0.35 W=160 nf=16 ad=23.2 pd=164.64 as=26.1 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -660 0 0 {name=MW L=0.5 W=2.5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.35 W=80 nf=6 ad=11.6 pd=81.74 as=15.4667 ps=108.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.35 W=22.4 nf=2 ad=3.248 pd=22.98 as=6.496 ps=45.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.35 W=22.4 nf=2 ad=3.248 pd=22.98 as=6.496 ps=45.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.35 W=80 nf=6 ad=11.6 pd=81.74 as=15.4667 ps=108.99 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 -200 0 1 {name=MDNA L=0.35 W=64.02 nf=6 ad=9.2829 pd=65.76 as=12.3772 ps=87.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -200 0 0 {name=MN3A L=0.35 W=17.92 nf=2 ad=2.5984 pd=18.5 as=5.1968 ps=37 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 1 {name=MN3B L=0.35 W=17.92 nf=2 ad=2.5984 pd=18.5 as=5.1968 ps=37 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -200 0 0 {name=MDNB L=0.35 W=64.02 nf=6 ad=9.2829 pd=65.76 as=12.3772 ps=87.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4220 -200 0 1 {name=MCMA L=0.5 W=1 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -200 0 0 {name=MCMB L=0.5 W=1 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l1 sig_type=std_logic lab=x1a}
@@ -300,6 +321,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4920 -1180 0 0 {name=MCI L=0.5 W=16 nf=4 ad=2
 C {devices/lab_pin.sym} 4640 -200 0 0 {name=l40 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 4940 -1000 0 1 {name=l41 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 4840 -1100 0 1 {name=l42 sig_type=std_logic lab=cd}
+C {devices/lab_pin.sym} 900 -660 3 0 {name=l43 sig_type=std_logic lab=c01a}
+C {devices/lab_pin.sym} 900 -520 1 0 {name=l44 sig_type=std_logic lab=c01b}
+C {devices/lab_pin.sym} 1000 -640 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 -500 0 1 {name=l46 sig_type=std_logic lab=vss}
 N 4720 -170 4720 0 {lab=vss}
 N 4720 -200 4720 -170 {lab=vss}
 N 4640 -200 4680 -200 {lab=cmc}

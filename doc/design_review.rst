@@ -9,9 +9,11 @@ The plan was reviewed before circuits were drawn by reading the requirements and
 concrete cases through them (DR1 to DR11). A second review of the plan found R1 and R2, and a review of
 the netlists and benches of the first transistor-level filter found RV1 to RV11. Drawing the OTA with its
 common-mode loop and putting the extracted block back into the filter found LY1 to LY7, and a review of
-that filter and its CI run found RV12 to RV19. The table below keeps every finding with its failing case,
-its fix, the row, run or test that guards it, and its status (on the schematic for DR, R and RV1 to RV11;
-on the filter with the extracted block for LY and RV12 to RV19). Figures are quoted in the README with the run that made them.
+that filter and its CI run found RV12 to RV19. A review of the plan for the whole ranges, the automatic RC
+tuning and the fourth-order cascade found RV20 to RV25. The table below keeps every finding with its failing
+case, its fix, the row, run or test that guards it, and its status (on the schematic for DR, R and RV1 to
+RV11; on the filter with the extracted block for LY and RV12 to RV25). Figures are quoted in the README with
+the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +249,8 @@ on the filter with the extracted block for LY and RV12 to RV19). Figures are quo
        failures, V1)
      - row well_forward (each OTA, both modes, at most 200 mV at tt, ss, ff) and row otacm_well_forward;
        ``make crossings``; ``make ranges``
-     - met: 155.4 mV at most in the sign-off (ff, wide), 152.8 mV at the crossings, 155.9 mV
-       over the ranges (``make ranges``)
+     - met (the noise revision, five corners): 155.1 mV at most in the sign-off (ff, wide), 152.5 mV at
+       the crossings, 155.6 mV over the ranges (``make ranges``)
    * - RV13
      - Only the CM device MCM sank: it carried what the pull-ups gave beyond the pull-downs, 121.6 uA with a
        sigma of 35.5 uA at ss (3.4 sigma), so about 7 in 10,000 slow filters would lose their output CM;
@@ -262,29 +264,34 @@ on the filter with the extracted block for LY and RV12 to RV19). Figures are quo
      - ``make mc-otacm`` (200 samples at ss, outside CI; its row mc_cm_margin); rows otacm_cm_margin,
        cmfb_margin, pm_cm, mc_pm_cm; ``make ranges`` (every process corner, skewed ones included, R and C
        low and high, both supplies, both temperatures, both modes)
-     - met: the CM margin 237.2 uA mean, deviation 39.15 uA, 6.06 sigma over 200 samples at ss;
-       cmfb_margin 347.4 mV at least in the sign-off, 301.5 mV at the crossings,
-       211.5 mV over the ranges (fs, 100 C, 1.62 V, low R and C); there OTA1's DC gain misses (39.55 dB,
-       pending, jacbiquad design failures, X6)
+     - met (the noise revision, five corners): the CM margin 269.9 uA mean, deviation 33.04 uA, 8.17
+       sigma over 200 samples at ss; cmfb_margin 151.7 mV at least in the sign-off (fs_hot), 245.7 mV at
+       the crossings, 151.7 mV over the ranges (fs, 100 C, 1.62 V, low R and C), where OTA1's DC gain,
+       39.55 dB before the revision, is now 43.77 dB (jacbiquad design failures, X6)
    * - RV14
      - 11.939 mW at tt against the 12 mW limit (0.5%), while the bias outputs vary by 5% (one sigma)
      - medium
      - the standing current freed by RV13: MCM at 1 um, MT2 332.1 um against the larger MUP and MDN
      - row power (12 mW) in the sign-off; the review's aim, 11.4 mW at tt, read from its figure
-     - met: 11.19 mW at tt (``func``, extracted OTA), 6.8% under the limit
+     - met: 11.12 mW at tt (``func``, extracted OTA, the noise revision), 7.4% under the limit
    * - RV15
      - ``headroom_swing`` -10.1 mV at ff transistors, 1.62 V, 100 C, low R and C, wide mode (OTA2's
        pull-up MUP on oxp)
      - medium
      - MUP 60 um at ratio 3.75 (jacbiquad design failures, V5 and X5)
      - row headroom_swing at the crossings (``make crossings``) and in the sign-off
-     - met: 32.35 mV at that crossing, 29.8 mV at ff in the sign-off
+     - met (the noise revision): 92.5 mV at that crossing, 35.07 mV at fs_hot in the sign-off, 24.64 mV
+       at least over the crossings (slow, cold, 1.62 V, low R and C; jacbiquad design failures, W6)
    * - RV16
      - Noise at the hot, high R and C crossings 172.3 and 169.5 uVrms against 150
      - high
-     - none in this revision; taken up next
-     - ``make crossings``; ``signoff/pending`` prints it
-     - open: 172.0 and 169.2 uVrms after the revision (pending, jacbiquad design failures, X2)
+     - the noise revision (RV25; jacbiquad design failures, W1 to W7): the first pair at 2.5 times its
+       current and L 0.26 um, R01 in series with each half of C01, the output stage at 0.8 of its
+       currents, the first-stage loads 184 um wide
+     - row noise at the locked corner ss_hot (slow, 1.62 V, 100 C, high R and C); ``make crossings`` for
+       fast, hot, 1.62 V, high R and C
+     - met: 143.17 uVrms at ss_hot in the sign-off, 142.9 uVrms at fast, hot, 1.62 V, high R and C
+       (``make crossings``), both extracted
    * - RV17
      - The extraction of ``jb_otacm`` coupled the halves unequally: oxp-xm 4.96 fF against oxn-xm 0.05 fF,
        inp-nw 8.02 against inn-nw 4.95 fF, inp 59.4 against inn 51.9 fF in all; the second pair
@@ -296,8 +303,9 @@ on the filter with the extracted block for LY and RV12 to RV19). Figures are quo
      - ``tests/test_symmetry.py`` (``tools/symmetry.py`` on the extraction: every A/B pair within 10% or
        0.5 fF to each shared net, to ground and to the other pairs; it fails on a hand-written case with one
        asymmetry); the ``rejection`` deck's CMRR and PSRR rows (reported)
-     - met: 12 pairs within tolerance, the worst inp/inn to t1, 3.299 against 3.181 fF; CMRR 120.1 dB at
-       1 MHz and 100.8 dB at 10 MHz, PSRR 122.3 and 91.8 dB (tt, without mismatch)
+     - met (the noise revision): 13 pairs within tolerance (R01's nets added), the worst x1a/x1b to t2,
+       1.831 against 1.712 fF; CMRR 123.4 dB at 1 MHz and 104.2 dB at 10 MHz, PSRR 113.8 and 90.8 dB (tt,
+       without mismatch)
    * - RV18
      - The narrow-mode UGF, 94.8 MHz at ss (OTA2, code 15), is under the 200 MHz of the UGF row
      - low
@@ -305,8 +313,8 @@ on the filter with the extracted block for LY and RV12 to RV19). Figures are quo
        capacitance by the specification's own plan; the ``ota`` bench prints the narrow-mode UGF
      - the README gives both modes' UGF with their ratios to the cutoff; rows pm_dm and pm_cm in both
        modes
-     - documented: 215.6 MHz in wide mode (10.8 times the cutoff) and 94.5 MHz in narrow mode (9.5 times)
-       at ss
+     - documented (the noise revision): 247.8 MHz in wide mode (12.4 times the cutoff) and 90.1 MHz in
+       narrow mode (9.0 times) at ss
    * - RV19
      - The whole CI took 80.6 minutes real and 588 CPU-minutes on 8 cores: 80 mismatch runs of the whole
        ``ota`` deck on the extracted OTA at about 4 CPU-minutes each, every analysis parsing the netlist
@@ -320,3 +328,61 @@ on the filter with the extracted block for LY and RV12 to RV19). Figures are quo
      - met: ``.ci/run`` on a clean clone with an empty HOME, 8 min 29 s real, 50.3 min user and 2.8 min
        sys on 8 cores, every row, sample, corner, mode and fault judged as before; the 5 samples a mode
        agree within 0.09 deg and 0.07 mV
+   * - RV20
+     - The SAR keeps a bit while the replica is below its target, so it returns the largest such code;
+       with the replica half an LSB above the filter bank the loop ends 0.5 to 1.5 LSB short (code 5 at
+       tt, 21.24 MHz, where code 6 gives 20.34 MHz)
+     - high
+     - the replica's fixed part half an LSB below the filter bank's (0.68 C0, the comparator's input and
+       the wiring on vc counted in it); the logic bench takes its expected code from the filter bank
+     - planned: a row holding the loop's code to the search's best code, the neighbour only within 0.5%
+       of a tie
+     - planned (the tuning loop is not built; ``signoff/pending``)
+   * - RV21
+     - A replica made of ``jb_capbank`` moves a capacitor terminal 0 to 0.79 VDD from its switches' wells,
+       so an off bit's drain junction conducts and bit 2 is wrongly cleared (code 3 at tt, 7 at ff)
+     - high
+     - no replica terminal more than 0.3 V from its switch wells: a small step near the bank's
+       virtual-ground level, or off bits shorted with their wells on fixed rails
+     - planned: a row on the replica's largest junction forward bias over a conversion
+     - planned
+   * - RV22
+     - Six periods for four steps leave the decision no slot, and one trim bus for replica and filter
+       puts a live filter at four codes for 37.5 ns each during a calibration
+     - high
+     - two periods a step, the decision half a period after the strobe, the next trial bit during the
+       reset; a trial register of its own for the replica, the filter's loaded only at done
+     - planned: a row on the filter's trim pins changing once a calibration
+     - planned
+   * - RV23
+     - The error budget of the tuned cutoff against 4%: half an LSB 2.86% at code 0, replica and comparator
+       1% each (3 sigma), window and charge switch 0.3%: 4.9% at code 0
+     - high
+     - comparator offset sigma at most 0.6 mV, replica at most 0.5%, window and S_chg at most 0.1% each;
+       the OTAs' lift of the cutoff measured at each corner by the model bench; the loop judged against the
+       search's code
+     - planned: the loop's rows at every locked corner and its mismatch at ss
+     - planned
+   * - RV24
+     - CI at five corners with the tuned filter, the cascade and the loop's samples and fault: at least
+       207 CPU-minutes and 34 minutes on 6 busy cores, over the 200 CPU-minute and 30 minute aim
+     - high
+     - each bench's cost estimated from ``make cost`` before it is written; the tuned filter in place of
+       the plain one in ``func``; the loop's samples and fault on ``jb_rctune`` alone; the cascade at tt,
+       ss, ff in CI
+     - ``time bash .ci/run`` on a clean clone; ``make cost``
+     - five corners (the noise revision): ``.ci/run`` in the working copy 23 min 49 s real and 145.3
+       CPU-minutes on 8 cores; the rest planned
+   * - RV25
+     - Noise at ss_hot (ss, 1.62 V, 100 C, high R and C, code 0) 172.0 uVrms against 150: of the power,
+       OTA1's first pair 25.4%, OTA2's 8.8%, their PMOS loads 6.4% and 2.2%, R2 22.4%, R_Q 13.6%, R3 and
+       R_in 9.5% each; R and C scaling alone would cost about 14 mW at tt
+     - high
+     - the OTAs' share first (jacbiquad design failures, W1 to W7): the first pair 256/0.26 um at 2.5 times
+       its current, R01 in series with each half of C01 to hold the phase margin, the output stage at 0.8
+       of its currents to pay for it, the first-stage loads 184 um wide for the second tail's room
+     - row noise at ss_hot and every corner; the ``noise`` bench prints each device group's share of the
+       power (``tests/test_jbmeas.py``: two unequal resistors into 1 pF in both orders, a garbled and an
+       incomplete log); the datasheet gives the budget at tt and ss_hot
+     - met: 143.17 uVrms at ss_hot, where the first pairs now give 14.1% and the loads 3.7% of the power
+       and the resistors 80.0%; power 11.12 mW at tt

@@ -40,38 +40,38 @@
 # sizes, as in cells/jb_ota.sch and cells/jb_cmfb.sch: a size change is a change of one line here.
 # MOS: W (total, um), L (um), nf; a matched pair (M1 = M1A and M1B) is one line. The arrays split
 # a device into equal units (M1 into 4, M2 into 3, ML1 into 4, M3 into 8, MDN, MUP, MCI and MT3 into
-# 2), so nf must stay a multiple of that. Resistors (res_high_po_0p35): total L, drawn as 4 bars.
-# MIMs: the side of one square unit.
+# 2), so nf must stay a multiple of that. Resistors (res_high_po_0p35): total L, drawn as 4 bars;
+# R01 (res_high_po_2p85) one bar. MIMs: the side of one square unit (C01: a half is two units).
 # ------------------------------------------------------------------
 set SIZE [dict create]
 foreach {dev W L nf} {
     MB1   10     0.5   1
-    MT1   144    0.5   9
-    MLS   2      0.5   1
+    MT1   360    0.5   16
+    MLS   1.5    0.5   1
     MW    2.5    0.5   1
     MB2   10     0.5   1
-    MT2   332.1  0.5   18
-    M1    64     0.5   8
+    MT2   311.58 0.5   18
+    M1    256    0.26  16
     M2    24     0.35  6
-    MN3   22.4   0.35  2
-    MDN   80     0.35  6
+    MN3   17.92  0.35  2
+    MDN   64.02  0.35  6
     MCM   1      0.5   1
     MCC   2      1     1
     MP2   16     0.35  2
     MUP   60     0.35  6
     MCD   2      0.5   1
     MCI   16     0.5   4
-    ML1   80     1     8
-    MT3   440    1     22
-    MB3   20     1     1
+    ML1   184    1     16
+    MT3   352    1     22
+    MB3   20     1     2
     M3    160    0.35  16
     MBC   10     0.5   1
     MTC   5      0.5   1
     ME    8      1     2
     MEP   4      1     2
 } { dict set SIZE $dev [list $W $L $nf] }
-foreach {dev L} {RL1 80 RW 20 RS 64 RZ 2.5} { dict set SIZE $dev $L }
-foreach {dev a} {CFF 17.5 C01 11.6 CS 5 CCMC 18} { dict set SIZE $dev $a }
+foreach {dev L} {RL1 80 RW 20 RS 64 RZ 2.5 R01 2.3} { dict set SIZE $dev $L }
+foreach {dev a} {CFF 17.5 C01 18.4 CS 5 CCMC 18} { dict set SIZE $dev $a }
 
 proc sz {dev} { global SIZE; dict get $SIZE $dev }
 proc Lg {dev} { lindex [sz $dev] 1 }
@@ -353,9 +353,9 @@ foreach {row cy pat} [list a $cya {A B B A} b $cyb {B A A B}] {
         dev $n sky130_fd_pr__nfet_01v8_lvt $w1 $l1 $u1 [expr {($i-1.5)*$p1}] $cy
         sdvia $n 0 $cy 1.0
         if {$t eq "A"} { sdvia $n 1 [expr {$cy+$dd1}] 0.6 } else { sdvia $n 1 [expr {$cy-$dd1}] 0.6 }
-        set side [expr {$t eq "A" ? "b" : "t"}]
-        gbar $n $side
-        gvia $n $side [dv $n cx]
+        # (both rows of gate contacts get a bar: a lone L = 0.26 contact pad is under m1's minimum area)
+        gbar $n b; gbar $n t
+        gvia $n [expr {$t eq "A" ? "b" : "t"}] [dv $n cx]
     }
     foreach s {-1 1} {
         set n M1D_$row[expr {$s < 0 ? "l" : "r"}]
@@ -364,8 +364,10 @@ foreach {row cy pat} [list a $cya {A B B A} b $cyb {B A A B}] {
         dummy $n [expr {$s*($R2X-0.3)}] [expr {$row eq "b" ? $cya : [pady $n b]-0.115}]
     }
     hl $cy [expr {-1.5*$p1-[dwid $u1 $l1]/2.0+0.145}] [expr {1.5*$p1+[dwid $u1 $l1]/2.0-0.145}] 1.2
-    toT -1 x1 [expr {$cy+$dd1}] 0.8 [expr {1.5*$p1+0.8}]
-    toT 1 x1 [expr {$cy-$dd1}] 0.8 [expr {-1.5*$p1-0.8}]
+    # (each drain line starts over the far unit's last drain stripe)
+    set xe1 [expr {1.5*$p1+[dwid $u1 $l1]/2.0-0.145-[Lg M1]-0.29}]
+    toT -1 x1 [expr {$cy+$dd1}] 0.8 $xe1
+    toT 1 x1 [expr {$cy-$dd1}] 0.8 -$xe1
     toT -1 in [expr {$cy-$yg1}] 0.4 [expr {1.5*$p1}]
     toT 1 in [expr {$cy+$yg1}] 0.4 [expr {-1.5*$p1}]
 }
@@ -568,8 +570,10 @@ for {set i 0} {$i < 8} {incr i} {
 }
 ring4 n -$R6X [expr {$R5T-0.6}] $R6X $R6T
 foreach sg {-1 1} { shield [expr {$cy6+$sg*($dd6+1.2)}] [expr {$R6X-0.3}] 0 }
-toT -1 x1 [expr {$cy6+$dd6}] 0.8 [expr {2.5*$p6}]
-toT 1 x1 [expr {$cy6-$dd6}] 0.8 [expr {-2.5*$p6}]
+# (each drain line starts over the far unit's last drain stripe)
+set xe6 [expr {2.5*$p6+[dwid $ul $ll]/2.0-0.145-$ll-0.29}]
+toT -1 x1 [expr {$cy6+$dd6}] 0.8 $xe6
+toT 1 x1 [expr {$cy6-$dd6}] 0.8 -$xe6
 across xm [expr {$cy6-$wl/2.0-0.365}]
 
 # ------------------------------------------------------------------
@@ -585,13 +589,13 @@ set tw [expr {[dwid $ut3 $lt3]+0.8+[dwid [NF MB3] [Lg MB3]]}]
 set R7X [expr {$tw/2.0+1.3}]
 set x [expr {-$tw/2.0+[dwid $ut3 $lt3]/2.0}]
 dev MT3a sky130_fd_pr__pfet_01v8_lvt $wt3 $lt3 $ut3 $x $cy7a {botc 0}
-dev MB3 sky130_fd_pr__pfet_01v8_lvt [fw MB3] [Lg MB3] [NF MB3] [expr {$tw/2.0-[dwid [NF MB3] [Lg MB3]]/2.0}] $cy7a {botc 0}
+dev MB3 sky130_fd_pr__pfet_01v8_lvt [fw MB3] [Lg MB3] [NF MB3] [expr {$tw/2.0-[dwid [NF MB3] [Lg MB3]]/2.0}] [expr {$cy7a+($wt3-[fw MB3])/2.0}] {botc 0}
 dev MT3b sky130_fd_pr__pfet_01v8_lvt $wt3 $lt3 $ut3 $x $cy7b {topc 0}
 srcto MT3a [expr {$R6T-0.3}]
 srcto MB3 [expr {$R6T-0.3}]
 srcto MT3b [expr {$R7T-0.3}]
 rect m1 [expr {[sx MB3 1]-0.115}] [expr {[ytop MB3]-0.1}] [expr {[sx MB3 1]+0.115}] [expr {[pady MB3 t]+0.115}]
-gbar MT3a t {} [expr {[sx MB3 1]-0.1}]
+gbar MT3a t {} [expr {[xr MB3]-0.245}]
 gbar MT3b b
 foreach n {MT3a MT3b} {
     sdvia $n 1 [dv $n cy] 2.0
@@ -684,6 +688,22 @@ proc res {name x0 y0 l {tag {}} {rev 0} {nx 4}} {
     }
     set D($name) [dict create x0 $x0 y0 $y0 l $l]
 }
+# a one-bar res_high_po_2p85 of length l centred at (x, y); its heads' m1 lie above and below
+proc res1 {name x y l} {
+    global D
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 $name l $l nx 1 guard 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box 0 0 0 0
+    getcell $def child 0 0 parent [r5 $x]um [r5 $y]um
+    identify $name
+    select clear
+    set D($name) [dict create x $x y $y l $l]
+}
+# distance from a one-bar resistor's centre to the middle of a head's m1
+proc r1t {name} { global D; r5 [expr {[dict get $D($name) l]/2.0+1.0}] }
 # terminal k (0 or 3) of a resistor: the centre of its bottom head
 proc rx {name k} { global D; expr {[dict get $D($name) x0] + 0.175 + 0.83*$k} }
 proc ry {name} { global D; expr {[dict get $D($name) y0] + 1.05} }
@@ -707,29 +727,50 @@ v1 [rx RW 3] [expr {[ry RW]+0.4}]
 drop [rx RW 3] [expr {[ry RW]+0.4}] $cy8b
 set RWT [expr {$yw+$lw+4.16}]
 
-# C01A / C01B beside the first pair, mirrored; C01A's bottom plate (x1b) leaves upward over the rows,
-# C01B's (x1a) downward, so neither crosses the other's top plate (the pair is its own image under a
-# half turn about R2's centre, as R2 is).
+# C01A / C01B in the side columns, each half two units stacked about R2's centre yc, each in series
+# with its R01 (one bar of res_high_po_2p85) in the band between R2 and the trunks. The group is its
+# own image under a half turn about R2's centre with A and B exchanged, as R2 is: C01A's top plate
+# (x1a) reaches its trunk above the stack and C01B's (x1b) below it; R01A sits above yc on the left and
+# R01B below it on the right; the bottom plates' strips (c01a, c01b) run in m4 to the near terminal,
+# and each far terminal crosses R2 in m4 to the other side's x1 trunk.
 set c01 [sz C01]
 set yc [expr {($cya+$cyb)/2.0}]
-set xc0 13.4
-mim C01A $c01 [expr {-$xc0-$c01}] [expr {$yc-$c01/2.0-0.2}]
-mim C01B $c01 [expr {$xc0-1.86}] [expr {$yc-$c01/2.0-0.2}] 1
-set xcs [expr {$xc0-1.75}]
-set xct [expr {$xc0+$c01/2.0}]
-h4 $yc [xT -1 x1] -$xct; v3 [xT -1 x1] $yc; tap -1 x1 $yc 0
-h4 $yc $xct [xT 1 x1]; v3 [xT 1 x1] $yc; tap 1 x1 $yc 0
-rect m4 [expr {-$xcs-0.2}] $yc [expr {-$xcs+0.2}] [expr {$yc+7.8}]
-h4 [expr {$yc+7.6}] -$xcs [xT 1 x1]; v3 [xT 1 x1] [expr {$yc+7.6}]; tap 1 x1 [expr {$yc+7.6}] 0
-rect m4 [expr {$xcs-0.2}] [expr {$yc-7.8}] [expr {$xcs+0.2}] $yc
-h4 [expr {$yc-7.6}] $xcs [xT -1 x1]; v3 [xT -1 x1] [expr {$yc-7.6}]; tap -1 x1 [expr {$yc-7.6}] 0
+set hc [expr {$c01+0.4}]
+set XS [expr {[xT 1 vdd]+3.0}]
+set xb [expr {($R2X+$XT0)/2.0}]
+set yr0 3.7
+foreach s {-1 1} {
+    set t [expr {$s < 0 ? "A" : "B"}]
+    set x0 [expr {$s < 0 ? -$XS-$c01 : $XS-1.86}]
+    mim C01${t}_0 $c01 $x0 [expr {$yc-0.7-$hc}] [expr {$s > 0}]
+    mim C01${t}_1 $c01 $x0 [expr {$yc+0.7}] [expr {$s > 0}]
+    # the units' top plates joined at their centre, their strips along the strip
+    set xp [expr {$s*($XS+$c01/2.0-0.2)}]
+    set xs [expr {$s*($XS-1.6)}]
+    rect m4 [expr {$xp-0.2}] [expr {$yc-1.3}] [expr {$xp+0.2}] [expr {$yc+1.3}]
+    rect m4 [expr {$xs-0.24}] [expr {$yc-1.0}] [expr {$xs+0.24}] [expr {$yc+1.0}]
+    # top plate to the near x1 trunk, beyond the stack's end (A above, B below)
+    set ye [expr {$yc-$s*($hc+2.3)}]
+    rect m4 [expr {$xp-0.2}] [expr {min($ye,$yc-$s*($hc-1.0))}] [expr {$xp+0.2}] [expr {max($ye,$yc-$s*($hc-1.0))}]
+    h4 $ye $xp [xT $s x1]; v3 [xT $s x1] $ye; tap $s x1 $ye 0
+    # R01: its near terminal (toward yc) on the strip's line, its far one across to the other trunk
+    set yr [expr {$yc-$s*$yr0}]
+    res1 R01$t [expr {$s*$xb}] $yr [sz R01]
+    set yn [expr {$yr+$s*[r1t R01$t]}]
+    set yf1 [expr {$yr-$s*[r1t R01$t]}]
+    foreach y [list $yn $yf1] { v1 [expr {$s*$xb}] $y; v2 [expr {$s*$xb}] $y; v3 [expr {$s*$xb}] $y }
+    h4 $yn [expr {$s*$xb}] $xs
+    rect m4 [expr {$xs-0.24}] [expr {min($yn,$yc)-0.2}] [expr {$xs+0.24}] [expr {max($yn,$yc)+0.2}]
+    nodename c01[string tolower $t] m4 [expr {($s*$xb+$xs)/2.0}] $yn
+    h4 $yf1 [expr {$s*$xb}] [xT [expr {-$s}] x1]; v3 [xT [expr {-$s}] x1] $yf1; tap [expr {-$s}] x1 $yf1 0
+}
 
 # side columns beyond the trunks, mirrored: CFFA / CFFB (top plate x1a / x1b, bottom plate xm; the
 # bottom plate's strip toward the trunks, the top plate reached in m4 above the strip's end), and
 # above them RL1A / RL1B
 set cff [sz CFF]
-set XS [expr {[xT 1 vdd]+3.0}]
-set yf [expr {$cy4-4.0}]
+# (above C01's stack and its top plate's line)
+set yf [expr {max($cy4-4.0, $yc+$hc+4.5)}]
 mim CFFA $cff [expr {-$XS-$cff}] $yf
 mim CFFB $cff [expr {$XS-1.86}] $yf 1
 foreach s {-1 1} {

@@ -99,3 +99,22 @@ def test_rewriting_twice_gives_the_same_text():
 def test_the_datasheet_holds_every_block():
     text = (ROOT / "doc" / "datasheet.md").read_text()
     assert set(datasheet.markers(text, datasheet.BLOCKS)) == set(datasheet.BLOCKS)
+
+
+def test_noise_budget_is_read_and_must_add_up(tmp_path):
+    for corner in datasheet.BUDGET_CORNERS:
+        folder = tmp_path / "noise" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("code = 0\nnoise_uvrms = 142\nnoise_share_r2_pct = 60.5\n"
+                                            "noise_share_ota1_pair_pct = 39.5\n")
+    budget = datasheet.read_budget(tmp_path)
+    assert budget["ss_hot"] == {"r2": 60.5, "ota1_pair": 39.5}
+    (tmp_path / "noise" / "tt" / "command.log").write_text("noise_share_r2_pct = 60.5\nnoise_share_r3_pct = 30\n")
+    with pytest.raises(datasheet.DatasheetError, match="adds up"):
+        datasheet.read_budget(tmp_path)
+    (tmp_path / "noise" / "tt" / "command.log").write_text("noise_uvrms = 142\n")
+    with pytest.raises(datasheet.DatasheetError, match="no noise budget"):
+        datasheet.read_budget(tmp_path)
+    (tmp_path / "noise" / "tt" / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_budget(tmp_path)

@@ -2,6 +2,7 @@
 # test_jbmeas.py  Known answers for the bench measurements
 # ------------------------------------------------------------------
 import math
+import re
 import pathlib
 import shutil
 import subprocess
@@ -347,3 +348,67 @@ def test_printed_takes_exactly_one_value():
         jbmeas.printed("noise = 1\n", "noise_uvrms")
     with pytest.raises(jbmeas.MeasureError, match="printed 2 values"):
         jbmeas.printed("noise_uvrms = 1\nnoise_uvrms = 2\n", "noise_uvrms")
+
+
+# noise budget
+
+@pytest.mark.parametrize("ra, rb", [(1e3, 3e3), (3e3, 1e3)])
+def test_noise_budget_of_two_unequal_resistors_in_both_orders(tmp_path, ra, rb):
+    ngspice("noise_budget.sp", tmp_path, ra=ra, rb=rb)
+    total, generators = jbmeas.noise_totals((tmp_path / "noise-totals.txt").read_text())
+    assert total == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12), rel=0.01)
+    shares = jbmeas.noise_budget(total, generators, lambda name: name)
+    assert shares == pytest.approx({"ra": 100 * rb / (ra + rb), "rb": 100 * ra / (ra + rb)}, abs=0.01)
+
+
+def test_noise_budget_fails_on_a_garbled_or_incomplete_log(tmp_path):
+    ngspice("noise_budget.sp", tmp_path)
+    text = (tmp_path / "noise-totals.txt").read_text()
+    assert "onoise_total_ra = " in text and "onoise_total = " in text
+    garbled = re.sub(r"(?m)^(onoise_total_ra = )\S+", r"\g<1>4.4e-05x", text)
+    with pytest.raises(jbmeas.MeasureError, match="unreadable"):
+        jbmeas.noise_totals(garbled)
+    without = re.sub(r"(?m)^onoise_total_rb = .*\n", "", text)
+    with pytest.raises(jbmeas.MeasureError, match="add up"):
+        jbmeas.noise_totals(without)
+    with pytest.raises(jbmeas.MeasureError, match="no integrated"):
+        jbmeas.noise_totals(re.sub(r"(?m)^onoise_total = .*\n", "", text))
+    with pytest.raises(jbmeas.MeasureError, match="points-per-summary"):
+        jbmeas.noise_totals("onoise_total = 6.4e-05\n")
+
+
+SCHEMATIC_NETLISTS = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in ("jb_ota", "jb_cmfb", "jb_bias", "jb_capbank", "jb_modesw")]
+LEVELS = [ROOT / "cells" / f"{cell}.spice" for cell in ("jb_otacm", "jb_filter", "jb_core", "jb_ttnet")]
+
+
+def test_noise_groups_of_the_schematic():
+    group = jbmeas.filter_noise_group(SCHEMATIC_NETLISTS + LEVELS, {"xdut": "jb_filter"})
+    expected = {"xdut.xcore.xota1.xota.xm1a": "ota1_pair", "xdut.xcore.xota2.xota.xm1b": "ota2_pair",
+                "xdut.xcore.xota1.xota.xml1b": "ota1_load", "xdut.xcore.xota2.xota.xml1a": "ota2_load",
+                "xdut.xcore.xota1.xota.xm3a": "ota1_rest", "xdut.xcore.xota2.xcmfb.xrsa.x0.rbody": "ota2_rest",
+                "xdut.xcore.xnet.xrinp.x0.rbody": "r_in", "xdut.xcore.xnet.xrqn.x0.rhead": "r_q",
+                "xdut.xcore.xnet.xr2p.x0.rbody": "r2", "xdut.xcore.xnet.xr3n.x0.rbody": "r3",
+                "xdut.xcore.xnet.xc1ap.xmn3": "switches", "xdut.xcore.xnet.xs2n.xmn1": "switches",
+                "rsp": "source"}
+    assert {name: group(name) for name in expected} == expected
+    with pytest.raises(jbmeas.MeasureError, match="no instance"):
+        group("xdut.xcore.xota1.xota.xm9")
+    with pytest.raises(jbmeas.MeasureError, match="no instance of the deck"):
+        group("xfixture.r1")
+
+
+def test_noise_groups_of_the_extracted_block_follow_the_nets():
+    """The drawn block's devices have numbers for names: the first pair and the loads are found by
+    their nets, in both halves."""
+    extracted = ROOT / "build" / "extracted" / "jb_otacm.spice"
+    assert extracted.is_file(), "build/extracted/jb_otacm.spice is missing: run make layout"
+    group = jbmeas.filter_noise_group([extracted] + SCHEMATIC_NETLISTS + LEVELS, {"xdut": "jb_filter"})
+    found = {}
+    for line in extracted.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].startswith("sky130_fd_pr__") and "fet" in words[5]:
+            found.setdefault(group(f"xdut.xcore.xota2.{words[0].lower()}"), set()).add(tuple(words[1:4]))
+    assert {net for device in found["ota2_pair"] for net in device} >= {"inp", "inn", "xota_x1a", "xota_x1b", "xota_t1"}
+    assert all(gate in ("inp", "inn") for _, gate, _ in found["ota2_pair"])
+    assert all(gate == "xota_xm" for _, gate, _ in found["ota2_load"])
+    assert len(found["ota2_pair"]) > 2 and len(found["ota2_load"]) > 2 and "ota2_rest" in found

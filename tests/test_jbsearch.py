@@ -131,45 +131,64 @@ def test_a_trim_code_out_of_range_fails(monkeypatch, tmp_path):
         jbsearch.chosen_code(tmp_path, 1)
 
 
-def test_a_failed_first_op_powers_up_with_powerup_set_and_starts_from_its_end(monkeypatch, tmp_path):
-    decks = {}
+FALLBACK = "Note: Transient op started\nNote: Transient op finished successfully\n"
 
+
+def power_up_runner(decks, deck, swings):
+    """A stand-in for jbsearch.run: every op attempt of the deck ends in ngspice's transient
+    fallback, the power-up writes its end state and prints the swings given, and each deck's text
+    is kept in decks."""
     def fake_run(folder, name, text):
         decks[name] = text
-        if name in ("ota-op", "ota-op-steps"):
-            return "Note: Transient op started\nNote: Transient op finished successfully\n"
-        if name == "ota-power-up":
-            (folder / "ota-op.ic").write_text(".ic v(out) = 0.81\n")
-        return "op done\n"
+        if name in (f"{deck}-op", f"{deck}-op-shunt", f"{deck}-op-steps"):
+            return FALLBACK
+        if name == f"{deck}-power-up":
+            (folder / f"{deck}-op.ic").write_text(".ic v(out) = 0.81\n")
+            return "".join(f"power_up_swing{index} = {swing}\n" for index, swing in enumerate(swings))
+        return "done\n"
+    return fake_run
 
-    monkeypatch.setattr(jbsearch, "run", fake_run)
-    text = "* deck\n.param powerup=0\nL1 a b {powerup ? 1n : 1e9}\n.control\nop\n.endc\n.end\n"
+
+def test_a_failed_first_op_powers_up_with_powerup_set_and_starts_from_its_end(monkeypatch, tmp_path):
+    decks = {}
+    monkeypatch.setattr(jbsearch, "run", power_up_runner(decks, "ota", ("2e-06", "4e-07")))
+    text = "* deck\n.param powerup=0\nL1 a b {powerup ? 1n : 1e9}\nX1 outp outn o1p o1n f\n.control\nop\n.endc\n.end\n"
     jbsearch.simulate(tmp_path, "ota", text)
-    assert list(decks) == ["ota-op", "ota-op-steps", "ota-power-up", "ota"]
+    assert list(decks) == ["ota-op", "ota-op-shunt", "ota-power-up", "ota"]
     assert ".param powerup=0" in decks["ota-op"]
-    assert ".option srcsteps=50 itl1=1000\n.control\nop\n" in decks["ota-op-steps"]
+    assert ".option rshunt=1e10\n.control\nop\n" in decks["ota-op-shunt"]
     assert ".param powerup=1\n.param settled=0\n.control" in decks["ota-power-up"]
-    assert "tran 20n 30u uic" in decks["ota-power-up"]
+    assert ("tran 20n 4u uic\nlet power_up_out0 = v(outp) - v(outn)\n"
+            "meas tran power_up_swing0 pp power_up_out0 from=3u to=4u\n") in decks["ota-power-up"]
+    assert "meas tran power_up_swing1 pp power_up_out1 from=3u to=4u\n" in decks["ota-power-up"]
     assert ".param powerup=0" in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
     assert (tmp_path / "ota-op.nodeset").read_text() == ".nodeset v(out) = 0.81\n"
 
 
-def test_a_first_op_found_by_more_source_steps_needs_no_power_up(monkeypatch, tmp_path):
+@pytest.mark.parametrize("found", ["ota-op-shunt", "ota-op-steps"])
+def test_an_op_found_by_a_shunt_or_at_last_by_source_steps(monkeypatch, tmp_path, found):
+    """A shunt's op needs no power-up; source steps come last, after a power-up that gave nothing."""
     decks = {}
 
     def fake_run(folder, name, text):
         decks[name] = text
-        if name == "ota-op":
-            return "Note: Transient op started\nNote: Transient op finished successfully\n"
-        if name == "ota-op-steps":
+        if name == found:
             (folder / "ota-op.ic").write_text(".ic v(out) = 0.8\n")
+            return "op done\n"
+        if name == "ota-power-up":
+            (folder / "ota-op.ic").write_text(".ic v(out) = 0.8\n")
+            return "power_up_swing0 = 0.4\npower_up_swing1 = 0.3\n"
+        if name.startswith("ota-op"):
+            return FALLBACK
         return "op done\n"
 
     monkeypatch.setattr(jbsearch, "run", fake_run)
-    text = "* deck\n.control\nop\n.endc\n.end\n"
+    text = "* deck\nX1 outp outn o1p o1n f\n.control\nop\n.endc\n.end\n"
     jbsearch.simulate(tmp_path, "ota", text)
-    assert list(decks) == ["ota-op", "ota-op-steps", "ota"]
-    assert "srcsteps" not in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
+    expected = {"ota-op-shunt": ["ota-op", "ota-op-shunt", "ota"],
+                "ota-op-steps": ["ota-op", "ota-op-shunt", "ota-power-up", "ota-op-steps", "ota"]}
+    assert list(decks) == expected[found]
+    assert "srcsteps" not in decks["ota"] and "rshunt" not in decks["ota"] and ".include ota-op.nodeset" in decks["ota"]
 
 
 def test_a_transient_deck_starts_from_the_operating_point_only_when_asked(monkeypatch, tmp_path):
@@ -190,3 +209,38 @@ def test_a_transient_deck_starts_from_the_operating_point_only_when_asked(monkey
     assert list(decks) == ["hd3-op", "hd3"]
     assert "\nop\nwrnodev hd3-op.ic\n" in decks["hd3-op"]
     assert ".include hd3-op.nodeset\n.control\nrun\n" in decks["hd3"]
+
+
+@pytest.mark.parametrize("swings", [("2e-06", "0.35"), ("0.35", "2e-06")])
+def test_an_oscillating_power_up_gives_no_operating_point(monkeypatch, tmp_path, swings):
+    """A circuit whose outputs still move at the end of the power-up has no operating point to give,
+    whichever output moves."""
+    decks = {}
+    monkeypatch.setattr(jbsearch, "run", power_up_runner(decks, "ota", swings))
+    text = "* deck\nX1 outp outn o1p o1n f\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(jbmeas.MeasureError, match="swing 350 mV.*oscillates"):
+        jbsearch.simulate(tmp_path, "ota", text)
+    assert "ota" not in decks
+
+
+def test_a_power_up_without_its_swing_or_its_nodes_fails(monkeypatch, tmp_path):
+    def fake_run(folder, name, text):
+        if name in ("noise-op", "noise-op-shunt", "noise-op-steps"):
+            return FALLBACK
+        (folder / "noise-op.ic").write_text(".ic v(out) = 0.81\n")
+        return "op done\n"
+
+    monkeypatch.setattr(jbsearch, "run", fake_run)
+    with pytest.raises(jbmeas.MeasureError, match="power_up_swing0"):
+        jbsearch.simulate(tmp_path, "noise", "* deck\nX1 outp outn f\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(jbmeas.MeasureError, match="no nodes outp and outn"):
+        jbsearch.simulate(tmp_path, "noise", "* deck\nX1 out1 out2 f\n.control\nop\n.endc\n.end\n")
+
+
+def test_a_deck_with_a_tone_powers_up_quiet(monkeypatch, tmp_path):
+    decks = {}
+    monkeypatch.setattr(jbsearch, "run", power_up_runner(decks, "hd3", ("3e-07",)))
+    text = "* deck\n.param amplitude=0.4\nX1 outp outn f\n.tran 500p 2u\n.param amplitude=0.35\n.control\nrun\n.endc\n.end\n"
+    jbsearch.simulate(tmp_path, "hd3", text, first_op=True)
+    assert ".param settled=0\n.param amplitude=0\n.control" in decks["hd3-power-up"]
+    assert "amplitude=0\n" not in decks["hd3"] and ".param amplitude=0.35\n" in decks["hd3"]

@@ -39,7 +39,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import jbmeas  # noqa: E402
 
 CONFIGS = ("signoff/jacbiquad.toml", "signoff/jb_otacm.toml")
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "ss_hot", "fs_hot")
+# the corners of the noise budget's table
+BUDGET_CORNERS = ("tt", "ss_hot")
 MODES = (("wide", 1), ("narrow", 0))
 TARGET_MHZ = {"wide": 20.0, "narrow": 10.0}
 BAND = 0.04
@@ -98,6 +100,8 @@ def read_config(root, name):
     parts = ([(data["include"], read_toml(root / data["include"]))] if "include" in data else []) + [(name, data)]
     block = pathlib.Path(name).name.split(".")[0]
     rows, corners, benches = [], [], {}
+    # a row with no corners of its own is judged at every corner of its configuration
+    own = tuple(corner["name"] for _, part in parts for corner in part.get("corner", []))
     for source, part in parts:
         origin = "specification" if source.endswith(".limits.toml") else "project"
         for spec in part.get("spec", []):
@@ -105,7 +109,7 @@ def read_config(root, name):
                 rows.append(Row(name=spec["name"], block=block, origin=origin, figure=spec["figure"],
                                 unit=spec["unit"], about=spec["about"], low=spec.get("min"), high=spec.get("max"),
                                 stretch=spec.get("stretch", False), samples=spec.get("samples", 0),
-                                statistic=spec.get("statistic", ""), corners=tuple(spec.get("corners", CORNERS)),
+                                statistic=spec.get("statistic", ""), corners=tuple(spec.get("corners", own)),
                                 at=spec.get("at", {})))
             except KeyError as error:
                 raise DatasheetError(f"{source}: a [[spec]] row has no {error}") from None
@@ -359,6 +363,7 @@ class Data:
     search: dict
     noise: dict
     hd3: tuple
+    budget: dict
     loops: dict
     model: dict
     twotone: dict
@@ -392,6 +397,22 @@ def read_search(spec):
 def read_noise(spec):
     return {corner: (table(spec / "noise" / corner / "noise-density.txt", 2),
                      read_log(spec / "noise" / corner / "command.log", "noise_uvrms", "code")) for corner in CORNERS}
+
+
+def read_budget(spec):
+    """{corner: {group: percent of the noise power}} of the noise runs at BUDGET_CORNERS."""
+    budget = {}
+    for corner in BUDGET_CORNERS:
+        path = spec / "noise" / corner / "command.log"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        shares = {name: float(value) for name, value in re.findall(r"(?m)^noise_share_(\w+)_pct = (\S+)$", path.read_text())}
+        if not shares:
+            raise DatasheetError(f"{path} holds no noise budget (noise_share_GROUP_pct)")
+        if abs(sum(shares.values()) - 100) > 1:
+            raise DatasheetError(f"{path}: the noise budget adds up to {sum(shares.values()):.2f}%, not 100%")
+        budget[corner] = shares
+    return budget
 
 
 def read_hd3(spec):
@@ -452,7 +473,8 @@ def load(signoff, root=ROOT):
     mismatch = {row.name: mismatch_groups(spec, row, extracted) for row in rows if row.samples}
     model, twotone = read_model(spec)
     return Data(rows, corners, benches, [("schematic", schematic), ("extracted OTA", extracted)], mismatch,
-                read_trim(spec), read_search(spec), read_noise(spec), read_hd3(spec), read_loops(spec), model, twotone)
+                read_trim(spec), read_search(spec), read_noise(spec), read_hd3(spec), read_budget(spec), read_loops(spec),
+                model, twotone)
 
 
 # ------------------------------------------------------------------
@@ -622,6 +644,28 @@ def model_fc_block(data):
                      "error (%)", "IM3 (dBc)"], lines)
 
 
+# the noise budget's groups, in the order of the table, with their words
+GROUPS = (("ota1_pair", "OTA1 first pair"), ("ota1_load", "OTA1 first-stage PMOS loads"), ("ota1_rest", "OTA1, the rest"),
+          ("ota2_pair", "OTA2 first pair"), ("ota2_load", "OTA2 first-stage PMOS loads"), ("ota2_rest", "OTA2, the rest"),
+          ("r_in", "R_in"), ("r_q", "R_Q"), ("r2", "R2"), ("r3", "R3"), ("switches", "trim and mode switches"),
+          ("bias", "bias"), ("source", "source and pin resistors"), ("network_rest", "network, the rest"),
+          ("core_rest", "core, the rest"))
+
+
+def noise_budget_block(data):
+    known = {key for key, _ in GROUPS}
+    for corner, shares in data.budget.items():
+        if set(shares) - known:
+            raise DatasheetError(f"the noise budget at {corner} names an unknown group: {', '.join(sorted(set(shares) - known))}")
+    lines = []
+    for key, words in GROUPS:
+        if any(key in shares for shares in data.budget.values()):
+            lines.append([words] + [f"{data.budget[corner].get(key, 0.0):.2f}" for corner in BUDGET_CORNERS])
+    totals = [number(data.noise[corner][1]["noise_uvrms"], 4) for corner in BUDGET_CORNERS]
+    lines.append(["**integrated noise (uVrms)**"] + totals)
+    return markdown(["group"] + [f"{corner} (% of the power)" for corner in BUDGET_CORNERS], lines)
+
+
 def figure(name, alt, caption):
     return f"![{alt}](plots/{name}.png)\n\n{caption}"
 
@@ -636,8 +680,8 @@ def codes_figure(data):
 
 def cutoff_corners_figure(data):
     return figure("ds_cutoff_corners", "Cutoff against trim code at each corner",
-                  "Cutoff against trim code at tt, ss and ff in each mode, the chosen code of each corner ringed, "
-                  "the 4% band shaded. Trim bench, extracted-OTA sign-off run.")
+                  f"Cutoff against trim code at {', '.join(CORNERS)} in each mode, the chosen code of each corner "
+                  "ringed, the 4% band shaded. Trim bench, extracted-OTA sign-off run.")
 
 
 def noise_figure(data):
@@ -645,7 +689,7 @@ def noise_figure(data):
                       f"{int(data.noise[corner][1]['code'])})" for corner in CORNERS)
     return figure("ds_noise", "Output noise density",
                   f"Differential output noise density in wide mode at the corner's chosen code, {noise} from 1 kHz "
-                  f"to 20 MHz. Noise bench at tt, ss and ff, extracted-OTA sign-off run.")
+                  f"to 20 MHz. Noise bench at {', '.join(CORNERS)}, extracted-OTA sign-off run.")
 
 
 def hd3_figure(data):
@@ -678,6 +722,7 @@ def twotone_figure(data):
 # every generated block, by its marker name, in the document's order
 BLOCKS = {"corners": corners_block, "sources": sources_block, "electrical": electrical_block,
           "mismatch": mismatch_block, "trim_codes": trim_codes_block, "trim_chosen": trim_chosen_block,
+          "noise_budget": noise_budget_block,
           "fig_codes": codes_figure, "fig_cutoff_corners": cutoff_corners_figure, "fig_noise": noise_figure,
           "fig_hd3": hd3_figure, "fig_loops": loops_figure, "model_params": model_params_block,
           "model_figures": model_figures_block, "model_fc": model_fc_block, "fig_model_twotone": twotone_figure}
@@ -731,7 +776,7 @@ def plot_cutoff_corners(data, path):
                       color=line.get_color())
         axis.set(ylabel="cutoff (MHz)", title=f"{mode} mode")
         axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7, ncol=4)
+        axis.legend(fontsize=7, ncol=3)
     axes[-1].set(xlabel="trim code", xticks=codes)
     save(figure, path)
 

@@ -28,7 +28,7 @@ from collections import defaultdict
 # jb_otacm's twins: the OTA's and the loop's pins, the OTA's inner nets, and the named inner nodes of
 # the matched resistors (layout/jb_otacm.tcl names each in its twin's order)
 PAIRS = [("inp", "inn"), ("oxp", "oxn"), ("senp", "senn"),
-         ("xota_x1a", "xota_x1b"), ("xota_d2a", "xota_d2b"), ("xota_d3a", "xota_d3b"),
+         ("xota_x1a", "xota_x1b"), ("xota_d2a", "xota_d2b"), ("xota_d3a", "xota_d3b"), ("xota_c01a", "xota_c01b"),
          ("rl1a_1", "rl1b_1"), ("rl1a_2", "rl1b_2"), ("rl1a_3", "rl1b_3"),
          ("rsa_1", "rsb_1"), ("rsa_2", "rsb_2"), ("rsa_3", "rsb_3")]
 GROUND = ("0", "gnd")

@@ -5,7 +5,8 @@ baseband of a SKY130 radio receiver. Its cutoff is 20 MHz in wide mode and 10 MH
 4-bit capacitor trim brings it within 4% of that at every corner. Two identical operational
 transconductance amplifiers (OTAs) close a Tow-Thomas network. Each OTA is compensated by feedforward
 through current mirrors, with no Miller capacitor: a PMOS feedforward pair drives the output through
-NMOS mirrors and adds a left-half-plane zero near gm1*gm2/(gm3*C01). A real-number SystemVerilog model
+NMOS mirrors and adds a left-half-plane zero near gm1*gm2/(gm3*C01), and a small resistor in series with
+C01 keeps the main path's phase near the crossover. A real-number SystemVerilog model
 serves chip-level simulation, and the datasheet (`doc/datasheet.md`) gives the filter's figures at every
 corner.
 
@@ -35,7 +36,7 @@ The leaves are xschem schematics drawn by hand, each with the reason for every s
 
 | cell | kind | content |
 |---|---|---|
-| `jb_ota` | xschem | NMOS first pair with PMOS loads and resistive CM sense, C01 shunt MIMs; NMOS second pair into PMOS mirrors (pull-up, ratio 3.75); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3.6); the CM loop's two ways: the NMOS CM device MCM at each output, and MCC into a PMOS mirror (MCD, MCI) that feeds the second tail node, so the pull-ups fall as `cmc` rises and rise as it falls; local n-well bias of the feedforward pair, at most 0.2 V below its source; no estimated parasitic capacitors, which the extraction of the drawn block gives |
+| `jb_ota` | xschem | NMOS first pair (256/0.26 um, 0.34 mA a side at tt, for noise) with PMOS loads (184/1 um) and resistive CM sense, C01 shunt MIMs, each half in series with R01 (0.4 kOhm, a lead zero near 0.29 GHz); NMOS second pair into PMOS mirrors (pull-up, ratio 3.75); PMOS feedforward pair into NMOS mirrors (pull-down, ratio 3.6); the CM loop's two ways: the NMOS CM device MCM at each output, and MCC into a PMOS mirror (MCD, MCI) that feeds the second tail node, so the pull-ups fall as `cmc` rises and rise as it falls; local n-well bias of the feedforward pair, at most 0.2 V below its source; no estimated parasitic capacitors, which the extraction of the drawn block gives |
 | `jb_cmfb` | xschem | two 60 kOhm res_high_po sense resistors, mirror-loaded error amplifier in weak inversion on a 10 uA tail, 2.6 pF on `cmc` as four 18 x 18 um MIM units (one instance, m = 4) in series with RZ (res_high_po, 2.5 um, about 3.3 kOhm), the CM loop's zero; no estimated parasitic capacitors |
 | `jb_bias` | xschem | cascoded constant-gm beta multiplier, start-up, eight mode-switched current outputs, VCM divider |
 | `jb_capbank` | xschem | 0.7 C0 fixed plus 0.04/0.08/0.16/0.32 C0 switched by transmission gates (lvt NMOS in an isolated p-well, lvt PMOS in an n-well on the virtual-ground side), an inverter per bit |
@@ -72,13 +73,15 @@ corner and the use; `model/jb_filter_tb.sv` is the bench's testbench.
 ![jb_otacm layout](doc/plots/jb_otacm_layout.png)
 
 `layout/jb_otacm.tcl` places every device with the kit's own Magic generators (`magic::gencell`
-`sky130::*`: MOS, `res_high_po_0p35`, `cap_mim_m3_1`) and wires them by hand-placed rails, lines and
+`sky130::*`: MOS, `res_high_po_0p35`, `res_high_po_2p85`, `cap_mim_m3_1`) and wires them by hand-placed rails, lines and
 trunks; every size is in one table at the top of the script. `make layout` runs it and extracts the
 block (capacitance only). Outside its device arrays the block is its own mirror image about its vertical
 axis: the A half's nets run in trunks on the left, the B half's at the mirrored tracks on the right, and
 each shared net has the same track on both sides; t2 and cd run on the axis. From the bottom: the NMOS
-bias and tails; the first pair M1A/M1B as eight 2-finger units in two-dimensional common centroid (A B B
-A over B A A B) with a dummy finger at each end and C01A/C01B beside it; the second pair in common
+bias and tails; the first pair M1A/M1B as eight 4-finger units of 16 um in two-dimensional common
+centroid (A B B A over B A A B) with a dummy finger at each end, R01A above its centre on the left and
+R01B below it on the right, and C01A/C01B in the side columns, two MIM units each, stacked about its centre
+(the group maps onto itself under a half turn about that centre); the second pair in common
 centroid in one row (A B B, a dummy unit, A A B, with end dummies); the NMOS mirrors with MCMA/MCMB at
 the outer ends and MCC on the axis, and the PMOS mirrors with MCD between the two halves of MCI on the
 axis, each diode between the two halves of its output; the loads A B B A B A A B; the feedforward tail;
@@ -98,101 +101,113 @@ drawn (`make layout`) and extracted, capacitance only, in place of its two leave
 (`jb_core`). signoff words every row "on the schematic" while any block of the bench has no layout: here
 that is the bias, the banks and the switches, not the OTA.
 
-- **extracted OTA, before the revision**: the OTA as it stood before the design review's RV12 to RV18
-  (jacbiquad design review), run by `.ci/run` on a clean clone on 2026-12-25.
-- **extracted OTA, revised: this run**: the OTA of this revision (its two-way common-mode loop, the well
-  bias, the symmetric layout; jacbiquad design failures, section 8), run in the working copy on
-  2026-12-26 (11 min 45 s real, 70 min user on 8 cores); `.ci/run` on a clean clone then ran the same.
+- **previous revision, three corners**: the OTA of the design review's RV12 to RV18 (jacbiquad design
+  failures, section 8), judged at tt, ss and ff only, run in the working copy on 2026-12-26.
+- **this revision, five corners**: the noise revision (jacbiquad design failures, section 9: the first
+  pair at 2.5 times its current, R01 in series with C01, the output stage at 0.8 of its currents, wider
+  first-stage loads), judged at the five locked corners, run by `.ci/run` in the working copy on
+  2026-12-26 (23 min 49 s real, 139.0 min user and 6.3 min sys on 8 cores); `.ci/run` on a clean clone
+  then ran the same.
 
-Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C). The worst
-figure over every corner, mode and run of each row is shown; tramp is the supply ramp of the start-up
-bench in seconds, release its start with every OTA output at VDD (1) or VSS (-1). With the revised OTA
-every row is met, the model's included, and all 80 mismatch runs gave figures; the verdict is SIGNOFF
-PASS, with the three planted faults caught. The datasheet's section 4 gives min, typ and max of every
-row in this run and in the same run of every bench with every leaf from its schematic. The CMRR and PSRR
-rows come from the `rejection` deck at tt without mismatch, so they measure only what the drawn halves
-do not share; they are not figures a part would show.
+Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C), ss_hot
+(slow, 1.62 V, 100 C, high R and C: the noise's worst point) and fs_hot (fast NMOS, slow PMOS, 1.62 V,
+100 C, low R and C: OTA1's gain's least). The worst figure over every corner, mode and run of each row
+is shown; tramp is the supply ramp of the start-up bench in seconds, release its start with every OTA
+output at VDD (1) or VSS (-1). Every row is met at the five corners, the model's included, and all 80
+mismatch runs gave figures; the verdict is SIGNOFF PASS, with the three planted faults caught. The
+noise, 172.0 uVrms at ss_hot before this revision, is 143.17 uVrms there, and OTA1's gain at fs_hot,
+39.55 dB before, is 43.77 dB. The datasheet's section 4 gives min, typ and max of every row in this run
+and in the same run of every bench with every leaf from its schematic, and its section 7 the noise
+budget at tt and ss_hot. The CMRR and PSRR rows come from the `rejection` deck at tt without mismatch,
+so they measure only what the drawn halves do not share; they are not figures a part would show.
 
-| row | limit | extracted OTA, before the revision | extracted OTA, revised: this run | at | status on the revised OTA |
+| row | limit | previous revision, three corners | this revision, five corners | at | status |
 |---|---|---|---|---|---|
-| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.027366 dB | -0.026175 dB | tt | met |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.01 dB | 27.084 dB | tt | met |
-| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.085554 dB | -0.076666 dB | ff | met |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.757 dB | 23.798 dB | ff | met |
-| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 41.558 dB | 42.556 dB | ff wide=1 | met |
-| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 208.5 MHz | 215.61 MHz | ss wide=1 | met |
-| OTA unity-gain frequency, stretch | at least 350 MHz | 208.5 MHz | 215.61 MHz | ss wide=1 | missed (stretch) |
-| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 48.549 deg | 49.106 deg | ff wide=1 | met |
-| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 52.904 deg | 76.793 deg | ff wide=0 | met |
-| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | 4.444 mV | -7.9254 mV | ff tramp=1e-07 | met |
-| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.477 MHz | 20.462 MHz | ss | met |
-| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 9.8118 MHz | 10.191 MHz | tt | met |
-| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 143.26 uVrms | 143.09 uVrms | ff | met |
-| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -82.812 dBc | -87.162 dBc | ff wide=1 | met |
-| idle supply power in wide mode, from a transient | at most 12 mW | 11.939 mW | 11.19 mW | tt | met |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 49.877 deg (80 of 80 runs) | 54.95 deg (80 of 80 runs) | ss wide=1 sample 3 | met |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 48.362 deg (80 of 80 runs) | 75.881 deg (80 of 80 runs) | ss wide=1 sample 31 | met |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | 15.358 mV (80 of 80 runs) | -11.932 mV (80 of 80 runs) | ss wide=0 sample 12 | met |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 5.7168 mV (sigma of 40 samples) | 5.9088 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
-| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | 0.57635 % | 0.55968 % | ss | met |
-| IM3 of the model's long two-tone record, stretch | at most -60 dBc | -88.309 dBc | -93.192 dBc | ff | met (stretch) |
-| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 10.707 mA | 4.0772 mA | ss tramp=1e-07 | met |
-| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 5.807 mA | 2.0976 mA | ss tramp=1e-07 wide=0 | met |
-| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | 4.444 mV | -7.9254 mV | ff release=1 tramp=1e-07 | met |
-| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -5.4919 mV | -12.961 mV | ff release=1 tramp=1e-07 wide=0 | met |
-| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 40.47 dB | 41.75 dB | ff vdd=1.62 | met |
-| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 26.89 mV | 29.812 mV | ff wide=1 | met |
-| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 33.131 dB | 43.329 dB | ss wide=0 | met |
-| forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA, both modes | at most 200 mV | 397 mV (ff, from the design review) | 155.44 mV | ff wide=1 | met |
-| least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA, both modes | at least 50 mV | none (-) | 347.38 mV | ff wide=0 | met |
-| CMRR at 1 MHz, wide mode, typical (reported) | no limit dB | none (-) | 120.07 dB | tt | reported (stretch) |
-| CMRR at 10 MHz (reported) | no limit dB | none (-) | 100.78 dB | tt | reported (stretch) |
-| PSRR at 1 MHz, supply through 1 Ohm and 10 nH (reported) | no limit dB | none (-) | 122.31 dB | tt | reported (stretch) |
-| PSRR at 10 MHz (reported) | no limit dB | none (-) | 91.843 dB | tt | reported (stretch) |
-| output CM over the supply's AC at 1 MHz (reported) | no limit dB | none (-) | -7.5627 dB | tt | reported (stretch) |
-| output CM over the supply's AC at 10 MHz (reported) | no limit dB | none (-) | -12.851 dB | tt | reported (stretch) |
+| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.026175 dB | -0.026416 dB | tt | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.084 dB | 27.62 dB | tt | met |
+| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.076666 dB | -0.067914 dB | fs_hot | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.798 dB | 23.911 dB | fs_hot | met |
+| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 42.556 dB | 43.768 dB | fs_hot wide=1 | met |
+| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 215.61 MHz | 247.77 MHz | ss wide=1 | met |
+| OTA unity-gain frequency, stretch | at least 350 MHz | 215.61 MHz | 247.77 MHz | ss wide=1 | missed (stretch) |
+| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 49.106 deg | 53.245 deg | fs_hot wide=1 | met |
+| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 76.793 deg | 73.613 deg | ff wide=0 | met |
+| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | -7.9254 mV | -7.0654 mV | ff tramp=1e-07 | met |
+| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.462 MHz | 19.508 MHz | ss | met |
+| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 10.191 MHz | 9.7466 MHz | ss_hot | met |
+| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 143.09 uVrms | 143.17 uVrms | ss_hot | met |
+| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -87.162 dBc | -80.613 dBc | fs_hot wide=1 | met |
+| idle supply power in wide mode, from a transient | at most 12 mW | 11.19 mW | 11.115 mW | tt | met |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 54.95 deg (80 of 80 runs) | 56.611 deg (80 of 80 runs) | ss wide=1 sample 34 | met |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 75.881 deg (80 of 80 runs) | 76.207 deg (80 of 80 runs) | ss wide=0 sample 40 | met |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | -11.932 mV (80 of 80 runs) | 13.092 mV (80 of 80 runs) | ss wide=1 sample 36 | met |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 5.9088 mV (sigma of 40 samples) | 4.4849 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
+| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | 0.55968 % | 0.90476 % | fs_hot | met |
+| IM3 of the model's long two-tone record, stretch | at most -60 dBc | -93.192 dBc | -86.799 dBc | fs_hot | met (stretch) |
+| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 4.0772 mA | 4.0967 mA | ss tramp=1e-07 | met |
+| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.0976 mA | 2.1065 mA | ss tramp=1e-07 wide=0 | met |
+| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | -7.9254 mV | -7.0654 mV | ff release=-1 tramp=1e-07 | met |
+| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -12.961 mV | -12.427 mV | ff release=1 tramp=1e-07 wide=0 | met |
+| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 41.75 dB | 43.768 dB | fs_hot vdd=1.62 | met |
+| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 29.812 mV | 35.071 mV | fs_hot wide=1 | met |
+| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 43.329 dB | 37.729 dB | fs_hot wide=1 | met |
+| forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | at most 200 mV | 155.44 mV | 155.09 mV | ff wide=1 | met |
+| least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | at least 50 mV | 347.38 mV | 151.73 mV | fs_hot wide=1 | met |
+| differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | no limit dB | 120.07 dB | 123.4 dB | tt | reported (stretch) |
+| differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | no limit dB | 100.78 dB | 104.16 dB | tt | reported (stretch) |
+| differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | no limit dB | 122.31 dB | 113.82 dB | tt | reported (stretch) |
+| differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | no limit dB | 91.843 dB | 90.843 dB | tt | reported (stretch) |
+| output common mode over the supply's AC at 1 MHz, wide mode (reported) | no limit dB | -7.5627 dB | -7.5272 dB | tt | reported (stretch) |
+| output common mode over the supply's AC at 10 MHz, wide mode (reported) | no limit dB | -12.851 dB | -13.81 dB | tt | reported (stretch) |
 
-The drawn block alone (`signoff run signoff/jb_otacm.toml`, on the revised block, 2026-12-26): SIGNOFF
-PASS, with DRC (Magic's full rules and the kit's KLayout deck) and LVS clean (48 devices, 13 ports), the
-planted layout fault caught, and its rows met: otacm_ugf, the UGF of the extracted block into OTA2's
-heaviest wide-mode load, 215.7 MHz at ss, 273.7 MHz at tt and 348.4 MHz at ff (limit 200 MHz; 208.7 MHz
-at ss before the revision); otacm_cm_margin, the common-mode current a side that the loop still sinks or
-sources before the output CM moves 10 mV, 237.6 uA at ss, 432.2 at tt, 697.4 at ff (limit 150 uA); and
-otacm_well_forward 73.1, 102.5 and 155.4 mV (limit 200 mV). Area 24,011 um2 (120.0 x 224.2 um outside),
-extracted wiring capacitance 1,473 fF in all (pex figure jb_otacm.wiring_fF). `tests/test_symmetry.py`
-reads the extraction: every A/B pair of nets within 10% or 0.5 fF of its twin, the worst inp/inn to t1,
-3.299 against 3.181 fF.
+The noise bench's budget at ss_hot (this run): of the output noise power, OTA1's first pair gives
+10.40%, OTA2's 3.74%, their first-stage loads 2.76% and 0.97%, the rest of both OTAs 1.87%, and the
+network's resistors 80.0% (R2 32.61%, R_Q 19.82%, R_in 13.81%, R3 13.80%); before this revision the
+first pairs gave 34.2% and the loads 8.6% (the design review's RV25).
+
+The drawn block alone (`signoff run signoff/jb_otacm.toml`, on this revision's block, in the same run):
+SIGNOFF PASS, with DRC (Magic's full rules and the kit's KLayout deck) and LVS clean (50 devices, 13
+ports), the planted layout fault caught, and its rows met: otacm_ugf, the UGF of the extracted block
+into OTA2's heaviest wide-mode load, 247.9 MHz at ss, 322.5 MHz at tt and 416.9 MHz at ff (limit 200 MHz;
+215.7 MHz at ss before this revision); otacm_cm_margin, the common-mode current a side that the loop
+still sinks or sources before the output CM moves 10 mV, 274.1 uA at ss, 505.5 at tt, 814.0 at ff (limit
+150 uA); and otacm_well_forward 72.9, 102.3 and 155.1 mV (limit 200 mV). Area 25,631 um2 (122.3 x 235.5
+um outside), extracted wiring capacitance 1,796 fF in all (pex figure jb_otacm.wiring_fF).
+`tests/test_symmetry.py` reads the extraction: every one of 13 A/B pairs of nets within 10% or 0.5 fF
+of its twin, the worst x1a/x1b to t2, 1.831 against 1.712 fF (0.24 of the tolerance).
 
 The common-mode loop's range over mismatch (`make mc-otacm`, outside CI: 200 fixed-seed samples of the
-otacm deck at ss on the extracted block; 7 min 12 s real on 8 cores on 2026-12-26) is in `doc/mc-otacm.md`:
-all 200 samples gave figures, and the margin to the nearer limit, 237.2 uA mean, has a deviation of
-39.15 uA, 6.06 sigma (at least 5 asked; least sample 147.2 uA); its row mc_cm_margin, deviation over
-mean at most 0.2, reads 0.165. Over the same samples the otacm deck's UGF into OTA2's heaviest load
-is 215.7 MHz mean with a deviation of 11.1 MHz (least 188.8 MHz); the UGF row is judged at the corners
-without mismatch.
+otacm deck at ss on the extracted block of this revision; 8 min 17 s real on 8 cores on 2026-12-26) is in
+`doc/mc-otacm.md`: all 200 samples gave figures, and the margin to the nearer limit, 269.9 uA mean, has a
+deviation of 33.04 uA, 8.17 sigma (at least 5 asked; least sample 186.6 uA); its row mc_cm_margin,
+deviation over mean at most 0.2, reads 0.122. Over the same samples the otacm deck's UGF into OTA2's
+heaviest load is 249.1 MHz mean with a deviation of 17.5 MHz (least 209.0 MHz); the UGF row is judged at
+the corners without mismatch.
 
-The same benches at the corners beyond the locked three (`make crossings`, run in the working copy with
-the revised, extracted OTA, the other blocks from their schematics; 5 min 45 s real on 8 cores on
-2026-12-26) are in `doc/crossings.md`. There the UGF reads 211.7 MHz at least (fast, hot, 1.62 V, high R
-and C), the differential phase margin 48.73 deg (fast, cold, low R and C), the CM phase margin 62.54 deg
-(slow, cold, 1.62 V, low R and C), the swing headroom 32.35 mV (fast, hot, 1.62 V, low R and C; -10.1 mV
-before the revision), the well's forward bias 152.8 mV at most and the error amplifier's margin 301.5 mV
-at least, all met. One row misses there and stands in `signoff/pending`: the noise, 172.0 uVrms at slow,
-hot, high R and C and 169.2 uVrms at fast, hot, high R and C (the design review's RV16, taken up next).
+The same benches at the crossings, the corners of the specification's ranges beyond the five locked ones
+(`make crossings`, run in the working copy with this revision's extracted OTA, the other blocks from their
+schematics; 4 min 50 s real on 8 cores on 2026-12-26), are in `doc/crossings.md`, every row met there.
+The noise reads 142.9 uVrms at most (fast, hot, 1.62 V, high R and C; 169.2 uVrms there before this
+revision), the swing headroom 24.64 mV at least (slow, cold, 1.62 V, low R and C, OTA2's second tail;
+jacbiquad design failures, W6), the UGF 246.6 MHz at least, the differential phase margin 54.25 deg and the
+CM phase margin 70.79 deg at least, OTA1's gain 44.47 dB at least, the well's forward bias 152.5 mV at most
+and the error amplifier's margin 245.7 mV at least.
 
 The `ota` bench over the whole of the specification's ranges (`make ranges`, outside CI: tt, ss, ff, sf
 and fs each with R and C low and high, 1.62 and 1.98 V, -20 and 100 C, both modes; 80 runs on the
-extracted OTA; 7 min 17 s real on 8 cores on 2026-12-26) is in `doc/ranges.md`, each row judged in the
-settings that it names (the UGF and DC-gain rows in wide mode). The error amplifier keeps its output
-devices at least 211.5 mV out of triode everywhere (cmfb_margin; fs transistors, 100 C, 1.62 V, low R and
-C), the well's forward bias stays at 155.9 mV at most, the wide-mode UGF at 208.6 MHz at least (fs,
--20 C, 1.62 V, high R and C), and the loops' phase margins at 47.46 deg (differential) and 49.14 deg
-(common mode) at least. One row misses there and stands in `signoff/pending`: OTA1's DC gain, 39.55 dB
-at fs transistors, 100 C, 1.62 V, low R and C in wide mode (ota_gain and ota_gain_low_supply, limit
-40 dB; no attempt yet).
+extracted OTA of this revision; 7 min 15 s real on 8 cores on 2026-12-26) is in `doc/ranges.md`, each row
+judged in the settings that it names (the UGF and DC-gain rows in wide mode), every row met. OTA1's DC
+gain is 43.77 dB at least (fs transistors, 100 C, 1.62 V, low R and C; 39.55 dB there before this
+revision), the wide-mode UGF 239.8 MHz at least (fs, -20 C, 1.62 V, high R and C), the loops' phase
+margins 52.61 deg (differential) and 61.53 deg (common mode) at least, the error amplifier keeps its
+output devices 151.7 mV out of triode at least and the well's forward bias stays at 155.6 mV at most.
+signoff's own verdict on that run counts the narrow mode's UGF, under 200 MHz by the plan (see below),
+so `make ranges` ends non-zero; the table judges the UGF row in wide mode only. One of the 80 runs, the
+open-loop deck at tt, high R and C, -20 C, 1.98 V, wide mode, first did not finish: its power-up start
+rang (jacbiquad design failures, I13); the run above is after that fix.
 
-The OTA's UGF in each mode, at ss (the `ota` bench, OTA2 at code 15, its heaviest load; this run): 215.6
-MHz in wide mode, 10.8 times the 20 MHz cutoff, and 94.5 MHz in narrow mode, 9.5 times the 10 MHz cutoff.
+The OTA's UGF in each mode, at ss (the `ota` bench, OTA2 at code 15, its heaviest load; this run): 247.8
+MHz in wide mode, 12.4 times the 20 MHz cutoff, and 90.1 MHz in narrow mode, 9.0 times the 10 MHz cutoff.
 The UGF row is read as the wide mode's (the design review's RV18): narrow mode halves the OTA currents and
 doubles the capacitance by the specification's own plan, so its UGF scales with its cutoff; each mode's
 loops are judged by the phase-margin rows in both modes.
@@ -208,7 +223,7 @@ make test        # the measurements' own tests, then every configuration in sign
 
 Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
 loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss), `make crossings`
-(each block's shortest bench once at the corners beyond the locked three, written to `doc/crossings.md`),
+(each block's shortest bench once at the corners beyond the five locked ones, written to `doc/crossings.md`),
 `make ranges` (the `ota` bench at every process corner, skewed ones included, with R and C low and high,
 both supplies, both temperatures and both modes, written to `doc/ranges.md`), `make mc-otacm` (200
 fixed-seed mismatch samples of the otacm deck at ss, written to `doc/mc-otacm.md`),
@@ -221,8 +236,8 @@ model's cutoff against the transistors') and `make datasheet` (rewrites the tabl
 `doc/datasheet.md` from the last sign-off runs, without simulating). `make test` also runs every bench
 once more with every leaf from its schematic, without mismatch samples (`build/signoff/schematic`), for the
 datasheet's schematic columns, and `.ci/run` ends with `make datasheet`. `make filter` writes small plots of the response, the noise density and the output
-spectrum into `doc/plots/`; on a clean clone with an empty HOME it took 55 s real on 2026-12-25 (11 min
-47 s with the former benches), and `.ci/run` runs it before `make test`.
+spectrum into `doc/plots/`; in `.ci/run` in the working copy on 2026-12-26 it took about 1 minute real
+with the drawing and extraction of `jb_otacm` (its three runs 30 s), and `.ci/run` runs it before `make test`.
 
 The OTA's unity-gain frequency is taken open loop: each OTA drives a copy of its own load in the filter
 (its bank at codes 0, 8 and 15, the network's resistors, the sense taps and, for the second OTA, the 1 pF
@@ -236,62 +251,86 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 
 ### Where the time goes
 
-The table below is from this revision's sign-off runs in the working copy on 2026-12-26, on this
-machine (8 cores): `signoff run signoff/jacbiquad.toml` took 11 min 45 s real, 70.0 min user and 3.2 min
-sys, `signoff run signoff/jb_otacm.toml` 37 s of checks, and the schematic pass (`signoff sim ... --schematic`,
-as `make test` runs it) 3 min 25 s real and 19.5 min user. `make cost` (`tools/cost.py`) wrote it from
-their run folders; CI prints the same table for its own runs at its end. A run's seconds are the span of
-its folder's file times; each run is one ngspice thread on a core of its own, so they stand for its CPU
-seconds (the model bench also builds and runs the model in Icarus and Verilator, about 30 s of a run).
-The corner runs of a bench add up its modes, supplies and ramps at that corner. This is the budget that
-later benches are planned against: CI's aim is 30 minutes real and 200 CPU-minutes. The revision before
-this one took 13 min 8 s real, 73.0 min user and 3.9 min sys for the whole of `.ci/run` on a clean clone
-(2026-12-25). No machine of 2 cores was tried; at about 95 CPU-minutes one would need about 50 minutes.
+The table below is from this revision's `.ci/run` in the working copy on 2026-12-26, on this machine (8
+cores): 23 min 49 s real, 139.0 min user and 6.3 min sys, 145.3 CPU-minutes, for `make filter`, the
+tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet. `make cost`
+(`tools/cost.py`) wrote it from the run folders; CI prints the same table for its own runs at its end. A
+run's seconds are the span of its folder's file times; each run is one ngspice thread on a core of its
+own, so they stand for its CPU seconds (the model bench also builds and runs the model in Icarus and
+Verilator, about 30 s of a run). The corner runs of a bench add up its modes, supplies and ramps at that
+corner. This is the budget that later benches are planned against: CI's aim is 30 minutes real and 200
+CPU-minutes. The revision before this one, at three corners, took 18 min 23 s real and 108.5
+CPU-minutes for `.ci/run` on a clean clone. No machine of 2 cores was tried; at about 145 CPU-minutes
+one would need about 75 minutes, within CI's limit of 120.
+
+Where an operating point fails by Newton's method, gmin and source stepping (some mismatch samples, the
+open-loop deck at a few corners of the ranges), `benches/jbsearch.py` tries a 10 GOhm shunt on every
+node, then a power-up transient of 4 us, then 50 source steps, and the real deck starts from the point
+found (jacbiquad design failures, I12 and I13). In this run 10 of the 80 mismatch runs at ss and two of
+the ss corner runs started from the power-up, which is much of the mismatch runs' 1,864 s. The schematic pass runs every bench at the five corners too (1,362 s),
+since the datasheet gives both columns at every corner: within the budget, it was not narrowed.
 
 | bench | corner | kind | runs | seconds | longest run |
 |---|---|---|---|---|---|
-| func | ff | corner runs | 1 | 182 | 182 |
-| func | ss | corner runs | 1 | 176 | 176 |
-| func | tt | corner runs | 1 | 185 | 185 |
-| hd3 | ff | corner runs | 2 | 62 | 32 |
-| hd3 | ss | corner runs | 2 | 88 | 46 |
-| hd3 | tt | corner runs | 2 | 80 | 46 |
-| model | ff | corner runs | 1 | 100 | 100 |
-| model | ss | corner runs | 1 | 129 | 129 |
-| model | tt | corner runs | 1 | 123 | 123 |
-| noise | ff | corner runs | 1 | 14 | 14 |
-| noise | ss | corner runs | 1 | 25 | 25 |
-| noise | tt | corner runs | 1 | 23 | 23 |
-| ota | ff | corner runs | 3 | 81 | 28 |
-| ota | ss | corner runs | 3 | 130 | 45 |
-| ota | ss | mismatch samples | 80 | 1386 | 36 |
-| ota | tt | corner runs | 3 | 122 | 43 |
-| rejection | tt | corner runs | 1 | 22 | 22 |
-| startup | ff | corner runs | 8 | 215 | 36 |
-| startup | ss | corner runs | 8 | 239 | 43 |
-| startup | tt | corner runs | 8 | 233 | 41 |
-| trim | ff | corner runs | 1 | 20 | 20 |
-| trim | ss | corner runs | 1 | 31 | 31 |
-| trim | tt | corner runs | 1 | 26 | 26 |
-| fault feedforward_mirror_swapped | | build and runs | 6 | 215 | 44 |
-| fault startup_device_removed | | build and runs | 6 | 117 | 24 |
-| fault trim_switches_minimum_width | | build and runs | 3 | 353 | 130 |
-| all runs of `jacbiquad` | | | | 4377 | |
-| otacm (`jb_otacm`) | tt, ss, ff | corner runs | 3 | 39 | 17 |
+| func | ff | corner runs | 1 | 139 | 139 |
+| func | fs_hot | corner runs | 1 | 144 | 144 |
+| func | ss | corner runs | 1 | 140 | 140 |
+| func | ss_hot | corner runs | 1 | 127 | 127 |
+| func | tt | corner runs | 1 | 113 | 113 |
+| hd3 | ff | corner runs | 2 | 74 | 38 |
+| hd3 | fs_hot | corner runs | 2 | 72 | 40 |
+| hd3 | ss | corner runs | 2 | 106 | 57 |
+| hd3 | ss_hot | corner runs | 2 | 95 | 50 |
+| hd3 | tt | corner runs | 2 | 84 | 48 |
+| model | ff | corner runs | 1 | 112 | 112 |
+| model | fs_hot | corner runs | 1 | 114 | 114 |
+| model | ss | corner runs | 1 | 142 | 142 |
+| model | ss_hot | corner runs | 1 | 136 | 136 |
+| model | tt | corner runs | 1 | 130 | 130 |
+| noise | ff | corner runs | 1 | 17 | 17 |
+| noise | fs_hot | corner runs | 1 | 17 | 17 |
+| noise | ss | corner runs | 1 | 31 | 31 |
+| noise | ss_hot | corner runs | 1 | 27 | 27 |
+| noise | tt | corner runs | 1 | 26 | 26 |
+| ota | ff | corner runs | 3 | 105 | 37 |
+| ota | fs_hot | corner runs | 3 | 105 | 39 |
+| ota | ss | corner runs | 3 | 244 | 102 |
+| ota | ss | mismatch samples | 80 | 1864 | 60 |
+| ota | ss_hot | corner runs | 3 | 141 | 49 |
+| ota | tt | corner runs | 3 | 146 | 50 |
+| rejection | tt | corner runs | 1 | 26 | 26 |
+| startup | ff | corner runs | 8 | 201 | 43 |
+| startup | fs_hot | corner runs | 8 | 219 | 49 |
+| startup | ss | corner runs | 8 | 288 | 82 |
+| startup | ss_hot | corner runs | 8 | 211 | 38 |
+| startup | tt | corner runs | 8 | 228 | 41 |
+| trim | ff | corner runs | 1 | 24 | 24 |
+| trim | fs_hot | corner runs | 1 | 24 | 24 |
+| trim | ss | corner runs | 1 | 36 | 36 |
+| trim | ss_hot | corner runs | 1 | 33 | 33 |
+| trim | tt | corner runs | 1 | 28 | 28 |
+| fault feedforward_mirror_swapped | | build and runs | 10 | 450 | 57 |
+| fault startup_device_removed | | build and runs | 10 | 258 | 59 |
+| fault trim_switches_minimum_width | | build and runs | 5 | 669 | 166 |
+| all runs of `jacbiquad` | | | | 7146 | |
+| otacm (`jb_otacm`) | ff | corner runs | 1 | 7 | 7 |
+| otacm (`jb_otacm`) | ss | corner runs | 1 | 22 | 22 |
+| otacm (`jb_otacm`) | tt | corner runs | 1 | 19 | 19 |
 | fault first_pair_drain_crossed (`jb_otacm`) | | build | 0 | 2 | |
-| every bench with every leaf from its schematic (`build/signoff/schematic`) | tt, ss, ff | corner runs | 52 | 1212 | 141 |
+| every bench with every leaf from its schematic (`build/signoff/schematic`) | five locked corners | corner runs | 86 | 1362 | 84 |
 
-The wall time of the checks, from the two report.json files: the filter's spec 478 s and faults 227 s;
-the drawn block's DRC 8 s, LVS 2 s, extraction 2 s, spec 20 s and fault 5 s. The benches before the
-sign-off cost issue took 80.6 min real and 588 CPU-minutes on a clean clone (jacbiquad design failures,
-I10).
+The wall time of the checks, from the two report.json files: the filter's spec 766 s and faults 376 s;
+the drawn block's DRC 8 s, LVS 3 s, extraction 3 s, spec 25 s and fault 5 s; the schematic pass 2 min
+46 s real. The benches before the sign-off cost issue took 80.6 min real and 588 CPU-minutes on a clean
+clone (jacbiquad design failures, I10).
 
 The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13 and
 Verilator 5 with a C++ compiler (for the model), Python 3 with NumPy (the
 Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sign-off command `signoff`.
 `signoff` runs every bench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints.
+listed in `signoff/pending`, which CI prints. That list now holds the specification's later work, not
+built yet: the automatic RC tuning loop and the fourth-order cascade.
 
 ## 5. Documents
 

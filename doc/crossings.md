@@ -11,29 +11,28 @@ the settings that it names itself (the UGF and DC-gain rows in wide mode).
 
 | crossing | process | supply (V) | temperature (C) | R and C |
 |---|---|---|---|---|
-| ss_hot | ss | 1.62 | 100 | high |
 | ff_hot_low_supply | ff | 1.62 | 100 | low |
 | ss_low_rc | ss | 1.62 | -20 | low |
 | ff_high_rc | ff | 1.62 | 100 | high |
-| ff_cold | ff | 1.98 | -20 | low |
+| ff_cold | ff | 1.62 | -20 | low |
 
-| row | unit | limit | ss_hot | ff_hot_low_supply | ss_low_rc | ff_high_rc | ff_cold |
-|---|---|---|---|---|---|---|---|
-| ota_gain | dB | >= 40 | 48.06 (wide=1) | 41.75 (wide=1) | 48.35 (wide=1) | 43.21 (wide=1) | 49.74 (wide=1) |
-| ota_ugf | MHz | >= 200 | 218.3 (wide=1) | 329.4 (wide=1) | 339.6 (wide=1) | 211.7 (wide=1) | 346.9 (wide=1) |
-| pm_dm | deg | >= 45 | 57.67 (wide=1) | 50.05 (wide=1) | 52.4 (wide=1) | 54.94 (wide=1) | 48.73 (wide=1) |
-| pm_cm | deg | >= 45 | 84.48 (wide=0) | 79.82 (wide=0) | 62.54 (wide=1) | 85.41 (wide=0) | 74.01 (wide=0) |
-| startup | mV | -50 to 50 | -0.9472 (tramp=1e-07) | -2.099 (tramp=1e-07) | 1.988 (tramp=0.0001) | -5.446 (tramp=1e-07) | -7.562 (tramp=1e-07) |
-| fc_wide | MHz | 19.2 to 20.8 | 20.04 | 19.74 | 20.12 | 19.9 | 20.1 |
-| fc_narrow | MHz | 9.6 to 10.4 | 10.18 | 10.01 | 10.16 | 10.13 | 10.14 |
-| noise | uVrms | <= 150 | 172 **missed** | 144.5 | 117.3 | 169.2 **missed** | 115.5 |
-| hd3 | dBc | <= -50 | -85.01 (wide=0) | -78.42 (wide=1) | -92.14 (wide=1) | -81.63 (wide=1) | -93.33 (wide=1) |
-| startup_idd | mA | 3.1 to 11.7 | 6.084 (tramp=1e-07) | 9.515 (tramp=0.0001) | 6.095 (tramp=1e-07) | 6.172 (tramp=1e-07) | 6.796 (tramp=1e-07) |
-| startup_idd_narrow | mA | 1.6 to 6.3 | 3.143 (tramp=0.0001 wide=0) | 4.945 (tramp=1e-07 wide=0) | 3.187 (tramp=0.0001 wide=0) | 3.21 (tramp=0.0001 wide=0) | 3.523 (tramp=0.0001 wide=0) |
-| startup_release | mV | -50 to 50 | -0.9472 (release=1 tramp=1e-07) | -2.099 (release=1 tramp=1e-07) | 1.988 (release=1 tramp=1e-07) | -5.446 (release=1 tramp=1e-07) | -7.562 (release=1 tramp=1e-07) |
-| startup_release_narrow | mV | -50 to 50 | -4.886 (release=1 tramp=1e-07 wide=0) | -7.06 (release=1 tramp=1e-07 wide=0) | -0.6609 (release=1 tramp=1e-07 wide=0) | -9.871 (release=1 tramp=1e-07 wide=0) | -11.28 (release=1 tramp=1e-07 wide=0) |
-| ota_gain_low_supply | dB | >= 40 | 48.06 (vdd=1.62) | 41.75 (vdd=1.62) | 48.35 (vdd=1.62) | 43.21 (vdd=1.62) | 48.71 (vdd=1.62) |
-| headroom_swing | mV | >= 0 | 99.58 (wide=1) | 32.35 (wide=1) | 45.4 (wide=1) | 51.18 (wide=1) | 275.9 (wide=1) |
-| cm_loop_gain | dB | >= 20 | 42.33 (wide=1) | 39.74 (wide=1) | 41.88 (wide=1) | 43.05 (wide=1) | 45.33 (wide=1) |
-| well_forward | mV | <= 200 | 118.5 (wide=1) | 152.8 (wide=1) | 85.38 (wide=1) | 128.7 (wide=1) | 93.53 (wide=1) |
-| cmfb_margin | mV | >= 50 | 431.9 (wide=1) | 301.5 (wide=1) | 519 (wide=1) | 405 (wide=0) | 370 (wide=0) |
+| row | unit | limit | ff_hot_low_supply | ss_low_rc | ff_high_rc | ff_cold |
+|---|---|---|---|---|---|---|
+| ota_gain | dB | >= 40 | 44.47 (wide=1) | 48.01 (wide=1) | 44.85 (wide=1) | 48.58 (wide=1) |
+| ota_ugf | MHz | >= 200 | 390.8 (wide=1) | 394.8 (wide=1) | 246.6 (wide=1) | 406.8 (wide=1) |
+| pm_dm | deg | >= 45 | 54.41 (wide=1) | 56.37 (wide=1) | 58.16 (wide=1) | 54.25 (wide=1) |
+| pm_cm | deg | >= 45 | 76.93 (wide=0) | 71.72 (wide=1) | 83.73 (wide=0) | 70.79 (wide=0) |
+| startup | mV | -50 to 50 | -0.8252 (tramp=1e-07) | 2.327 (tramp=0.0001) | -4.712 (tramp=1e-07) | -7.076 (tramp=1e-07) |
+| fc_wide | MHz | 19.2 to 20.8 | 19.92 | 20.2 | 20.1 | 20.16 |
+| fc_narrow | MHz | 9.6 to 10.4 | 10.08 | 10.25 | 10.26 | 10.21 |
+| noise | uVrms | <= 150 | 121.1 | 97.08 | 142.9 | 96.48 |
+| hd3 | dBc | <= -50 | -83.14 (wide=1) | -89.67 (wide=0) | -82.61 (wide=0) | -93.06 (wide=1) |
+| startup_idd | mA | 3.1 to 11.7 | 9.407 (tramp=0.0001) | 6.122 (tramp=1e-07) | 6.088 (tramp=1e-07) | 6.711 (tramp=1e-07) |
+| startup_idd_narrow | mA | 1.6 to 6.3 | 4.875 (tramp=1e-07 wide=0) | 3.204 (tramp=0.0001 wide=0) | 3.156 (tramp=0.0001 wide=0) | 3.466 (tramp=0.0001 wide=0) |
+| startup_release | mV | -50 to 50 | -0.8252 (release=1 tramp=1e-07) | 2.327 (release=1 tramp=1e-07) | -4.712 (release=1 tramp=1e-07) | -7.076 (release=-1 tramp=1e-07) |
+| startup_release_narrow | mV | -50 to 50 | -6.436 (release=1 tramp=1e-07 wide=0) | -0.2895 (release=1 tramp=1e-07 wide=0) | -9.428 (release=1 tramp=1e-07 wide=0) | -10.96 (release=1 tramp=1e-07 wide=0) |
+| ota_gain_low_supply | dB | >= 40 | 44.47 (vdd=1.62) | 48.01 (vdd=1.62) | 44.85 (vdd=1.62) | 47.73 (vdd=1.62) |
+| headroom_swing | mV | >= 0 | 92.5 (wide=1) | 24.64 (wide=1) | 76.45 (wide=0) | 289.4 (wide=1) |
+| cm_loop_gain | dB | >= 20 | 40.34 (wide=1) | 42.61 (wide=1) | 44.48 (wide=1) | 46.87 (wide=0) |
+| well_forward | mV | <= 200 | 152.5 (wide=1) | 85.25 (wide=1) | 128.4 (wide=1) | 93.35 (wide=1) |
+| cmfb_margin | mV | >= 50 | 245.7 (wide=1) | 501.3 (wide=1) | 405.4 (wide=1) | 385.6 (wide=0) |

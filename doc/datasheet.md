@@ -64,8 +64,10 @@ The filter is specified for a supply of 1.62 to 1.98 V and a temperature of -20 
 drives it from a 50 Ohm source on each side with the input common mode at VDD/2, and loads each output
 with 1 pF. The mode and trim pins are held at static CMOS levels.
 
-The sign-off runs judge every row at the three corners in the table below, which is read from the
-specification's own corner list.
+The sign-off runs judge every row at the five corners in the table below, which is read from the
+specification's own corner list. tt, ss and ff judge the body of the specification. ss_hot and fs_hot sit
+where a row is at its worst inside the specification's ranges: the noise at ss_hot, where the trim leaves
+the least capacitance with the highest resistance at the highest temperature, and OTA1's gain at fs_hot.
 
 <!-- generated: corners -->
 | corner | process | supply (V) | temperature (C) | resistors | capacitors |
@@ -73,6 +75,8 @@ specification's own corner list.
 | tt | tt | 1.8 | 27 | typical | typical |
 | ss | ss | 1.62 | -20 | high | high |
 | ff | ff | 1.98 | 100 | low | low |
+| ss_hot | ss | 1.62 | 100 | high | high |
+| fs_hot | fs | 1.62 | 100 | low | low |
 <!-- end: corners -->
 
 ## 4. Electrical characteristics
@@ -93,34 +97,34 @@ the figure, the bench that prints it, the conditions it is judged at, and the fi
 | --- | --- | --- | --- | --- | --- | --- |
 | `func_pass_tt` | `func.pass_db` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt | defaults | none | locked specification of jacbiquad |
 | `func_stop_tt` | `func.stop_db` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt | defaults | none | locked specification of jacbiquad |
-| `func_pass` | `func.pass_db` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `func_stop` | `func.stop_db` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `ota_gain` | `ota.gain_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 1 | none | locked specification of jacbiquad |
-| `ota_ugf` | `ota.ugf_mhz` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 1 | none | locked specification of jacbiquad |
-| `ota_ugf_stretch` | `ota.ugf_mhz` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 1 | none | locked specification of jacbiquad |
-| `pm_dm` | `ota.pm_dm_deg` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | locked specification of jacbiquad |
-| `pm_cm` | `ota.pm_cm_deg` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | locked specification of jacbiquad |
-| `startup` | `startup.vocm_err_mv` | `benches/startup.sp` | tt, ss, ff | tramp = 1e-07 and 0.0001 | none | locked specification of jacbiquad |
-| `fc_wide` | `trim.fc_wide_mhz` | `python3 benches/jbsearch.py trim` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `fc_narrow` | `trim.fc_narrow_mhz` | `python3 benches/jbsearch.py trim` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `noise` | `noise.noise_uvrms` | `python3 benches/jbsearch.py noise` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `hd3` | `hd3.hd3_dbc` | `python3 benches/jbsearch.py hd3` | tt, ss, ff | wide = 0 and 1 | none | locked specification of jacbiquad |
+| `func_pass` | `func.pass_db` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `func_stop` | `func.stop_db` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `ota_gain` | `ota.gain_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 1 | none | locked specification of jacbiquad |
+| `ota_ugf` | `ota.ugf_mhz` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 1 | none | locked specification of jacbiquad |
+| `ota_ugf_stretch` | `ota.ugf_mhz` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 1 | none | locked specification of jacbiquad |
+| `pm_dm` | `ota.pm_dm_deg` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | locked specification of jacbiquad |
+| `pm_cm` | `ota.pm_cm_deg` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | locked specification of jacbiquad |
+| `startup` | `startup.vocm_err_mv` | `benches/startup.sp` | tt, ss, ff, ss_hot, fs_hot | tramp = 1e-07 and 0.0001 | none | locked specification of jacbiquad |
+| `fc_wide` | `trim.fc_wide_mhz` | `python3 benches/jbsearch.py trim` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `fc_narrow` | `trim.fc_narrow_mhz` | `python3 benches/jbsearch.py trim` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `noise` | `noise.noise_uvrms` | `python3 benches/jbsearch.py noise` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `hd3` | `hd3.hd3_dbc` | `python3 benches/jbsearch.py hd3` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | locked specification of jacbiquad |
 | `power` | `func.power_mw` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt | defaults | none | locked specification of jacbiquad |
 | `mc_pm_dm` | `ota.pm_dm_deg` | `python3 benches/jbsearch.py ota` | ss | wide = 0 and 1 | 40 | locked specification of jacbiquad |
 | `mc_pm_cm` | `ota.pm_cm_deg` | `python3 benches/jbsearch.py ota` | ss | wide = 0 and 1 | 40 | locked specification of jacbiquad |
 | `mc_vocm` | `ota.vocm_err_mv` | `python3 benches/jbsearch.py ota` | ss | wide = 0 and 1 | 40 | locked specification of jacbiquad |
 | `mc_offset` | `ota.offset_mv` | `python3 benches/jbsearch.py ota` | ss | wide = 1 | 40, their sigma | locked specification of jacbiquad |
-| `model_fc` | `model.fc_err_pct` | `python3 benches/jbmodel.py` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `model_im3` | `model.im3_dbc` | `python3 benches/jbmodel.py` | tt, ss, ff | defaults | none | locked specification of jacbiquad |
-| `startup_idd` | `startup.idd_ma` | `benches/startup.sp` | tt, ss, ff | tramp = 1e-07 and 0.0001 | none | project of jacbiquad |
-| `startup_idd_narrow` | `startup.idd_ma` | `benches/startup.sp` | tt, ss, ff | tramp = 1e-07 and 0.0001, wide = 0 | none | project of jacbiquad |
-| `startup_release` | `startup.vocm_err_mv` | `benches/startup.sp` | tt, ss, ff | tramp = 1e-07, release = 1 and -1 | none | project of jacbiquad |
-| `startup_release_narrow` | `startup.vocm_err_mv` | `benches/startup.sp` | tt, ss, ff | tramp = 1e-07, release = 1 and -1, wide = 0 | none | project of jacbiquad |
-| `ota_gain_low_supply` | `ota.gain_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff | vdd = 1.62 | none | project of jacbiquad |
-| `headroom_swing` | `hd3.headroom_mv` | `python3 benches/jbsearch.py hd3` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
-| `cm_loop_gain` | `ota.cm_loop_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
-| `well_forward` | `ota.well_forward_mv` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
-| `cmfb_margin` | `ota.cmfb_margin_mv` | `python3 benches/jbsearch.py ota` | tt, ss, ff | wide = 0 and 1 | none | project of jacbiquad |
+| `model_fc` | `model.fc_err_pct` | `python3 benches/jbmodel.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `model_im3` | `model.im3_dbc` | `python3 benches/jbmodel.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | locked specification of jacbiquad |
+| `startup_idd` | `startup.idd_ma` | `benches/startup.sp` | tt, ss, ff, ss_hot, fs_hot | tramp = 1e-07 and 0.0001 | none | project of jacbiquad |
+| `startup_idd_narrow` | `startup.idd_ma` | `benches/startup.sp` | tt, ss, ff, ss_hot, fs_hot | tramp = 1e-07 and 0.0001, wide = 0 | none | project of jacbiquad |
+| `startup_release` | `startup.vocm_err_mv` | `benches/startup.sp` | tt, ss, ff, ss_hot, fs_hot | tramp = 1e-07, release = 1 and -1 | none | project of jacbiquad |
+| `startup_release_narrow` | `startup.vocm_err_mv` | `benches/startup.sp` | tt, ss, ff, ss_hot, fs_hot | tramp = 1e-07, release = 1 and -1, wide = 0 | none | project of jacbiquad |
+| `ota_gain_low_supply` | `ota.gain_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | vdd = 1.62 | none | project of jacbiquad |
+| `headroom_swing` | `hd3.headroom_mv` | `python3 benches/jbsearch.py hd3` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | project of jacbiquad |
+| `cm_loop_gain` | `ota.cm_loop_db` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | project of jacbiquad |
+| `well_forward` | `ota.well_forward_mv` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | project of jacbiquad |
+| `cmfb_margin` | `ota.cmfb_margin_mv` | `python3 benches/jbsearch.py ota` | tt, ss, ff, ss_hot, fs_hot | wide = 0 and 1 | none | project of jacbiquad |
 | `cmrr_1mhz` | `rejection.cmrr_1mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
 | `cmrr_10mhz` | `rejection.cmrr_10mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
 | `psrr_1mhz` | `rejection.psrr_1mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
@@ -133,7 +137,7 @@ the figure, the bench that prints it, the conditions it is judged at, and the fi
 <!-- end: sources -->
 
 The table below gives every row of the specification and of the project with its limit, and min, typ and
-max in each run. typ is the value at tt, and min and max span every value of the row at tt, ss and ff,
+max in each run. typ is the value at tt, and min and max span every value of the row at its corners,
 over the modes, OTAs, trim codes, ramps and releases that the row covers. The mismatch rows are judged on
 their samples alone, whose statistics are in section 5. A row that a run did not measure reads "not run".
 The status is met or missed against the limit, marked stretch for a stretch row, and "reported" for a row
@@ -142,45 +146,45 @@ with no limit.
 <!-- generated: electrical -->
 | row | parameter | limit | unit | schematic min | schematic typ | schematic max | schematic status | extracted OTA min | extracted OTA typ | extracted OTA max | extracted OTA status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.026451 | -0.026451 | -0.026451 | met | -0.026175 | -0.026175 | -0.026175 | met |
-| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.339 | 27.339 | 27.339 | met | 27.084 | 27.084 | 27.084 | met |
-| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.073802 | -0.026451 | -0.014314 | met | -0.076666 | -0.026175 | -0.013859 | met |
-| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 23.994 | 27.339 | 30.352 | met | 23.798 | 27.084 | 30.082 | met |
-| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 43.001 | 49.218 * | 52.904 | met | 42.556 | 49.223 * | 52.936 | met |
-| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 224.41 | 285.31 * | 595.58 | met | 215.61 | 273.55 * | 563.42 | met |
-| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 224.41 | 285.31 * | 595.58 | missed (stretch) | 215.61 | 273.55 * | 563.42 | missed (stretch) |
-| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 49.983 | 54.244 * | 75.214 | met | 49.106 | 52.93 * | 72.316 | met |
-| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 83.035 | 85.19 * | 97.1 | met | 76.793 | 80.033 * | 90.4 | met |
-| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | -7.9297 | -4.1317 * | 0.32846 | met | -7.9254 | -4.1053 * | 0.38734 | met |
-| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.716 | 20.045 | 20.337 | met | 19.759 | 20.132 | 20.462 | met |
-| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.7762 | 10.154 | 10.154 | met | 9.826 | 10.191 | 10.191 | met |
-| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 137.03 | 138.99 | 143.06 | met | 137.7 | 139.36 | 143.09 | met |
-| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -94.578 | -93.897 * | -87.84 | met | -94.366 | -93.586 * | -87.162 | met |
-| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.191 | 11.191 | 11.191 | met | 11.19 | 11.19 | 11.19 | met |
+| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.026635 | -0.026635 | -0.026635 | met | -0.026416 | -0.026416 | -0.026416 | met |
+| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.788 | 27.788 | 27.788 | met | 27.62 | 27.62 | 27.62 | met |
+| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.066368 | -0.026635 | -0.0085762 | met | -0.067914 | -0.026416 | -0.0082877 | met |
+| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 24.092 | 27.788 | 32.466 | met | 23.911 | 27.62 | 32.293 | met |
+| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 44.065 | 48.74 * | 52.728 | met | 43.768 | 48.727 * | 52.741 | met |
+| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 257.54 | 336.19 * | 750.62 | met | 247.77 | 322.33 * | 698.09 | met |
+| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 257.54 | 336.19 * | 750.62 | missed (stretch) | 247.77 | 322.33 * | 698.09 | missed (stretch) |
+| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 55.312 | 59.46 * | 77.622 | met | 53.245 | 56.704 * | 74.294 | met |
+| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 80.184 | 83.048 * | 98.646 | met | 73.613 | 77.476 * | 93.35 | met |
+| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | -7.0913 | -3.5812 * | 0.72917 | met | -7.0654 | -3.5512 * | 0.77352 | met |
+| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.825 | 20.149 | 20.491 | met | 19.508 | 20.233 | 20.233 | met |
+| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.8468 | 9.8468 | 10.25 | met | 9.7466 | 9.8819 | 10.095 | met |
+| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 114.51 | 115.96 | 142.63 | met | 113.76 | 116.24 | 143.17 | met |
+| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -94.497 | -90.889 * | -81.35 | met | -94.305 | -90.507 * | -80.613 | met |
+| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.115 | 11.115 | 11.115 | met | 11.115 | 11.115 | 11.115 | met |
 | `mc_pm_dm` | phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_pm_cm` | phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_vocm` | each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | -50 to 50 | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_offset` | untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | none | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | reported |
-| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | -0.0027516 | 0.5013 * | 0.56895 | met | -0.0049149 | 0.50038 * | 0.55968 | met |
-| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -105.35 | -101.84 * | -94.032 | met (stretch) | -105.18 | -101.85 * | -93.192 | met (stretch) |
-| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.0992 | 6.2391 * | 9.9415 | met | 4.0772 | 6.2383 * | 9.9697 | met |
-| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.1119 | 3.2216 * | 5.1761 | met | 2.0976 | 3.2208 * | 5.1944 | met |
-| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | -7.9297 | -4.1317 * | 0.32846 | met | -7.9254 | -4.1053 * | 0.38734 | met |
-| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -12.937 | -7.745 * | -2.2647 | met | -12.961 | -7.7299 * | -2.2075 | met |
-| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 42.19 | 48.674 * | 52.411 | met | 41.75 | 48.682 * | 52.461 | met |
-| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 38.189 | 189.55 * | 236.81 | met | 29.812 | 189.23 * | 236.63 | met |
-| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 43.407 | 44.363 * | 45.187 | met | 43.329 | 44.347 * | 45.142 | met |
-| `well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | <= 200 | mV | 31.983 | 90.173 * | 137.17 | met | 36.468 | 102.53 * | 155.44 | met |
-| `cmfb_margin` | least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | >= 50 | mV | 346.96 | 425.04 * | 592.86 | met | 347.38 | 425.43 * | 591.81 | met |
-| `cmrr_1mhz` | differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | none | dB | 234.84 | 234.84 | 234.84 | reported | 120.07 | 120.07 | 120.07 | reported |
-| `cmrr_10mhz` | differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | none | dB | 217.81 | 217.81 | 217.81 | reported | 100.78 | 100.78 | 100.78 | reported |
-| `psrr_1mhz` | differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 231.18 | 231.18 | 231.18 | reported | 122.31 | 122.31 | 122.31 | reported |
-| `psrr_10mhz` | differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 213.08 | 213.08 | 213.08 | reported | 91.843 | 91.843 | 91.843 | reported |
-| `psr_cm_1mhz` | output common mode over the supply's AC at 1 MHz, wide mode (reported) | none | dB | -7.5382 | -7.5382 | -7.5382 | reported | -7.5627 | -7.5627 | -7.5627 | reported |
-| `psr_cm_10mhz` | output common mode over the supply's AC at 10 MHz, wide mode (reported) | none | dB | -13.121 | -13.121 | -13.121 | reported | -12.851 | -12.851 | -12.851 | reported |
-| `otacm_ugf` | unity-gain frequency of the extracted OTA with its common-mode loop, loaded by the wide-mode filter at the largest trim code | >= 200 | MHz | not run | not run | not run | not run | 215.72 | 273.69 | 348.42 | met |
-| `otacm_cm_margin` | CM current a side that the CM loop can still sink or source before the output CM moves 10 mV, the nearer of the two | >= 150 | uA | not run | not run | not run | not run | 237.6 | 432.18 | 697.43 | met |
-| `otacm_well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) | <= 200 | mV | not run | not run | not run | not run | 73.052 | 102.53 | 155.42 | met |
+| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | -0.0024721 | 0.49291 * | 0.9095 | met | 0.043217 | 0.48882 * | 0.90476 | met |
+| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -105.89 | -99.517 * | -87.458 | met (stretch) | -105.85 | -99.489 * | -86.799 | met (stretch) |
+| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.1123 | 6.1964 * | 10.068 | met | 4.0967 | 6.1962 * | 10.033 | met |
+| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.1162 | 3.1923 * | 5.2411 | met | 2.1065 | 3.1919 * | 5.2192 | met |
+| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | -7.0913 | -3.5812 * | 0.72917 | met | -7.0654 | -3.5512 * | 0.77351 | met |
+| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -12.419 | -7.3788 * | -1.9624 | met | -12.427 | -7.3612 * | -1.9165 | met |
+| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 44.065 | 48.189 * | 52.192 | met | 43.768 | 48.18 * | 52.215 | met |
+| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 42.943 | 202.75 * | 245.68 | met | 35.071 | 202.48 * | 245.52 | met |
+| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 37.65 | 45.897 * | 46.694 | met | 37.729 | 45.865 * | 46.641 | met |
+| `well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | <= 200 | mV | 31.934 | 90.01 * | 136.87 | met | 36.413 | 102.35 * | 155.09 | met |
+| `cmfb_margin` | least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | >= 50 | mV | 148.65 | 443.18 * | 572.71 | met | 151.73 | 443.71 * | 572.38 | met |
+| `cmrr_1mhz` | differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | none | dB | 235.05 | 235.05 | 235.05 | reported | 123.4 | 123.4 | 123.4 | reported |
+| `cmrr_10mhz` | differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | none | dB | 217.51 | 217.51 | 217.51 | reported | 104.16 | 104.16 | 104.16 | reported |
+| `psrr_1mhz` | differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 232.73 | 232.73 | 232.73 | reported | 113.82 | 113.82 | 113.82 | reported |
+| `psrr_10mhz` | differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 216.69 | 216.69 | 216.69 | reported | 90.843 | 90.843 | 90.843 | reported |
+| `psr_cm_1mhz` | output common mode over the supply's AC at 1 MHz, wide mode (reported) | none | dB | -7.5028 | -7.5028 | -7.5028 | reported | -7.5272 | -7.5272 | -7.5272 | reported |
+| `psr_cm_10mhz` | output common mode over the supply's AC at 10 MHz, wide mode (reported) | none | dB | -14.614 | -14.614 | -14.614 | reported | -13.81 | -13.81 | -13.81 | reported |
+| `otacm_ugf` | unity-gain frequency of the extracted OTA with its common-mode loop, loaded by the wide-mode filter at the largest trim code | >= 200 | MHz | not run | not run | not run | not run | 247.93 | 322.53 | 416.87 | met |
+| `otacm_cm_margin` | CM current a side that the CM loop can still sink or source before the output CM moves 10 mV, the nearer of the two | >= 150 | uA | not run | not run | not run | not run | 274.15 | 505.51 | 814 | met |
+| `otacm_well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) | <= 200 | mV | not run | not run | not run | not run | 72.942 | 102.35 | 155.07 | met |
 
 A typ marked * is the worst of several values at tt (one for each OTA, trim code, mode, ramp or release that the row covers), worst in the row's own sense: the least for a lower limit, the greatest for an upper one, the nearest either limit for a window.
 <!-- end: electrical -->
@@ -197,13 +201,13 @@ their standard deviation is the one that signoff judged.
 <!-- generated: mismatch -->
 | row | mode | runs | values | mean | sigma | worst | limit | unit | read from |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `mc_pm_dm` | wide | 40 | 240 | 62.472 | 4.0829 | 54.95 | >= 40 | deg | values.csv |
-| `mc_pm_dm` | narrow | 40 | 240 | 66.486 | 4.4575 | 58.438 | >= 40 | deg | values.csv |
-| `mc_pm_cm` | wide | 40 | 240 | 82.761 | 3.5979 | 75.881 | >= 40 | deg | values.csv |
-| `mc_pm_cm` | narrow | 40 | 240 | 83.388 | 1.5721 | 79.52 | >= 40 | deg | values.csv |
-| `mc_vocm` | wide | 40 | 80 | 0.6854 | 4.2325 | 8.9459 | -50 to 50 | mV | values.csv |
-| `mc_vocm` | narrow | 40 | 80 | -1.9305 | 4.5488 | -11.932 | -50 to 50 | mV | values.csv |
-| `mc_offset` | wide | 40 | 40 | -1.1341 | 5.9088 | -19.308 | none | mV | the runs' command.log |
+| `mc_pm_dm` | wide | 40 | 240 | 62.341 | 2.6523 | 56.611 | >= 40 | deg | values.csv |
+| `mc_pm_dm` | narrow | 40 | 240 | 70.073 | 2.8276 | 64.603 | >= 40 | deg | values.csv |
+| `mc_pm_cm` | wide | 40 | 240 | 84.51 | 3.7027 | 77.39 | >= 40 | deg | values.csv |
+| `mc_pm_cm` | narrow | 40 | 240 | 83.179 | 2.231 | 76.207 | >= 40 | deg | values.csv |
+| `mc_vocm` | wide | 40 | 80 | 1.2305 | 4.3884 | 13.092 | -50 to 50 | mV | values.csv |
+| `mc_vocm` | narrow | 40 | 80 | -1.4916 | 4.6768 | -11.465 | -50 to 50 | mV | values.csv |
+| `mc_offset` | wide | 40 | 40 | -0.45895 | 4.4849 | -10.613 | none | mV | the runs' command.log |
 <!-- end: mismatch -->
 
 ## 6. Trim
@@ -213,68 +217,110 @@ nearest the target by ratio, the lower code on a tie. The tables below give the 
 each corner, from the extracted-OTA run.
 
 <!-- generated: trim_codes -->
-The table below gives the cutoff at every code at tt, where the search chose code 6 in wide mode and code 6 in narrow mode.
+The table below gives the cutoff at every code at tt, where the search chose code 6 in wide mode and code 7 in narrow mode.
 
 | code | wide cutoff (MHz) | narrow cutoff (MHz) |
 | --- | --- | --- |
-| 0 | 26.932 | 13.644 |
-| 1 | 25.517 | 12.929 |
-| 2 | 24.192 | 12.257 |
-| 3 | 23.052 | 11.678 |
-| 4 | 21.971 | 11.128 |
-| 5 | 21.032 | 10.65 |
-| 6 | **20.132** (chosen) | **10.191** (chosen) |
-| 7 | 19.343 | 9.7896 |
-| 8 | 18.582 | 9.4016 |
-| 9 | 17.91 | 9.0589 |
-| 10 | 17.257 | 8.7261 |
-| 11 | 16.678 | 8.4305 |
-| 12 | 16.112 | 8.1418 |
-| 13 | 15.607 | 7.8841 |
-| 14 | 15.111 | 7.6312 |
-| 15 | 14.666 | 7.4046 |
+| 0 | 27.106 | 13.817 |
+| 1 | 25.676 | 13.085 |
+| 2 | 24.336 | 12.399 |
+| 3 | 23.184 | 11.807 |
+| 4 | 22.091 | 11.246 |
+| 5 | 21.142 | 10.758 |
+| 6 | **20.233** (chosen) | 10.291 |
+| 7 | 19.436 | **9.8819** (chosen) |
+| 8 | 18.668 | 9.4869 |
+| 9 | 17.989 | 9.1381 |
+| 10 | 17.331 | 8.7997 |
+| 11 | 16.746 | 8.4992 |
+| 12 | 16.175 | 8.2059 |
+| 13 | 15.666 | 7.9442 |
+| 14 | 15.166 | 7.6875 |
+| 15 | 14.718 | 7.4575 |
 
-The table below gives the cutoff at every code at ss, where the search chose code 1 in wide mode and code 2 in narrow mode.
+The table below gives the cutoff at every code at ss, where the search chose code 2 in wide mode and code 2 in narrow mode.
 
 | code | wide cutoff (MHz) | narrow cutoff (MHz) |
 | --- | --- | --- |
-| 0 | 21.634 | 10.97 |
-| 1 | **20.462** (chosen) | 10.378 |
-| 2 | 19.372 | **9.826** (chosen) |
-| 3 | 18.434 | 9.3499 |
-| 4 | 17.551 | 8.9004 |
-| 5 | 16.782 | 8.5087 |
-| 6 | 16.05 | 8.1354 |
-| 7 | 15.407 | 7.8076 |
-| 8 | 14.791 | 7.4927 |
-| 9 | 14.245 | 7.214 |
-| 10 | 13.718 | 6.9447 |
-| 11 | 13.249 | 6.705 |
-| 12 | 12.793 | 6.4719 |
-| 13 | 12.385 | 6.2634 |
-| 14 | 11.987 | 6.0597 |
-| 15 | 11.629 | 5.8768 |
+| 0 | 21.795 | 11.129 |
+| 1 | 20.611 | 10.524 |
+| 2 | **19.508** (chosen) | **9.9595** (chosen) |
+| 3 | 18.559 | 9.4728 |
+| 4 | 17.665 | 9.0133 |
+| 5 | 16.887 | 8.6133 |
+| 6 | 16.147 | 8.2322 |
+| 7 | 15.497 | 7.8977 |
+| 8 | 14.874 | 7.5763 |
+| 9 | 14.322 | 7.2922 |
+| 10 | 13.79 | 7.0177 |
+| 11 | 13.316 | 6.7733 |
+| 12 | 12.855 | 6.536 |
+| 13 | 12.444 | 6.3238 |
+| 14 | 12.041 | 6.1165 |
+| 15 | 11.68 | 5.9304 |
 
 The table below gives the cutoff at every code at ff, where the search chose code 13 in wide mode and code 13 in narrow mode.
 
 | code | wide cutoff (MHz) | narrow cutoff (MHz) |
 | --- | --- | --- |
-| 0 | 33.751 | 17.162 |
-| 1 | 32.023 | 16.285 |
-| 2 | 30.393 | 15.457 |
-| 3 | 28.993 | 14.744 |
-| 4 | 27.658 | 14.063 |
-| 5 | 26.5 | 13.472 |
-| 6 | 25.384 | 12.903 |
-| 7 | 24.409 | 12.405 |
-| 8 | 23.463 | 11.921 |
-| 9 | 22.63 | 11.495 |
-| 10 | 21.816 | 11.079 |
-| 11 | 21.096 | 10.71 |
-| 12 | 20.389 | 10.349 |
-| 13 | **19.759** (chosen) | **10.027** (chosen) |
-| 14 | 19.139 | 9.7094 |
-| 15 | 18.584 | 9.4257 |
+| 0 | 34.132 | 17.363 |
+| 1 | 32.375 | 16.466 |
+| 2 | 30.718 | 15.62 |
+| 3 | 29.296 | 14.893 |
+| 4 | 27.94 | 14.199 |
+| 5 | 26.764 | 13.597 |
+| 6 | 25.632 | 13.017 |
+| 7 | 24.642 | 12.51 |
+| 8 | 23.683 | 12.018 |
+| 9 | 22.838 | 11.585 |
+| 10 | 22.014 | 11.163 |
+| 11 | 21.283 | 10.789 |
+| 12 | 20.567 | 10.422 |
+| 13 | **19.93** (chosen) | **10.095** (chosen) |
+| 14 | 19.302 | 9.7735 |
+| 15 | 18.74 | 9.486 |
+
+The table below gives the cutoff at every code at ss_hot, where the search chose code 0 in wide mode and code 1 in narrow mode.
+
+| code | wide cutoff (MHz) | narrow cutoff (MHz) |
+| --- | --- | --- |
+| 0 | **20.145** (chosen) | 10.296 |
+| 1 | 19.082 | **9.7466** (chosen) |
+| 2 | 18.084 | 9.2311 |
+| 3 | 17.227 | 8.7877 |
+| 4 | 16.413 | 8.367 |
+| 5 | 15.707 | 8.0015 |
+| 6 | 15.03 | 7.6514 |
+| 7 | 14.436 | 7.3449 |
+| 8 | 13.864 | 7.0493 |
+| 9 | 13.359 | 6.7885 |
+| 10 | 12.868 | 6.5352 |
+| 11 | 12.433 | 6.3107 |
+| 12 | 12.008 | 6.0914 |
+| 13 | 11.628 | 5.8959 |
+| 14 | 11.256 | 5.7041 |
+| 15 | 10.922 | 5.5325 |
+
+The table below gives the cutoff at every code at fs_hot, where the search chose code 13 in wide mode and code 13 in narrow mode.
+
+| code | wide cutoff (MHz) | narrow cutoff (MHz) |
+| --- | --- | --- |
+| 0 | 33.89 | 17.266 |
+| 1 | 32.167 | 16.385 |
+| 2 | 30.53 | 15.547 |
+| 3 | 29.135 | 14.831 |
+| 4 | 27.794 | 14.143 |
+| 5 | 26.638 | 13.549 |
+| 6 | 25.517 | 12.973 |
+| 7 | 24.543 | 12.473 |
+| 8 | 23.593 | 11.985 |
+| 9 | 22.761 | 11.557 |
+| 10 | 21.943 | 11.137 |
+| 11 | 21.224 | 10.768 |
+| 12 | 20.512 | 10.402 |
+| 13 | **19.884** (chosen) | **10.08** (chosen) |
+| 14 | 19.26 | 9.7593 |
+| 15 | 18.706 | 9.475 |
 <!-- end: trim_codes -->
 
 The table below sums up the chosen code of each corner and mode, its cutoff, and its distance from the
@@ -283,24 +329,28 @@ target.
 <!-- generated: trim_chosen -->
 | corner | mode | code | cutoff (MHz) | off target (%) | 4% band |
 | --- | --- | --- | --- | --- | --- |
-| tt | wide | 6 | 20.132 | +0.66 | within |
-| tt | narrow | 6 | 10.191 | +1.92 | within |
-| ss | wide | 1 | 20.462 | +2.31 | within |
-| ss | narrow | 2 | 9.826 | -1.74 | within |
-| ff | wide | 13 | 19.759 | -1.20 | within |
-| ff | narrow | 13 | 10.027 | +0.27 | within |
+| tt | wide | 6 | 20.233 | +1.16 | within |
+| tt | narrow | 7 | 9.8819 | -1.18 | within |
+| ss | wide | 2 | 19.508 | -2.46 | within |
+| ss | narrow | 2 | 9.9595 | -0.40 | within |
+| ff | wide | 13 | 19.93 | -0.35 | within |
+| ff | narrow | 13 | 10.095 | +0.95 | within |
+| ss_hot | wide | 0 | 20.145 | +0.72 | within |
+| ss_hot | narrow | 1 | 9.7466 | -2.53 | within |
+| fs_hot | wide | 13 | 19.884 | -0.58 | within |
+| fs_hot | narrow | 13 | 10.08 | +0.80 | within |
 <!-- end: trim_chosen -->
 
 <!-- generated: fig_codes -->
 ![Response over the 16 trim codes](plots/ds_codes.png)
 
-Differential response at every trim code, wide mode above and narrow mode below, the chosen codes (6 wide, 6 narrow) in black. Trim bench at tt, extracted-OTA sign-off run.
+Differential response at every trim code, wide mode above and narrow mode below, the chosen codes (6 wide, 7 narrow) in black. Trim bench at tt, extracted-OTA sign-off run.
 <!-- end: fig_codes -->
 
 <!-- generated: fig_cutoff_corners -->
 ![Cutoff against trim code at each corner](plots/ds_cutoff_corners.png)
 
-Cutoff against trim code at tt, ss and ff in each mode, the chosen code of each corner ringed, the 4% band shaded. Trim bench, extracted-OTA sign-off run.
+Cutoff against trim code at tt, ss, ff, ss_hot, fs_hot in each mode, the chosen code of each corner ringed, the 4% band shaded. Trim bench, extracted-OTA sign-off run.
 <!-- end: fig_cutoff_corners -->
 
 ## 7. Noise, distortion and loops
@@ -311,8 +361,33 @@ the corner's chosen code and integrates the differential output noise from 1 kHz
 <!-- generated: fig_noise -->
 ![Output noise density](plots/ds_noise.png)
 
-Differential output noise density in wide mode at the corner's chosen code, 139.4 uVrms at tt (code 6), 137.7 uVrms at ss (code 1), 143.1 uVrms at ff (code 13) from 1 kHz to 20 MHz. Noise bench at tt, ss and ff, extracted-OTA sign-off run.
+Differential output noise density in wide mode at the corner's chosen code, 116.2 uVrms at tt (code 6), 113.8 uVrms at ss (code 2), 120.5 uVrms at ff (code 13), 143.2 uVrms at ss_hot (code 0), 120.5 uVrms at fs_hot (code 13) from 1 kHz to 20 MHz. Noise bench at tt, ss, ff, ss_hot, fs_hot, extracted-OTA sign-off run.
 <!-- end: fig_noise -->
+
+The noise bench also prints each device group's share of the integrated output noise power, from
+ngspice's per-generator totals. The groups follow the nets of each device, since the drawn block's
+devices have other names than the schematic's. The table below gives the budget at tt and at ss_hot, the
+noise corner (slow, 1.62 V, 100 C, high R and C), where the trim holds R C, so the least capacitance and the
+highest resistance meet at the highest temperature.
+
+<!-- generated: noise_budget -->
+| group | tt (% of the power) | ss_hot (% of the power) |
+| --- | --- | --- |
+| OTA1 first pair | 9.73 | 10.40 |
+| OTA1 first-stage PMOS loads | 2.63 | 2.76 |
+| OTA1, the rest | 0.70 | 1.19 |
+| OTA2 first pair | 3.39 | 3.74 |
+| OTA2 first-stage PMOS loads | 0.89 | 0.97 |
+| OTA2, the rest | 0.38 | 0.68 |
+| R_in | 14.13 | 13.81 |
+| R_Q | 20.35 | 19.82 |
+| R2 | 33.30 | 32.61 |
+| R3 | 14.23 | 13.80 |
+| trim and mode switches | 0.05 | 0.04 |
+| bias | 0.00 | 0.00 |
+| source and pin resistors | 0.21 | 0.18 |
+| **integrated noise (uVrms)** | 116.2 | 143.2 |
+<!-- end: noise_budget -->
 
 The distortion bench drives the filter to 0.8 Vppd of differential output at 1 MHz and takes the third
 harmonic over the last microsecond of the record.
@@ -320,7 +395,7 @@ harmonic over the last microsecond of the record.
 <!-- generated: fig_hd3 -->
 ![Output spectrum at 1 MHz](plots/ds_hd3.png)
 
-Spectrum of the last microsecond of the output, 1 MHz at 0.8 Vppd, code 6, with HD3 at -94.37 dBc. HD3 bench at tt, wide mode, extracted-OTA sign-off run.
+Spectrum of the last microsecond of the output, 1 MHz at 0.8 Vppd, code 6, with HD3 at -94.31 dBc. HD3 bench at tt, wide mode, extracted-OTA sign-off run.
 <!-- end: fig_hd3 -->
 
 The OTA bench opens each loop in the closed filter by Tian's probe and combines its two injections by
@@ -329,7 +404,7 @@ Middlebrook's formula. The phase margin of a loop is the least over all its 0 dB
 <!-- generated: fig_loops -->
 ![Loop gains of the two OTAs](plots/ds_loops.png)
 
-Loop gain of each OTA's differential (DM) and common-mode (CM) loop by Tian's probe in the closed filter, magnitude above and phase below. The least phase margins are OTA1 DM 61.5 deg at 419.4 MHz, OTA2 DM 53.9 deg at 306.9 MHz, OTA1 CM 90.2 deg at 15.24 MHz, OTA2 CM 82.4 deg at 18.26 MHz. OTA bench at tt, wide mode, code 8, extracted-OTA sign-off run.
+Loop gain of each OTA's differential (DM) and common-mode (CM) loop by Tian's probe in the closed filter, magnitude above and phase below. The least phase margins are OTA1 DM 58.2 deg at 472.9 MHz, OTA2 DM 57.8 deg at 340.7 MHz, OTA1 CM 90.2 deg at 17.09 MHz, OTA2 CM 80.2 deg at 19.82 MHz. OTA bench at tt, wide mode, code 8, extracted-OTA sign-off run.
 <!-- end: fig_loops -->
 
 ## 8. Model
@@ -381,58 +456,58 @@ The table below gives the model's parameter overrides at each corner. A paramete
 set keeps the model's default.
 
 <!-- generated: model_params -->
-| parameter | tt | ss | ff |
-| --- | --- | --- | --- |
-| `R_SOURCE` | `50` | `50` | `50` |
-| `R_IN` | `3280.04508` | `3642.40622` | `2926.99236` |
-| `R_Q` | `2354.60376` | `2615.07885` | `2100.67874` |
-| `R_2` | `3330.16535` | `3698.04413` | `2971.74395` |
-| `R_3` | `3330.16535` | `3698.04413` | `2971.74395` |
-| `C1_FIXED_WIDE` | `1.86207831e-12` | `2.09317019e-12` | `1.64507009e-12` |
-| `C1_BIT0_WIDE` | `9.4145242e-14` | `1.08419606e-13` | `8.10857311e-14` |
-| `C1_BIT1_WIDE` | `1.92689731e-13` | `2.21539376e-13` | `1.66310032e-13` |
-| `C1_BIT2_WIDE` | `3.85268528e-13` | `4.42891628e-13` | `3.32542095e-13` |
-| `C1_BIT3_WIDE` | `7.70167152e-13` | `8.85175056e-13` | `6.64847649e-13` |
-| `C2_FIXED_WIDE` | `1.86207831e-12` | `2.09317019e-12` | `1.64507009e-12` |
-| `C2_BIT0_WIDE` | `9.41452422e-14` | `1.08419607e-13` | `8.10857312e-14` |
-| `C2_BIT1_WIDE` | `1.92689731e-13` | `2.21539376e-13` | `1.66310032e-13` |
-| `C2_BIT2_WIDE` | `3.85268528e-13` | `4.42891628e-13` | `3.32542095e-13` |
-| `C2_BIT3_WIDE` | `7.70167152e-13` | `8.85175055e-13` | `6.64847649e-13` |
-| `CVG1_WIDE` | `1.49446493e-12` | `1.4534113e-12` | `1.59855761e-12` |
-| `GVG1_WIDE` | `2.57444607e-05` | `1.90438408e-05` | `2.61352071e-05` |
-| `CVG2_WIDE` | `1.4900002e-12` | `1.446496e-12` | `1.59424132e-12` |
-| `GVG2_WIDE` | `2.53522368e-05` | `1.87922292e-05` | `2.55471834e-05` |
-| `A1_GAIN_WIDE` | `289.172815` | `268.179561` | `134.219585` |
-| `A1_FN_WIDE` | `18717294.8` | `16732602.5` | `32262006.3` |
-| `A1_ZETA_WIDE` | `2.19931265` | `2.56075461` | `1.45156682` |
-| `A2_GAIN_WIDE` | `443.389151` | `419.796036` | `200.649201` |
-| `A2_FN_WIDE` | `12506446.1` | `10600166.7` | `22453077.9` |
-| `A2_ZETA_WIDE` | `1.61162745` | `1.79093652` | `1.18609995` |
-| `SWING_WIDE` | `1.54160468` | `1.40812566` | `1.16354539` |
-| `K3_WIDE` | `-0.000184749573` | `-0.000192168678` | `-0.00074329763` |
-| `C1_FIXED_NARROW` | `3.62621593e-12` | `4.07599022e-12` | `3.20215054e-12` |
-| `C1_BIT0_NARROW` | `1.87482038e-13` | `2.15430137e-13` | `1.61719072e-13` |
-| `C1_BIT1_NARROW` | `3.83782301e-13` | `4.40326034e-13` | `3.31706219e-13` |
-| `C1_BIT2_NARROW` | `7.67583687e-13` | `8.80668195e-13` | `6.63397284e-13` |
-| `C1_BIT3_NARROW` | `1.53519788e-12` | `1.76137777e-12` | `1.32677434e-12` |
-| `C2_FIXED_NARROW` | `3.62621593e-12` | `4.07599022e-12` | `3.20215054e-12` |
-| `C2_BIT0_NARROW` | `1.87482038e-13` | `2.15430137e-13` | `1.61719072e-13` |
-| `C2_BIT1_NARROW` | `3.83782301e-13` | `4.40326034e-13` | `3.31706219e-13` |
-| `C2_BIT2_NARROW` | `7.67583687e-13` | `8.80668195e-13` | `6.63397284e-13` |
-| `C2_BIT3_NARROW` | `1.53519788e-12` | `1.76137777e-12` | `1.32677434e-12` |
-| `CVG1_NARROW` | `2.16183297e-12` | `2.03972611e-12` | `2.28007477e-12` |
-| `GVG1_NARROW` | `1.44130208e-05` | `1.0585616e-05` | `1.70051786e-05` |
-| `CVG2_NARROW` | `2.15705436e-12` | `2.03291944e-12` | `2.27587999e-12` |
-| `GVG2_NARROW` | `1.41347801e-05` | `1.04149188e-05` | `1.65921601e-05` |
-| `A1_GAIN_NARROW` | `192.804622` | `161.126485` | `154.430834` |
-| `A1_FN_NARROW` | `11221260.5` | `9981666.22` | `15191985.2` |
-| `A1_ZETA_NARROW` | `1.9782084` | `2.22233562` | `1.53235354` |
-| `A2_GAIN_NARROW` | `327.208717` | `278.917773` | `256.065231` |
-| `A2_FN_NARROW` | `7489747.34` | `6386792.28` | `10540887.3` |
-| `A2_ZETA_NARROW` | `1.4671822` | `1.58750861` | `1.22522738` |
-| `SWING_NARROW` | `1.49772653` | `1.30789872` | `1.40884253` |
-| `K3_NARROW` | `-0.000270865797` | `-0.000489585281` | `-0.000388573077` |
-| `VCM` | `0.9` | `0.81` | `0.99` |
+| parameter | tt | ss | ff | ss_hot | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| `R_SOURCE` | `50` | `50` | `50` | `50` | `50` |
+| `R_IN` | `3280.04508` | `3642.40622` | `2926.99236` | `3874.66045` | `2915.71146` |
+| `R_Q` | `2354.60376` | `2615.07885` | `2100.67874` | `2779.40732` | `2092.58845` |
+| `R_2` | `3330.16535` | `3698.04413` | `2971.74395` | `3933.97752` | `2960.28956` |
+| `R_3` | `3330.16535` | `3698.04413` | `2971.74395` | `3933.97752` | `2960.28956` |
+| `C1_FIXED_WIDE` | `1.86207831e-12` | `2.09317019e-12` | `1.64507009e-12` | `2.09852877e-12` | `1.6627359e-12` |
+| `C1_BIT0_WIDE` | `9.4145242e-14` | `1.08419606e-13` | `8.10857311e-14` | `1.07624178e-13` | `8.01706643e-14` |
+| `C1_BIT1_WIDE` | `1.92689731e-13` | `2.21539376e-13` | `1.66310032e-13` | `2.20398939e-13` | `1.65062532e-13` |
+| `C1_BIT2_WIDE` | `3.85268528e-13` | `4.42891628e-13` | `3.32542095e-13` | `4.40695688e-13` | `3.30066192e-13` |
+| `C1_BIT3_WIDE` | `7.70167152e-13` | `8.85175056e-13` | `6.64847649e-13` | `8.81085995e-13` | `6.59952646e-13` |
+| `C2_FIXED_WIDE` | `1.86207831e-12` | `2.09317019e-12` | `1.64507009e-12` | `2.09852877e-12` | `1.6627359e-12` |
+| `C2_BIT0_WIDE` | `9.41452422e-14` | `1.08419607e-13` | `8.10857312e-14` | `1.07624178e-13` | `8.01706643e-14` |
+| `C2_BIT1_WIDE` | `1.92689731e-13` | `2.21539376e-13` | `1.66310032e-13` | `2.20398939e-13` | `1.65062532e-13` |
+| `C2_BIT2_WIDE` | `3.85268528e-13` | `4.42891628e-13` | `3.32542095e-13` | `4.40695688e-13` | `3.30066192e-13` |
+| `C2_BIT3_WIDE` | `7.70167152e-13` | `8.85175055e-13` | `6.64847649e-13` | `8.81085995e-13` | `6.59952646e-13` |
+| `CVG1_WIDE` | `1.85217483e-12` | `1.7702226e-12` | `2.07307823e-12` | `1.72883844e-12` | `2.02777157e-12` |
+| `GVG1_WIDE` | `7.62489247e-05` | `5.50137687e-05` | `9.43470641e-05` | `5.65354818e-05` | `8.87491994e-05` |
+| `CVG2_WIDE` | `1.84771711e-12` | `1.76344081e-12` | `2.06984408e-12` | `1.72130829e-12` | `2.02397222e-12` |
+| `GVG2_WIDE` | `7.59007734e-05` | `5.48046304e-05` | `9.3789997e-05` | `5.63315059e-05` | `8.82482054e-05` |
+| `A1_GAIN_WIDE` | `273.129118` | `252.222289` | `182.456531` | `250.494417` | `154.305615` |
+| `A1_FN_WIDE` | `19707183.1` | `17894907.6` | `27655950.5` | `20190273.8` | `28898648.1` |
+| `A1_ZETA_WIDE` | `2.56694383` | `3.14950695` | `1.7937973` | `3.25933748` | `1.74823782` |
+| `A2_GAIN_WIDE` | `433.563163` | `408.061757` | `282.885686` | `391.25529` | `234.674236` |
+| `A2_FN_WIDE` | `12010122.2` | `10049224.9` | `18037553.7` | `11141985.8` | `19165686.2` |
+| `A2_ZETA_WIDE` | `1.75528905` | `2.01762091` | `1.35261431` | `2.03343315` | `1.33460809` |
+| `SWING_WIDE` | `1.55608261` | `1.41436026` | `1.38958507` | `1.3484225` | `1.04921124` |
+| `K3_WIDE` | `-0.000171144057` | `-0.000208667545` | `-0.000395761763` | `-0.000404226813` | `-0.00155150293` |
+| `C1_FIXED_NARROW` | `3.62621593e-12` | `4.07599022e-12` | `3.20215054e-12` | `4.08160506e-12` | `3.21964797e-12` |
+| `C1_BIT0_NARROW` | `1.87482038e-13` | `2.15430137e-13` | `1.61719072e-13` | `2.14674114e-13` | `1.60016554e-13` |
+| `C1_BIT1_NARROW` | `3.83782301e-13` | `4.40326034e-13` | `3.31706219e-13` | `4.39654932e-13` | `3.29445951e-13` |
+| `C1_BIT2_NARROW` | `7.67583687e-13` | `8.80668195e-13` | `6.63397284e-13` | `8.7929328e-13` | `6.58883019e-13` |
+| `C1_BIT3_NARROW` | `1.53519788e-12` | `1.76137777e-12` | `1.32677434e-12` | `1.75856243e-12` | `1.31775076e-12` |
+| `C2_FIXED_NARROW` | `3.62621593e-12` | `4.07599022e-12` | `3.20215054e-12` | `4.08160506e-12` | `3.21964797e-12` |
+| `C2_BIT0_NARROW` | `1.87482038e-13` | `2.15430137e-13` | `1.61719072e-13` | `2.14674114e-13` | `1.60016554e-13` |
+| `C2_BIT1_NARROW` | `3.83782301e-13` | `4.40326034e-13` | `3.31706219e-13` | `4.39654932e-13` | `3.29445951e-13` |
+| `C2_BIT2_NARROW` | `7.67583687e-13` | `8.80668195e-13` | `6.63397284e-13` | `8.7929328e-13` | `6.58883019e-13` |
+| `C2_BIT3_NARROW` | `1.53519788e-12` | `1.76137777e-12` | `1.32677434e-12` | `1.75856243e-12` | `1.31775076e-12` |
+| `CVG1_NARROW` | `2.50912673e-12` | `2.34119247e-12` | `2.75773006e-12` | `2.36384639e-12` | `2.71568846e-12` |
+| `GVG1_NARROW` | `4.09732827e-05` | `2.97077154e-05` | `5.19843277e-05` | `3.04463481e-05` | `4.95609797e-05` |
+| `CVG2_NARROW` | `2.50418269e-12` | `2.33369423e-12` | `2.75408133e-12` | `2.35680256e-12` | `2.71142768e-12` |
+| `GVG2_NARROW` | `4.07649979e-05` | `2.95782976e-05` | `5.16459161e-05` | `3.03034038e-05` | `4.92379617e-05` |
+| `A1_GAIN_NARROW` | `183.267976` | `160.047051` | `152.689442` | `170.608973` | `136.991706` |
+| `A1_FN_NARROW` | `10413921.3` | `9556206.96` | `13931115.3` | `10061472.6` | `14458921.2` |
+| `A1_ZETA_NARROW` | `2.28195304` | `2.78630246` | `1.74397311` | `2.75126391` | `1.69081591` |
+| `A2_GAIN_NARROW` | `321.783432` | `285.960298` | `262.314295` | `295.170155` | `233.080791` |
+| `A2_FN_NARROW` | `6566548.42` | `5606432.32` | `9214536.97` | `5973266.9` | `9643477.23` |
+| `A2_ZETA_NARROW` | `1.60992247` | `1.83983054` | `1.32418445` | `1.82968603` | `1.29867764` |
+| `SWING_NARROW` | `1.47404766` | `1.23957894` | `1.44613572` | `1.32551328` | `1.15012741` |
+| `K3_NARROW` | `-0.000355227503` | `-0.000682372172` | `-0.000368204019` | `-0.000499617745` | `-0.000853328013` |
+| `VCM` | `0.9` | `0.81` | `0.99` | `0.81` | `0.81` |
 <!-- end: model_params -->
 
 The table below gives the centre frequency f0, the Q and the DC gain that the model takes from its parameters at each corner
@@ -441,12 +516,16 @@ and mode, at the chosen trim code.
 <!-- generated: model_figures -->
 | corner | mode | code | f0 (MHz) | Q | DC gain (dB) |
 | --- | --- | --- | --- | --- | --- |
-| tt | wide | 6 | 18.746 | 0.7656 | -0.02994 |
-| tt | narrow | 6 | 9.5335 | 0.7643 | -0.03941 |
-| ss | wide | 1 | 18.432 | 0.796 | -0.01827 |
-| ss | narrow | 2 | 8.9179 | 0.7939 | -0.03305 |
-| ff | wide | 13 | 18.855 | 0.7445 | -0.08217 |
-| ff | narrow | 13 | 9.6337 | 0.7413 | -0.06633 |
+| tt | wide | 6 | 18.541 | 0.7808 | -0.03545 |
+| tt | narrow | 7 | 9.0576 | 0.7833 | -0.04353 |
+| ss | wide | 2 | 17.29 | 0.8139 | -0.02324 |
+| ss | narrow | 2 | 8.7376 | 0.8306 | -0.03501 |
+| ff | wide | 13 | 18.791 | 0.7553 | -0.07148 |
+| ff | narrow | 13 | 9.5417 | 0.7552 | -0.07008 |
+| ss_hot | wide | 0 | 17.935 | 0.809 | -0.0181 |
+| ss_hot | narrow | 1 | 8.7069 | 0.8116 | -0.02657 |
+| fs_hot | wide | 13 | 18.71 | 0.7588 | -0.08279 |
+| fs_hot | narrow | 13 | 9.5518 | 0.7564 | -0.07719 |
 <!-- end: model_figures -->
 
 The table below compares the model's cutoff with the transistors' at the same corner and trim code on
@@ -456,18 +535,26 @@ of -60 dBc.
 <!-- generated: model_fc -->
 | corner | mode | simulator | code | transistor cutoff (MHz) | model cutoff (MHz) | error (%) | IM3 (dBc) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | wide | icarus | 6 | 20.132 | 20.166 | +0.17 | -105.2 |
-| tt | wide | verilator | 6 | 20.132 | 20.166 | +0.17 | -105.2 |
-| tt | narrow | icarus | 6 | 10.191 | 10.242 | +0.50 | -101.8 |
-| tt | narrow | verilator | 6 | 10.191 | 10.242 | +0.50 | -101.8 |
-| ss | wide | icarus | 1 | 20.462 | 20.461 | -0.00 | -104.8 |
-| ss | wide | verilator | 1 | 20.462 | 20.461 | -0.00 | -104.8 |
-| ss | narrow | icarus | 2 | 9.826 | 9.881 | +0.56 | -96.67 |
-| ss | narrow | verilator | 2 | 9.826 | 9.881 | +0.56 | -96.67 |
-| ff | wide | icarus | 13 | 19.759 | 19.798 | +0.20 | -93.19 |
-| ff | wide | verilator | 13 | 19.759 | 19.798 | +0.20 | -93.19 |
-| ff | narrow | icarus | 13 | 10.027 | 10.076 | +0.50 | -98.78 |
-| ff | narrow | verilator | 13 | 10.027 | 10.076 | +0.50 | -98.78 |
+| tt | wide | icarus | 6 | 20.233 | 20.272 | +0.19 | -105.8 |
+| tt | wide | verilator | 6 | 20.233 | 20.272 | +0.19 | -105.8 |
+| tt | narrow | icarus | 7 | 9.8819 | 9.9302 | +0.49 | -99.49 |
+| tt | narrow | verilator | 7 | 9.8819 | 9.9302 | +0.49 | -99.49 |
+| ss | wide | icarus | 2 | 19.508 | 19.517 | +0.04 | -104.1 |
+| ss | wide | verilator | 2 | 19.508 | 19.517 | +0.04 | -104.1 |
+| ss | narrow | icarus | 2 | 9.9595 | 10.009 | +0.49 | -93.77 |
+| ss | narrow | verilator | 2 | 9.9595 | 10.009 | +0.49 | -93.77 |
+| ff | wide | icarus | 13 | 19.93 | 19.982 | +0.26 | -98.64 |
+| ff | wide | verilator | 13 | 19.93 | 19.982 | +0.26 | -98.64 |
+| ff | narrow | icarus | 13 | 10.095 | 10.147 | +0.51 | -99.25 |
+| ff | narrow | verilator | 13 | 10.095 | 10.147 | +0.51 | -99.25 |
+| ss_hot | wide | icarus | 0 | 20.145 | 20.154 | +0.05 | -98.35 |
+| ss_hot | wide | verilator | 0 | 20.145 | 20.154 | +0.05 | -98.35 |
+| ss_hot | narrow | icarus | 1 | 9.7466 | 9.8094 | +0.64 | -96.47 |
+| ss_hot | narrow | verilator | 1 | 9.7466 | 9.8094 | +0.64 | -96.47 |
+| fs_hot | wide | icarus | 13 | 19.884 | 19.976 | +0.46 | -86.8 |
+| fs_hot | wide | verilator | 13 | 19.884 | 19.976 | +0.46 | -86.8 |
+| fs_hot | narrow | icarus | 13 | 10.08 | 10.171 | +0.90 | -91.96 |
+| fs_hot | narrow | verilator | 13 | 10.08 | 10.171 | +0.90 | -91.96 |
 <!-- end: model_fc -->
 
 <!-- generated: fig_model_twotone -->

@@ -112,11 +112,11 @@ against -0.0142946 dB, 29.8733 dB and 6.872532 mW at 50 ps to 4.5 us, in 183 s a
 | # | what failed | cause | fix |
 |---|---|---|---|
 | X1 | `noise` stopped at slow transistors with low R and C, -20 C: no operating point but ngspice's transient fallback | the first operating-point run itself converged only by the fallback, whose node voltages (all near 0 V at time 0) made a useless nodeset; with it the noise analysis's own op also fell back | a first run that needs the fallback counts as failed, so the power-up transient gives the start; the noise analysis's own op gets a 10 GOhm shunt: 113.2 uVrms there |
-| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | open, listed pending: a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF has no margin left. With the extracted OTA (`make crossings`, the sizes of L9): 172.3 and 169.5 uVrms there; after the OTA revision of section 8, 172.0 and 169.2 uVrms |
+| X2 | Noise 165.6 uVrms at slow, hot (100 C), 1.62 V, high R and C and 163.7 uVrms at fast, hot, 1.62 V, high R and C, over the 150 uVrms limit (met at the locked corners: 138.6 uVrms at ff) | hot, high R lands on the lowest trim codes, so the least capacitance, and the resistors' kT/C noise rises as sqrt(T/C) | a larger C0 with a smaller R lowers it but loads the OTAs, whose UGF had no margin left. With the extracted OTA (`make crossings`, the sizes of L9): 172.3 and 169.5 uVrms there; after the OTA revision of section 8, 172.0 and 169.2 uVrms. The slow, hot, high R and C point is now the locked corner ss_hot; mended by the noise revision of section 9 (W3 to W7): 143.17 uVrms at ss_hot in the sign-off, 142.9 uVrms at fast, hot, 1.62 V, high R and C (`make crossings`), both extracted |
 | X3 | ota_ugf 199.8 MHz at fast, hot, 1.62 V, high R and C (OTA2, code 15) | high R lowers the constant-gm bias current and high C adds load; the transmission gates added about 2% of load | see the OTA's attempt 3. With the extracted OTA and the sizes of L1 and L9 (`make crossings`): 205.8 MHz there, met |
 | X4 | pm_dm 43.8 deg at fast, cold, 1.98 V, low R and C (wide mode) | the fastest devices and the lightest load push the crossover up against the PMOS mirror pole | see the OTA's attempt 3. With the extracted OTA and the sizes of L1 and L9 (`make crossings`): 46.2 deg there, met |
 | X5 | headroom_swing -10.1 mV at fast, hot (100 C), 1.62 V, low R and C, wide mode (`make crossings`, extracted OTA); 9.6 mV there on the schematic before the layout | OTA2's PMOS pull-up MUP on oxp comes 10 mV short of Vdsat at its least point over the 0.8 Vppd, 1 MHz period: the lowest supply with the hottest, fastest devices | met by the OTA revision of section 8 (MUP 60 um at ratio 3.75, MT2 332.1 um; V5): 32.3 mV there, 29.8 mV at ff in the sign-off (`make crossings` and `signoff run signoff/jacbiquad.toml`, extracted OTA); removed from the pending list |
-| X6 | The first `make ranges` (the `ota` bench at every process corner, skewed ones included; extracted OTA, the revision of section 8): OTA1's DC gain 39.55 dB at fs transistors (fast NMOS, slow PMOS), 1.62 V, 100 C, low R and C, wide mode, under the 40 dB of ota_gain and ota_gain_low_supply (41.04 dB there with high R and C, 41.75 dB at ff); every other row of that run is met there | not analysed yet; at that point the least Vds - Vdsat of any OTA or CMFB device is 7.5 mV, so a device sits at the edge of saturation, as the feedforward pair does at ff, hot, 1.62 V (the row ota_gain_low_supply) | open, listed pending; no attempt yet |
+| X6 | The first `make ranges` (the `ota` bench at every process corner, skewed ones included; extracted OTA, the revision of section 8): OTA1's DC gain 39.55 dB at fs transistors (fast NMOS, slow PMOS), 1.62 V, 100 C, low R and C, wide mode, under the 40 dB of ota_gain and ota_gain_low_supply (41.04 dB there with high R and C, 41.75 dB at ff); every other row of that run is met there | not analysed yet; at that point the least Vds - Vdsat of any OTA or CMFB device is 7.5 mV, so a device sits at the edge of saturation, as the feedforward pair does at ff, hot, 1.62 V (the row ota_gain_low_supply) | the point is now the locked corner fs_hot; mended by the revision of section 9 (W4): 43.77 dB at fs_hot in the sign-off, 43.77 dB at least over `make ranges` (extracted) |
 
 ## 6. Layout (`jb_otacm`, `layout/jb_otacm.tcl`)
 
@@ -168,3 +168,32 @@ output CM moves 10 mV.
 | V8 | On the drawn block the CM loop's phase margin 44.2 deg at ss (OTA2, wide mode, code 8, crossover 12.5 MHz), and 32.9 deg at worst over the 40 mismatch samples at ss (14 of 480 values under 40 deg; `signoff run signoff/jacbiquad.toml`, extracted) | MCI's second way raised the CM loop's gain to 44 dB, and its crossover (10 to 15 MHz over the samples) came near the outputs' CM pole, where the phase fell about 4 deg a MHz | attempt: the CMFB tail MTC 2.5 um (5 uA), half the error pair's gm: crossover 5.9 MHz, pm_cm 64.0 deg at ss and 58.1 deg at worst over 16 samples (ss, wide; `signoff sim ... ota` in a copy of the project), but the narrow-mode power-up at ss with a 100 ns ramp then failed startup_idd_narrow (1.06 mA against at least 1.6): cmc, charged by the halved tail at about 0.45 V/us, reached its 0.82 V 0.2 us after the measurement, and both outputs' CM stood 0.67 V high there (the same deck run on to 8 us settled at -3.8 mV and 2.09 mA) |
 | V9 | (the design taken) | - | MTC back to 5 um (10 uA) and RZ (res_high_po_0p35, 2.5 um, about 3.3 kOhm) in series with CCMC: a zero at about 18 MHz. With RZ put by hand into the extracted netlist of the design of V8, pm_cm at ss rose from 44.2 to 76.5 deg (RZ 2.5 um) or 84.3 deg (5 um). Drawn (RZ at the left end of the CCMC row, DRC and LVS clean): pm_cm at least 76.8 deg at tt, ss, ff in both modes and 75.9 deg over the 80 mismatch runs at ss, startup_idd_narrow 2.10 mA at ss, the CM range 237.6 uA at ss (otacm), power 11.19 mW at tt (`signoff run signoff/jacbiquad.toml` and `signoff run signoff/jb_otacm.toml`, extracted, SIGNOFF PASS both) |
 | V10 | `make ranges`, first try: at ss and at sf transistors, 100 C, 1.62 V, low R and C, wide mode, the open-loop deck had no operating point by Newton's method, ngspice's default gmin stepping or source stepping (the first try's node voltages NaN), and the power-up transient that jbsearch.py then runs had not ended after 13 minutes, so the whole run was stopped. Attempt: `.option gminsteps=50 srcsteps=50 itl1=1000` in `benches/openloop.sp`; its op converged on copies of those two decks, but in the second try of `make ranges` eight other open-loop decks (tt and ss, -20 C among them) then failed where the defaults had converged, and their power-up transients ran past 20 minutes: gminsteps above its default replaces ngspice's dynamic gmin stepping with the older one, and 50 source steps failed on a tt deck that the default steps solve | the copies' DC loops (1 GH, 1 F) hold each OTA's inputs on its own outputs, and from zero which stepping reaches the operating point differs from corner to corner (a nodeset of every loop node at VDD/2 did not help) | the options left at their defaults in every deck; where the first op fails, `benches/jbsearch.py` tries it again with `.option srcsteps=50 itl1=1000` before the power-up transient, and the real deck starts from whichever attempt found the operating point (`tests/test_jbsearch.py`). By hand on the three decks: the defaults solve the tt deck, the second attempt the ss and sf decks, each in seconds |
+
+## 9. Noise revision at five corners (the design review's RV16 and RV25)
+
+The lock added two corners where rows bound inside the specification's ranges: ss_hot (slow, 1.62 V,
+100 C, high R and C), where the noise is worst, and fs_hot (fast NMOS, slow PMOS, 1.62 V, 100 C, low R and
+C), where OTA1's gain was least. Attempts W1 to W3 are the noise's three; W4 is the gain and headroom at
+fs_hot. Runs are `signoff sim signoff/jacbiquad.toml BENCH --corner CORNER --schematic` on copies of the
+project with the OTA's netlist changed (schematic), or the sign-off on the drawn block (extracted).
+The noise bench's budget (jacbiquad datasheet, section 7) gave each group's share; an analysis of the network with
+ideal OTAs, R taken 18% over its typical value (the high corner at 100 C), gives the resistors alone
+16.06e3 uV^2 (126.7 uVrms) at ss_hot, where the budget read 16.19e3 uV^2, 55% of the power: the OTAs'
+43% had to fall by about half.
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| W1 | Noise 172.0 uVrms at ss_hot (extracted), 171.25 uVrms on the schematic. Attempt 1, the first pair's gm per current (schematic, ss_hot): M1 at 128 and 256 um (L 0.5) gave 163.0 and 158.4 uVrms, at L 0.25 156.8 and 153.9, the first tail 1.5 times 161.8, and M1 192/0.25 with the 1.5 times tail 146.6 uVrms. With that first stage pm_dm fell to 29.6 deg at fs_hot (`ota`, schematic); C01 20 um brought it back to 50.1 deg, but the UGF at ss fell from 224.4 to 216.5 MHz and the noise rose to 148.8 uVrms | gm1 moved the zero gm1 gm2/(gm3 C01) up; a larger C01 lowers the OTA's gain in band, which lifts even the resistors' noise by 2% | not taken: 1% under the limit on the schematic, and the UGF margin spent |
+| W2 | Attempt 2, on W1's first stage with C01 20 um: R 5% lower and the banks 5.3% larger (every MIM 2.6% wider): 146.05 uVrms at ss_hot, but the UGF 211.0 MHz at ss (schematic; the drawn block reads about 8 MHz lower) | the larger banks load the OTAs | not taken: the UGF margin |
+| W3 | (attempt 3, taken) | - | R01A and R01B, 0.4 kOhm of res_high_po_2p85, in series with each half of C01 (two 18.4 um MIM units each): above 1/(R01 C01), about 0.29 GHz, the first stage is resistive, so the main path keeps its phase where the slow PMOS mirror pole acts at fs, hot. R01 against pm_dm at fs_hot and the UGF at ss (schematic, C01 20 and 24 um of one unit): 0.3 kOhm 56.4 and 63.6 deg, 242 and 238 MHz; 0.6 kOhm 56.4 and 58.3 deg, 271 and 272 MHz; 1 kOhm 47.2 and 47.7 deg, 307 and 312 MHz. The UGF gained this way paid for the noise: M1 256/0.26 um, the first tail MT1 2.5 times (360 um), the output stage at 0.8 of its currents (MT2 311.58 um, MT3 352 um, the NMOS mirrors 0.8 as wide), ML1 104 um for the second tail's room at ss (184 um after W6 and W7), and 40 uA more in MT2 for the CM loop's source margin (214 to 251 uA at ss, otacm deck, schematic). Extracted, in the sign-off with ML1 at 184 um (`.ci/run` in the working copy): noise 143.17 uVrms at ss_hot, 116.24 at tt; UGF 247.8 MHz at ss; pm_dm 53.2 deg at fs_hot; power 11.12 mW at tt |
+| W4 | OTA1's gain 39.55 dB and headroom_swing -14.9 mV (OTA2's load ML1A) at fs_hot | at fs, 100 C, 1.62 V, low R the constant-gm currents are 1.6 times those at ss_hot, so ML1 ran at Vdsat 0.36 V, and the lift of MLS, which grows hot (85 mV at ss, 190 mV at fs_hot), left it 16 mV of Vds - Vdsat at the operating point (gm/gds 7.9): the first stage lost about 6 dB | W3's first stage raised gm1 and the loads' Vgs: 43.5 dB at fs_hot, but headroom_swing 7.45 mV, now at OTA2's pull-up MUP (extracted). MUP 60 and MP2 16 um (the former widths at 0.8 of the current) and MLS 1.5 um (3 uA, a 0.11 V lift): 42.6 mV at fs_hot (the feedforward pair M3A) and 38.8 mV at ss (MT2) on the schematic; extracted, in the sign-off: gain 45.34 dB, headroom_swing 34.6 mV at fs_hot with ML1 at 104 um, and 43.77 dB and 35.07 mV with ML1 at 184 um (W6, W7) |
+| W5 | The first sign-off at five corners took 1034 s for the rows and 339 s for the faults on 8 cores, 9,479 run-seconds: `func` 400 s a corner and `startup` 405 to 548 s a corner, against 182 s and 215 to 239 s on the former block at three corners (`make cost`) | the drawn block grew from 187 to 248 transistors (the first pair in 64 fingers of 8 um). On an idle machine `func` at tt took 189 s against 142 s (the same 97,500 Newton iterations in 40,080 steps); with eight runs at once it took twice as long | the first pair in 16 um fingers (216 transistors); `func` at 200 ps, 50 points a period of 100 MHz; the `startup` deck's step tramp/100. With both changes (16 um fingers, 200 ps or tramp/100, against 8 um fingers at 100 ps or tramp/200): `func` at tt stop_db 27.622 against 27.602 dB, power 11.0675 mW both; `startup` at ss startup_idd 4.0458 against 4.0455 mA, startup_release 0.4316 against 0.4320 mV. `.ci/run` in the working copy then took 17 min 31 s real, 101.7 min user and 4.3 min sys |
+| W6 | `make crossings` after W3 and W4: headroom_swing -36.1 mV at slow transistors, 1.62 V, -20 C, low R and C, wide mode, in OTA2's second tail MT2 (45.4 mV there before the revision) | the first stage's 2.5 times current through ML1 at 104 um took its Vgs to 0.94 V there (low R raises the constant-gm currents, cold and slow raise the PMOS threshold), so x1a sat at 0.75 V and MT2 at 43 mV of Vds against a Vdsat of 79 mV (operating point, schematic) | wider loads, a lower Vov and so a higher x1a everywhere (the loads' own room at fs_hot stays, since in strong inversion it is about their threshold less the lift). At that crossing on the schematic ML1 144, 184, 240 um gave 0.2, 25.1 and 49.8 mV; 240 um was taken first (16 fingers of 15 um; W7), then 184 um: 24.6 mV there, 35.1 mV at fs_hot, noise 143.2 uVrms at ss_hot, ota_gain 43.8 dB and pm_dm 53.2 deg at fs_hot (extracted) |
+| W7 | With ML1 at 240 um, `make crossings`: startup_release 681.8 mV at slow, 1.62 V, -20 C, low R and C (every output released from VDD, wide mode); the whole filter at tt also lost its operating point by Newton's method (I12) | the output CM rang on after the release: from VDD it fell to 0.06 V in 0.1 us, which starved the first pair's tail through the network's CM, so x1 rose to 1.25 V and drove the pull-ups, and back, a relaxation that outlasted the 2 us (schematic: 104, 184 um settle, 208 and 240 um do not); the higher x1a of the wider load gave the pull-ups the more drive | ML1 184 um, the widest of the loads tried whose release settles (2.33 mV there, extracted); listed as a limit on the loads' width beside the device |
+| I12 | The planted fault `feedforward_mirror_swapped` ran its `ota` deck at tt, wide mode, for more than 16 minutes before it was stopped (the first sign-off with W6) | the faulted filter oscillates, about 2.4 V peak to peak at about 16 MHz; Newton's method, gmin and source stepping found no operating point there, and the power-up start, a 30 us transient from 0 V, crawled through the oscillation (6,111 steps, 1,958 of them rejected, for its first 2 us) | a second attempt, a 10 GOhm shunt on every node (`rshunt`, as the noise analysis's own op has), which finds that circuit's operating point, as a gmin of 10 pS also did (the fault's run at tt then read pm_dm -29.8 deg); the same attempt found the healthy filter's at tt while the loads were 240 um (W7), where Newton's method, gmin and source stepping with the default options had failed and each deck at tt powered up, and the real deck's op converged from it at once; and the power-up start, 4 us now with a deck's tone off, fails when an output still swings over 1 mV in its last microsecond, since an oscillating circuit has no operating point to give. Source stepping, which took about 2.5 minutes a run where it failed, now comes after the power-up: with the loads at 184 um and source steps before the power-up, 12 of the 80 mismatch runs at ss found their start only by the power-up, and the sign-off's mismatch runs took 2,994 s (1,524 s before W6); with the power-up first they took 1,864 s, 10 of them powering up (`.ci/run` in the working copy; `tests/test_jbsearch.py`) |
+| I13 | `make ranges` with the loads at 184 um: at tt transistors, high R and C, -20 C, 1.98 V, wide mode, the `ota` bench had not finished after signoff's 30 minutes; every other of the 80 runs gave figures | the open-loop deck had no operating point by Newton's method, the 10 GOhm shunt or 50 source steps, and its power-up start rang: the 1 nH of each copy's DC loop with the first pair's gate capacitance is a tank near 9 GHz, which the OTA's output did not damp at that corner. It grew out of numerical noise about 2 us after the ramp, settled until then (0.15 mV of common mode swing at 9 GHz after it, the time step 80 ps); the same corner in narrow mode powered up in 45 s | 100 Ohm in series with each 1 nH in the power-up transient (`rfb` in `benches/openloop.sp`, and in `benches/otaswing.sp`, which has the same fixture): that deck powered up in 10 s with its outputs still within 0.04 nV over the last microsecond. In the real deck the resistor is 1 uOhm in series with 1 GH: on a deck of tt, 100 C, 1.62 V, low R and C from the same start the open-loop gains agreed to the eighth digit, the input conductance by 1 pS |
+| L15 | LVS: 22 nfet_01v8_lvt in the layout against 10 in the schematic, the first pair's gates split | the kit's generator interleaves the gate contacts of a multi-finger device under L = 0.26 um (top and bottom alternately), so with a bar on one row half of each unit's fingers floated; a lone contact pad at L 0.25 is also under m1's minimum area | L 0.26 um, and a bar on both rows of gate contacts |
+| L16 | LVS: one drain finger of each side's outer first-pair unit on a net of its own | the drain lines started at the outer unit's centre, as they could for the former two-finger units | each drain line starts over the far unit's last drain stripe |
+| L17 | Magic DRC: MB3 overlapped R6's ring, then its gate bar left 0.09 um of m1 to its own drain strap | MT3's fingers went from 20 to 16 um, and MB3, one 20 um finger centred on them, reached down into the ring | MB3 two fingers of 10 um, top-aligned with MT3's lower half, the shared gate bar across the whole of MB3 |
+| L18 | Magic DRC: capm.11 between the two stacked C01 units, met4.2 at the join of their top plates, and CFFA/CFFB overlapping the upper unit | 1.0 um between the units left a top plate 1.2 um from the other unit's bottom plate (1.34 um asked); the join stopped 0.1 um short of the plates; the side column's CFF sat at its former height | 1.4 um between the units, the join over both plates, CFF above the stack and its top plate's line |
+

@@ -25,11 +25,11 @@ the settings that it names itself (the UGF and DC-gain rows in wide mode).
 
 | row | unit | limit | tt_low_rc | tt_high_rc | ss_low_rc | ss_high_rc | ff_low_rc | ff_high_rc | sf_low_rc | sf_high_rc | fs_low_rc | fs_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ota_gain | dB | >= 40 | 45.38 (temp=100.0 vdd=1.62 wide=1.0) | 46.75 (temp=100.0 vdd=1.62 wide=1.0) | 46.88 (temp=100.0 vdd=1.62 wide=1.0) | 48.06 (temp=100.0 vdd=1.62 wide=1.0) | 41.75 (temp=100.0 vdd=1.62 wide=1.0) | 43.21 (temp=100.0 vdd=1.62 wide=1.0) | 46.9 (temp=100.0 vdd=1.62 wide=1.0) | 47.97 (temp=100.0 vdd=1.62 wide=1.0) | 39.55 **missed** (temp=100.0 vdd=1.62 wide=1.0) | 41.04 (temp=100.0 vdd=1.62 wide=1.0) |
-| ota_ugf | MHz | >= 200 | 335.2 (temp=100.0 vdd=1.62 wide=1.0) | 214.3 (temp=-20.0 vdd=1.62 wide=1.0) | 339.6 (temp=-20.0 vdd=1.62 wide=1.0) | 215.6 (temp=-20.0 vdd=1.62 wide=1.0) | 329.4 (temp=100.0 vdd=1.62 wide=1.0) | 210.2 (temp=-20.0 vdd=1.62 wide=1.0) | 337 (temp=-20.0 vdd=1.62 wide=1.0) | 213.8 (temp=-20.0 vdd=1.62 wide=1.0) | 319.7 (temp=100.0 vdd=1.62 wide=1.0) | 208.6 (temp=-20.0 vdd=1.62 wide=1.0) |
-| pm_dm | deg | >= 45 | 50.51 (temp=-20.0 vdd=1.98 wide=1.0) | 55.52 (temp=100.0 vdd=1.98 wide=1.0) | 52.02 (temp=-20.0 vdd=1.98 wide=1.0) | 56.76 (temp=100.0 vdd=1.98 wide=1.0) | 48.73 (temp=-20.0 vdd=1.98 wide=1.0) | 54.31 (temp=100.0 vdd=1.98 wide=1.0) | 51.89 (temp=-20.0 vdd=1.62 wide=1.0) | 56.94 (temp=100.0 vdd=1.98 wide=1.0) | 47.46 (temp=100.0 vdd=1.62 wide=1.0) | 52.98 (temp=100.0 vdd=1.62 wide=1.0) |
-| pm_cm | deg | >= 45 | 74.25 (temp=-20.0 vdd=1.98 wide=0.0) | 80.78 (temp=-20.0 vdd=1.98 wide=0.0) | 62.54 (temp=-20.0 vdd=1.62 wide=1.0) | 79.07 (temp=-20.0 vdd=1.62 wide=1.0) | 74.01 (temp=-20.0 vdd=1.98 wide=0.0) | 80.88 (temp=-20.0 vdd=1.98 wide=0.0) | 49.14 (temp=-20.0 vdd=1.62 wide=1.0) | 75.98 (temp=-20.0 vdd=1.62 wide=1.0) | 73.24 (temp=-20.0 vdd=1.98 wide=0.0) | 80.05 (temp=-20.0 vdd=1.98 wide=0.0) |
-| ota_gain_low_supply | dB | >= 40 | 44.76 (temp=100.0 vdd=1.62 wide=0.0) | 44.4 (temp=-20.0 vdd=1.62 wide=0.0) | 44.64 (temp=-20.0 vdd=1.62 wide=0.0) | 44.14 (temp=-20.0 vdd=1.62 wide=0.0) | 41.75 (temp=100.0 vdd=1.62 wide=1.0) | 42.77 (temp=100.0 vdd=1.62 wide=0.0) | 44.19 (temp=-20.0 vdd=1.62 wide=0.0) | 43.7 (temp=-20.0 vdd=1.62 wide=0.0) | 39.55 **missed** (temp=100.0 vdd=1.62 wide=1.0) | 41.04 (temp=100.0 vdd=1.62 wide=1.0) |
-| cm_loop_gain | dB | >= 20 | 39.34 (temp=100.0 vdd=1.62 wide=1.0) | 42.74 (temp=100.0 vdd=1.62 wide=1.0) | 38.65 (temp=100.0 vdd=1.62 wide=1.0) | 42.33 (temp=100.0 vdd=1.62 wide=1.0) | 39.74 (temp=100.0 vdd=1.62 wide=1.0) | 43.05 (temp=100.0 vdd=1.62 wide=1.0) | 39.43 (temp=100.0 vdd=1.62 wide=1.0) | 42.29 (temp=100.0 vdd=1.62 wide=1.0) | 37.96 (temp=100.0 vdd=1.62 wide=1.0) | 42.72 (temp=100.0 vdd=1.62 wide=1.0) |
-| well_forward | mV | <= 200 | 149.4 (temp=100.0 vdd=1.98 wide=1.0) | 125.3 (temp=100.0 vdd=1.98 wide=1.0) | 145 (temp=100.0 vdd=1.98 wide=1.0) | 120.7 (temp=100.0 vdd=1.98 wide=1.0) | 155.4 (temp=100.0 vdd=1.98 wide=1.0) | 131.2 (temp=100.0 vdd=1.98 wide=1.0) | 155.9 (temp=100.0 vdd=1.98 wide=1.0) | 131.7 (temp=100.0 vdd=1.98 wide=1.0) | 147.5 (temp=100.0 vdd=1.98 wide=1.0) | 122.9 (temp=100.0 vdd=1.98 wide=1.0) |
-| cmfb_margin | mV | >= 50 | 297.5 (temp=100.0 vdd=1.62 wide=1.0) | 300.6 (temp=100.0 vdd=1.98 wide=0.0) | 289.5 (temp=100.0 vdd=1.62 wide=1.0) | 336.1 (temp=100.0 vdd=1.98 wide=0.0) | 301.5 (temp=100.0 vdd=1.62 wide=1.0) | 268.5 (temp=100.0 vdd=1.98 wide=0.0) | 310 (temp=100.0 vdd=1.98 wide=0.0) | 231.2 (temp=100.0 vdd=1.98 wide=0.0) | 211.5 (temp=100.0 vdd=1.62 wide=1.0) | 361.5 (temp=100.0 vdd=1.62 wide=1.0) |
+| ota_gain | dB | >= 40 | 46.7 (temp=100.0 vdd=1.62 wide=1.0) | 47.13 (temp=100.0 vdd=1.62 wide=1.0) | 47.55 (temp=100.0 vdd=1.62 wide=1.0) | 47.98 (temp=100.0 vdd=1.62 wide=1.0) | 44.47 (temp=100.0 vdd=1.62 wide=1.0) | 44.85 (temp=100.0 vdd=1.62 wide=1.0) | 46.97 (temp=100.0 vdd=1.62 wide=1.0) | 47.15 (temp=-20.0 vdd=1.62 wide=1.0) | 43.77 (temp=100.0 vdd=1.62 wide=1.0) | 44.17 (temp=100.0 vdd=1.62 wide=1.0) |
+| ota_ugf | MHz | >= 200 | 393 (temp=-20.0 vdd=1.62 wide=1.0) | 246 (temp=-20.0 vdd=1.62 wide=1.0) | 394.8 (temp=-20.0 vdd=1.62 wide=1.0) | 247.8 (temp=-20.0 vdd=1.62 wide=1.0) | 383.5 (temp=-20.0 vdd=1.62 wide=1.0) | 240.8 (temp=-20.0 vdd=1.62 wide=1.0) | 390.8 (temp=-20.0 vdd=1.62 wide=1.0) | 244.5 (temp=-20.0 vdd=1.62 wide=1.0) | 379.2 (temp=-20.0 vdd=1.62 wide=1.0) | 239.8 (temp=-20.0 vdd=1.62 wide=1.0) |
+| pm_dm | deg | >= 45 | 54.03 (temp=100.0 vdd=1.98 wide=1.0) | 57.2 (temp=100.0 vdd=1.98 wide=1.0) | 54.78 (temp=100.0 vdd=1.98 wide=1.0) | 57.6 (temp=100.0 vdd=1.98 wide=1.0) | 53.29 (temp=100.0 vdd=1.98 wide=1.0) | 56.82 (temp=100.0 vdd=1.98 wide=1.0) | 55.17 (temp=100.0 vdd=1.98 wide=1.0) | 57.73 (temp=100.0 vdd=1.98 wide=1.0) | 52.61 (temp=100.0 vdd=1.98 wide=1.0) | 56.35 (temp=100.0 vdd=1.98 wide=1.0) |
+| pm_cm | deg | >= 45 | 70.97 (temp=-20.0 vdd=1.98 wide=0.0) | 78.64 (temp=-20.0 vdd=1.98 wide=0.0) | 71.12 (temp=-20.0 vdd=1.98 wide=0.0) | 78.51 (temp=-20.0 vdd=1.98 wide=0.0) | 70.79 (temp=-20.0 vdd=1.98 wide=0.0) | 78.65 (temp=-20.0 vdd=1.98 wide=0.0) | 61.53 (temp=-20.0 vdd=1.62 wide=1.0) | 78.99 (temp=-20.0 vdd=1.62 wide=1.0) | 69.49 (temp=-20.0 vdd=1.98 wide=0.0) | 77.65 (temp=-20.0 vdd=1.98 wide=0.0) |
+| ota_gain_low_supply | dB | >= 40 | 44.58 (temp=100.0 vdd=1.62 wide=0.0) | 44.03 (temp=100.0 vdd=1.62 wide=0.0) | 44.57 (temp=-20.0 vdd=1.62 wide=0.0) | 44.09 (temp=-20.0 vdd=1.62 wide=0.0) | 43.03 (temp=100.0 vdd=1.62 wide=0.0) | 42.39 (temp=100.0 vdd=1.62 wide=0.0) | 43.7 (temp=-20.0 vdd=1.62 wide=0.0) | 43.22 (temp=-20.0 vdd=1.62 wide=0.0) | 42.73 (temp=100.0 vdd=1.62 wide=0.0) | 41.96 (temp=100.0 vdd=1.62 wide=0.0) |
+| cm_loop_gain | dB | >= 20 | 39.72 (temp=100.0 vdd=1.62 wide=1.0) | 44.07 (temp=100.0 vdd=1.62 wide=1.0) | 38.68 (temp=100.0 vdd=1.62 wide=1.0) | 43.53 (temp=100.0 vdd=1.62 wide=1.0) | 40.34 (temp=100.0 vdd=1.62 wide=1.0) | 44.48 (temp=100.0 vdd=1.62 wide=1.0) | 39.81 (temp=100.0 vdd=1.62 wide=1.0) | 43.61 (temp=100.0 vdd=1.62 wide=1.0) | 37.73 (temp=100.0 vdd=1.62 wide=1.0) | 43.95 (temp=100.0 vdd=1.62 wide=1.0) |
+| well_forward | mV | <= 200 | 149.1 (temp=100.0 vdd=1.98 wide=1.0) | 125 (temp=100.0 vdd=1.98 wide=1.0) | 144.7 (temp=100.0 vdd=1.98 wide=1.0) | 120.5 (temp=100.0 vdd=1.98 wide=1.0) | 155.1 (temp=100.0 vdd=1.98 wide=1.0) | 130.9 (temp=100.0 vdd=1.98 wide=1.0) | 155.6 (temp=100.0 vdd=1.98 wide=1.0) | 131.5 (temp=100.0 vdd=1.98 wide=1.0) | 147.1 (temp=100.0 vdd=1.98 wide=1.0) | 122.6 (temp=100.0 vdd=1.98 wide=1.0) |
+| cmfb_margin | mV | >= 50 | 242.3 (temp=100.0 vdd=1.62 wide=1.0) | 320.2 (temp=100.0 vdd=1.98 wide=0.0) | 238.1 (temp=100.0 vdd=1.62 wide=1.0) | 356.1 (temp=100.0 vdd=1.98 wide=0.0) | 245.7 (temp=100.0 vdd=1.62 wide=1.0) | 287.6 (temp=100.0 vdd=1.98 wide=0.0) | 310.8 (temp=100.0 vdd=1.62 wide=1.0) | 250.6 (temp=100.0 vdd=1.98 wide=0.0) | 151.7 (temp=100.0 vdd=1.62 wide=1.0) | 321.7 (temp=100.0 vdd=1.62 wide=1.0) |

@@ -492,6 +492,10 @@ def filter_noise_group(paths, top):
     and the rest; in the network (jb_ttnet) R_in, R_Q, R2 and R3 by the nets that they join, and the
     switches of the banks and mode switches; the bias; what sits at the deck's own level."""
     cells, ports, primitives = subcircuits(paths), subcircuit_ports(paths), primitive_elements(paths)
+    # {cell: {instance: (its cell, or an element's letter, and its nodes)}}, read once for every generator
+    contents = {cell: {name: (child, nodes) for name, child, nodes in cells.get(cell, [])}
+                | {name: (name[0], nodes) for name, nodes in primitives.get(cell, {}).items()}
+                for cell in set(cells) | set(primitives)}
     anchors = {"jb_otacm", "jb_ttnet", "jb_bias"}
     resistors = {("in", "vg1"): "r_in", ("o1", "vg1"): "r_q", ("o1", "vg2"): "r2", ("o2", "vg1"): "r3"}
 
@@ -503,9 +507,8 @@ def filter_noise_group(paths, top):
         cell, anchor, where, nets, below, passed = top[first], None, first, {}, [], [top[first]]
         for segment in rest:
             if cell in anchors and anchor is None:
-                anchor, where, nets, below = cell, where, {port: port for port in ports[cell]}, []
-            instances = {name: (child, nodes) for name, child, nodes in cells.get(cell, [])}
-            instances.update({name: (name[0], nodes) for name, nodes in primitives.get(cell, {}).items()})
+                anchor, nets, below = cell, {port: port for port in ports[cell]}, []
+            instances = contents.get(cell, {})
             if segment not in instances:
                 raise MeasureError(f"the noise generator {path}: no instance {segment} in {cell}")
             child, nodes = instances[segment]

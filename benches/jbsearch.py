@@ -75,7 +75,7 @@ def simulate(folder, name, text, first_op=None):
     first run found.
 
     Where Newton's method, gmin and source stepping all fail (a few mismatch samples; the openloop
-    deck at some corners of the specification's ranges; a few mismatch samples), the first run is
+    deck at some corners of the specification's ranges), the first run is
     tried again with a 10 GOhm shunt on every node (the real deck's own op then starts from that point
     with the configuration's shunt), then powers the circuit up instead, and last tries 50 source
     steps and 1000 Newton iterations, which cost the most when they fail. The power-up is a
@@ -83,8 +83,7 @@ def simulate(folder, name, text, first_op=None):
     real deck's own operating point. That transient sets powerup=1 (the openloop deck then closes
     its copies' DC loops fast), settled=0 (every source ramps, whatever the deck holds) and, in a
     deck with a tone, amplitude=0. None of them changes the real deck, which starts from what the
-    attempt found. A circuit whose outputs still
-    move over the transient's last microsecond oscillates and has no operating point to give: the
+    attempt found. A circuit whose outputs still move over the transient's last microsecond oscillates and has no operating point to give: the
     attempt fails then, rather than hand on a point of the oscillation."""
     if first_op is None:
         first_op = not re.search(r"(?im)^\s*\.?tran\b", text)

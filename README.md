@@ -160,7 +160,7 @@ so they measure only what the drawn halves do not share; they are not figures a 
 | output common mode over the supply's AC at 1 MHz, wide mode (reported) | no limit dB | -7.5627 dB | -7.5272 dB | tt | reported (stretch) |
 | output common mode over the supply's AC at 10 MHz, wide mode (reported) | no limit dB | -12.851 dB | -13.81 dB | tt | reported (stretch) |
 
-The noise bench's budget at ss_hot (this run): of the output noise power, OTA1's first pair gives
+The noise bench's budget at ss_hot (this run, extracted OTA): of the output noise power, OTA1's first pair gives
 10.40%, OTA2's 3.74%, their first-stage loads 2.76% and 0.97%, the rest of both OTAs 1.87%, and the
 network's resistors 80.0% (R2 32.61%, R_Q 19.82%, R_in 13.81%, R3 13.80%); before this revision the
 first pairs gave 34.2% and the loads 8.6% (the design review's RV25).
@@ -206,7 +206,7 @@ so `make ranges` ends non-zero; the table judges the UGF row in wide mode only. 
 open-loop deck at tt, high R and C, -20 C, 1.98 V, wide mode, first did not finish: its power-up start
 rang (jacbiquad design failures, I13); the run above is after that fix.
 
-The OTA's UGF in each mode, at ss (the `ota` bench, OTA2 at code 15, its heaviest load; this run): 247.8
+The OTA's UGF in each mode, at ss (the `ota` bench, OTA2 at code 15, its heaviest load; this run, extracted OTA): 247.8
 MHz in wide mode, 12.4 times the 20 MHz cutoff, and 90.1 MHz in narrow mode, 9.0 times the 10 MHz cutoff.
 The UGF row is read as the wide mode's (the design review's RV18): narrow mode halves the OTA currents and
 doubles the capacitance by the specification's own plan, so its UGF scales with its cutoff; each mode's

@@ -191,7 +191,7 @@ ideal OTAs, R taken 18% over its typical value (the high corner at 100 C), gives
 | W6 | `make crossings` after W3 and W4: headroom_swing -36.1 mV at slow transistors, 1.62 V, -20 C, low R and C, wide mode, in OTA2's second tail MT2 (45.4 mV there before the revision) | the first stage's 2.5 times current through ML1 at 104 um took its Vgs to 0.94 V there (low R raises the constant-gm currents, cold and slow raise the PMOS threshold), so x1a sat at 0.75 V and MT2 at 43 mV of Vds against a Vdsat of 79 mV (operating point, schematic) | wider loads, a lower Vov and so a higher x1a everywhere (the loads' own room at fs_hot stays, since in strong inversion it is about their threshold less the lift). At that crossing on the schematic ML1 144, 184, 240 um gave 0.2, 25.1 and 49.8 mV; 240 um was taken first (16 fingers of 15 um; W7), then 184 um: 24.6 mV there, 35.1 mV at fs_hot, noise 143.2 uVrms at ss_hot, ota_gain 43.8 dB and pm_dm 53.2 deg at fs_hot (extracted) |
 | W7 | With ML1 at 240 um, `make crossings`: startup_release 681.8 mV at slow, 1.62 V, -20 C, low R and C (every output released from VDD, wide mode); the whole filter at tt also lost its operating point by Newton's method (I12) | the output CM rang on after the release: from VDD it fell to 0.06 V in 0.1 us, which starved the first pair's tail through the network's CM, so x1 rose to 1.25 V and drove the pull-ups, and back, a relaxation that outlasted the 2 us (schematic: 104, 184 um settle, 208 and 240 um do not); the higher x1a of the wider load gave the pull-ups the more drive | ML1 184 um, the widest of the loads tried whose release settles (2.33 mV there, extracted); listed as a limit on the loads' width beside the device |
 | I12 | The planted fault `feedforward_mirror_swapped` ran its `ota` deck at tt, wide mode, for more than 16 minutes before it was stopped (the first sign-off with W6) | the faulted filter oscillates, about 2.4 V peak to peak at about 16 MHz; Newton's method, gmin and source stepping found no operating point there, and the power-up start, a 30 us transient from 0 V, crawled through the oscillation (6,111 steps, 1,958 of them rejected, for its first 2 us) | a second attempt, a 10 GOhm shunt on every node (`rshunt`, as the noise analysis's own op has), which finds that circuit's operating point, as a gmin of 10 pS also did (the fault's run at tt then read pm_dm -29.8 deg); the same attempt found the healthy filter's at tt while the loads were 240 um (W7), where Newton's method, gmin and source stepping with the default options had failed and each deck at tt powered up, and the real deck's op converged from it at once; and the power-up start, 4 us now with a deck's tone off, fails when an output still swings over 1 mV in its last microsecond, since an oscillating circuit has no operating point to give. Source stepping, which took about 2.5 minutes a run where it failed, now comes after the power-up: with the loads at 184 um and source steps before the power-up, 12 of the 80 mismatch runs at ss found their start only by the power-up, and the sign-off's mismatch runs took 2,994 s (1,524 s before W6); with the power-up first they took 1,864 s, 10 of them powering up (`.ci/run` in the working copy; `tests/test_jbsearch.py`) |
-| I13 | `make ranges` with the loads at 184 um: at tt transistors, high R and C, -20 C, 1.98 V, wide mode, the `ota` bench had not finished after signoff's 30 minutes; every other of the 80 runs gave figures | the open-loop deck had no operating point by Newton's method, the 10 GOhm shunt or 50 source steps, and its power-up start rang: the 1 nH of each copy's DC loop with the first pair's gate capacitance is a tank near 9 GHz, which the OTA's output did not damp at that corner. It grew out of numerical noise about 2 us after the ramp, settled until then (0.15 mV of common mode swing at 9 GHz after it, the time step 80 ps); the same corner in narrow mode powered up in 45 s | 100 Ohm in series with each 1 nH in the power-up transient (`rfb` in `benches/openloop.sp`, and in `benches/otaswing.sp`, which has the same fixture): that deck powered up in 10 s with its outputs still within 0.04 nV over the last microsecond. In the real deck the resistor is 1 uOhm in series with 1 GH: on a deck of tt, 100 C, 1.62 V, low R and C from the same start the open-loop gains agreed to the eighth digit, the input conductance by 1 pS |
+| I13 | `make ranges` with the loads at 184 um (extracted OTA): at tt transistors, high R and C, -20 C, 1.98 V, wide mode, the `ota` bench had not finished after signoff's 30 minutes; every other of the 80 runs gave figures | the open-loop deck had no operating point by Newton's method, the 10 GOhm shunt or 50 source steps, and its power-up start rang: the 1 nH of each copy's DC loop with the first pair's gate capacitance is a tank near 9 GHz, which the OTA's output did not damp at that corner. It grew out of numerical noise about 2 us after the ramp, settled until then (0.15 mV of common mode swing at 9 GHz after it, the time step 80 ps); the same corner in narrow mode powered up in 45 s | 100 Ohm in series with each 1 nH in the power-up transient (`rfb` in `benches/openloop.sp`, and in `benches/otaswing.sp`, which has the same fixture): that deck powered up in 10 s with its outputs still within 0.04 nV over the last microsecond. In the real deck the resistor is 1 uOhm in series with 1 GH: on that run's extracted deck of tt, 100 C, 1.62 V, low R and C from the same start the open-loop gains agreed to the eighth digit, the input conductance by 1 pS |
 | L15 | LVS: 22 nfet_01v8_lvt in the layout against 10 in the schematic, the first pair's gates split | the kit's generator interleaves the gate contacts of a multi-finger device under L = 0.26 um (top and bottom alternately), so with a bar on one row half of each unit's fingers floated; a lone contact pad at L 0.25 is also under m1's minimum area | L 0.26 um, and a bar on both rows of gate contacts |
 | L16 | LVS: one drain finger of each side's outer first-pair unit on a net of its own | the drain lines started at the outer unit's centre, as they could for the former two-finger units | each drain line starts over the far unit's last drain stripe |
 | L17 | Magic DRC: MB3 overlapped R6's ring, then its gate bar left 0.09 um of m1 to its own drain strap | MT3's fingers went from 20 to 16 um, and MB3, one 20 um finger centred on them, reached down into the ring | MB3 two fingers of 10 um, top-aligned with MT3's lower half, the shared gate bar across the whole of MB3 |

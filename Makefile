@@ -6,7 +6,7 @@ SIGNOFF   ?= signoff
 CONFIG    := signoff/jacbiquad.toml
 PYTHON    ?= python3
 VENV      := build/venv
-CELLS     := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw
+CELLS     := jb_ota jb_cmfb jb_bias jb_capbank jb_modesw jb_rcrep jb_cmp
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    := xschem -q -x --rcfile $(XSCHEMRC)
@@ -27,7 +27,7 @@ BENCHES   := func ota startup trim noise hd3 model rejection
 WIDE      = $(if $(filter narrow,$(MODE)),0,1)
 CONDITION = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all netlist schematics layout ota filter mc mc-otacm crossings ranges model-check test pytest signoff cost datasheet venv clean
+.PHONY: all netlist sar schematics layout ota filter tune mc mc-otacm mc-cmp crossings ranges model-check test pytest signoff cost datasheet venv clean
 
 all: netlist
 
@@ -41,6 +41,15 @@ build/cells/%.spice: cells/%.sch
 	mkdir -p build/cells $(HOME)/.xschem
 	cd cells && $(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/cells $*.sch
 	grep -qi '^\.subckt $* ' $@ || { echo "netlist: $@ holds no .subckt $*"; rm -f $@; exit 1; }
+
+# the SAR: Yosys maps rtl/jb_sar.sv to the kit's sky130_fd_sc_hd cells and
+# tools/sar_netlist.py writes their transistor-level netlist; cells/jb_sar.spice is the
+# committed copy, which the sign-off compares with this one
+sar: build/sar/jb_sar.spice
+
+build/sar/jb_sar.spice: rtl/jb_sar.sv tools/sar_netlist.py
+	mkdir -p build/sar
+	$(PYTHON) tools/sar_netlist.py build/sar/jb_sar.spice
 
 schematics: venv $(CELLS:%=doc/plots/%.png)
 
@@ -74,6 +83,11 @@ filter: netlist layout venv
 	$(SIGNOFF) sim $(CONFIG) trim noise hd3 --corner $(CORNER) --at wide=$(WIDE) --at trim=$(TRIM) $(CONDITION) --samples 0
 	$(VENV)/bin/python tools/plots.py build/signoff/jacbiquad.sim.trim+noise+hd3/spec doc/plots
 
+# the tuning loop at one corner: its code and cutoff against the search's, in both modes
+tune: netlist layout
+	$(SIGNOFF) sim $(CONFIG) tune --corner $(CORNER) $(CONDITION) --samples 0
+	cat build/signoff/jacbiquad.sim.tune/spec/table.md
+
 mc: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ota --corner ss --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD))
 
@@ -91,6 +105,14 @@ mc-otacm: netlist layout
 	status=0; $(SIGNOFF) sim benches/mc-otacm.toml otacm --corner ss --samples 200 --out build/signoff/mc-otacm \
 	  > build/signoff/mc-otacm.log 2>&1 || status=$$?; cat build/signoff/mc-otacm.log; \
 	$(PYTHON) tools/samples.py build/signoff/mc-otacm/spec/otacm doc/mc-otacm.md && exit $$status
+
+# the tuning loop's comparator alone over 40 fixed-seed mismatch samples at ss, outside CI; the
+# row (benches/mc-cmp.toml) holds the offset's sigma to the error budget; the table goes to
+# doc/mc-cmp.md
+mc-cmp: netlist
+	status=0; $(SIGNOFF) sim benches/mc-cmp.toml cmp --corner ss --samples 40 --out build/signoff/mc-cmp \
+	  > build/signoff/mc-cmp.log 2>&1 || status=$$?; cat build/signoff/mc-cmp.log; \
+	$(PYTHON) tools/samples.py build/signoff/mc-cmp/spec/cmp doc/mc-cmp.md && exit $$status
 
 # the ota bench at every process corner (skewed ones too) with R and C low and high, both ends
 # of supply and temperature, both modes, outside CI; the table goes to doc/ranges.md
@@ -120,14 +142,16 @@ pytest: venv netlist layout
 	$(VENV)/bin/python -m pytest -q tests
 
 # jb_otacm.toml and the filter's configuration judge the drawn block: draw and extract it first.
-# Then every bench once more with every leaf from its schematic, no mismatch samples, for the
-# datasheet's schematic column.
+# Then the filter's benches once more at the typical corner with every leaf from its schematic,
+# no mismatch samples, for the datasheet's schematic column (the tune bench and func, the two
+# that simulate the loop's transistor-level SAR, and the other corners are left out for CI's
+# time: jacbiquad design failures, T5).
 signoff: netlist layout
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic --samples 0 --out build/signoff/schematic || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(filter-out func,$(BENCHES)) --schematic --corner tt --samples 0 --out build/signoff/schematic || status=1; \
 	exit $$status
 
 # seconds each bench took in the last sign-off runs, from their run folders

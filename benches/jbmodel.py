@@ -123,6 +123,17 @@ def output_stage(folder, wide, code, values):
     return swing, a3 / a1 ** 3 / abs(1 + loop)
 
 
+def ideal_cutoff(values, code, source_ohm=50.0):
+    """The -3 dB cutoff (Hz) of the same network at the code with ideal integrators:
+    H = -(1/R_in') / (s^2 R2 C1 C2 + s R2 C2 / R_Q + 1/R3), R_in' the input resistor with the
+    source's 50 Ohm. The transistor filter's cutoff over this one is the OTAs' lift."""
+    c1, c2 = values["c1_fixed"] + bank_bits(values, "c1", code), values["c2_fixed"] + bank_bits(values, "c2", code)
+    frequency = np.geomspace(1e5, 2e8, 4000)
+    s = 2j * math.pi * frequency
+    response = -(1 / (values["r_in"] + source_ohm)) / (s ** 2 * values["r_2"] * c1 * c2 + s * values["r_2"] * c2 / values["r_q"] + 1 / values["r_3"])
+    return jbmeas.cutoff(frequency, response)
+
+
 def bank_bits(values, bank, code):
     return sum(values[f"{bank}_bit{bit}"] for bit in range(4) if code >> bit & 1)
 
@@ -235,6 +246,9 @@ def model(folder):
                 print(f"model_f0_{mode}_mhz = {design['model_f0_hz'] / 1e6:.6g}")
                 print(f"model_q_{mode} = {design['model_q']:.6g}")
                 print(f"model_gain_{mode}_db = {jbmeas.db(design['model_gain']):.6g}")
+                ideal = ideal_cutoff(blocks[mode], codes[mode])
+                print(f"ideal_fc_{mode}_mhz = {ideal / 1e6:.6g}")
+                print(f"lift_{mode}_pct = {100 * (transistor[mode] / ideal - 1):.6g}")
             print(f"{simulator}_fc_{mode}_mhz = {fc / 1e6:.6g}")
             print(f"{simulator}_{mode}_fc_err_pct = {error:.6g}")
             print(f"fc_err_pct = {error:.6g}")

@@ -335,25 +335,33 @@ the run that made them.
      - high
      - the replica's fixed part half an LSB below the filter bank's (0.68 C0, the comparator's input and
        the wiring on vc counted in it); the logic bench takes its expected code from the filter bank
-     - planned: a row holding the loop's code to the search's best code, the neighbour only within 0.5%
-       of a tie
-     - planned (the tuning loop is not built; ``signoff/pending``)
+     - row tune_code_error (the ``tune`` bench at the five corners, both modes: the loop's code against
+       the trim search's, the neighbour only within 0.5% of a tie); row tune_fc, the cutoff at the loop's
+       code within 4%; the logic bench's expected code from the filter bank's capacitance
+     - open: the fixed part is set by simulation (jacbiquad design failures, T13); the cutoff at the
+       loop's code is within 4% at every corner (worst +3.05% at ss), but the code is one off at ss
+       (wide), ff and fs_hot (narrow), since the replica cannot see the OTAs' lift (1.1% to 4.9%); listed
+       in the pending list after three attempts
    * - RV21
      - A replica made of ``jb_capbank`` moves a capacitor terminal 0 to 0.79 VDD from its switches' wells,
        so an off bit's drain junction conducts and bit 2 is wrongly cleared (code 3 at tt, 7 at ff)
      - high
      - no replica terminal more than 0.3 V from its switch wells: a small step near the bank's
        virtual-ground level, or off bits shorted with their wells on fixed rails
-     - planned: a row on the replica's largest junction forward bias over a conversion
-     - planned
+     - row tune_forward: the replica's largest junction forward bias over both calibrations, at most
+       300 mV
+     - met: off bits shorted to vc, on bits to vss, wells on the rails, the reset switch's gate rising
+       slowly and each bit's own switch to vss (jacbiquad design failures, T3): 164.7 mV at most (ss_hot)
    * - RV22
      - Six periods for four steps leave the decision no slot, and one trim bus for replica and filter
        puts a live filter at four codes for 37.5 ns each during a calibration
      - high
      - two periods a step, the decision half a period after the strobe, the next trial bit during the
        reset; a trial register of its own for the replica, the filter's loaded only at done
-     - planned: a row on the filter's trim pins changing once a calibration
-     - planned
+     - row tune_trim_changes (the filter's trim pins change once a calibration) and tune_done (done
+       within 500 ns); the logic bench (restarts by cal and rst_n mid-conversion, a stopped clock)
+     - met: one change a calibration at the five corners, done 290.3 to 291.5 ns after the request; the
+       trim lines driven by the kit's buf_4 (jacbiquad design failures, T11)
    * - RV23
      - The error budget of the tuned cutoff against 4%: half an LSB 2.86% at code 0, replica and comparator
        1% each (3 sigma), window and charge switch 0.3%: 4.9% at code 0
@@ -361,8 +369,11 @@ the run that made them.
      - comparator offset sigma at most 0.6 mV, replica at most 0.5%, window and S_chg at most 0.1% each;
        the OTAs' lift of the cutoff measured at each corner by the model bench; the loop judged against the
        search's code
-     - planned: the loop's rows at every locked corner and its mismatch at ss
-     - planned
+     - the loop's rows at every locked corner; the comparator's offset over 40 samples at ss (``make
+       mc-cmp``); the lift at every corner from the model bench; the loop's own mismatch at ss is later
+       work (pending)
+     - partly met: the lift measured (wide 1.1% to 4.9%, narrow 0.45% to 4.5%), wider than planned, and the
+       loop judged against the search's code (see RV20); the comparator's offset sigma in the README
    * - RV24
      - CI at five corners with the tuned filter, the cascade and the loop's samples and fault: at least
        207 CPU-minutes and 34 minutes on 6 busy cores, over the 200 CPU-minute and 30 minute aim

@@ -16,6 +16,8 @@ PINS = {
     "jb_bias": "mode vcm ib1_a ib2_a ib3_a ibc_a ib1_b ib2_b ib3_b ibc_b vdd vss",
     "jb_capbank": "out vg t0 t1 t2 t3 vdd vss",
     "jb_modesw": "a b en vdd vss",
+    "jb_rcrep": "vc vth rst chg mode trial0 trial1 trial2 trial3 vdd vss",
+    "jb_cmp": "inp inn clk q vdd vss",
 }
 
 

@@ -29,6 +29,21 @@ so the DC gain is 0 dB, Q = 0.707 and w0 = 1/(RC). Each integrating capacitor is
 (0.7 + 0.04 code) x 2.5 pF; narrow mode joins a second, equal bank through the mode switch and halves
 every bias current.
 
+The tuned filter `jb_tuned` adds the automatic RC tuning loop `jb_rctune`, which sets the trim code
+after reset and on each rising edge of `cal`:
+
+```
+  clk (40 MHz) ---> jb_sar ----- trial[3:0], rst, chg ----> jb_rcrep: vc charges from vdd through
+  rst_n, cal,       (the kit's                               R_T = 2R into C_T = (0.68 + 0.04 trial) C0
+  auto, tin[3:0]     hd cells)                               for one period; vth = 0.79 vdd
+        --------->     ^   |                                       | vc, vth
+                       |   +-- stb -----------------------> jb_cmp (sampled StrongARM + NOR latch)
+                       +------ cmp <------------------------------+
+                           |
+                           +-- trim[3:0] (loads once, at done; auto = 0: tin) ---> jb_filter t0..t3
+                           +-- done
+```
+
 ## 2. Cells
 
 The leaves are xschem schematics drawn by hand, each with the reason for every size beside the device;
@@ -45,6 +60,11 @@ The leaves are xschem schematics drawn by hand, each with the reason for every s
 | `jb_ttnet` | SPICE | the eight resistors, eight banks and four mode switches |
 | `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads beyond the OTA blocks, OTA drains apart from the nets they feed |
 | `jb_filter` | SPICE | the IP: `jb_core` with the drains joined |
+| `jb_rcrep` | xschem | the loop's replica of one integrator: R_T, two of the network's R units from vdd through the charge switch MPCHG (72/0.15 hvt); C_T, two fixed MIMs (CF1, CF2) on vc and four bits of the bank's own MIM unit (1, 2, 4, 8 units), each bit's plate switched to vss when on and shorted to vc when off, every well on a rail (RV21); the reset switch MNRST with a slow-rising gate and a fast copy of rst on each bit's second switch to vss; the threshold divider vth = 0.79 vdd (RA, four RB units, RN shorted in narrow mode) behind MPDIV (80/0.15 hvt) and 1 pF; every pfet that holds vdd across it when idle is hvt |
+| `jb_cmp` | xschem | clocked comparator: its inputs sampled on 7 x 7 um MIMs by PMOS switches with NMOS beside them, until the strobe rises; a StrongARM stage (input pair 64/0.5 um) with its own clock delay chain, and a NOR SR latch; 2 pF MIM on `inn` (vth); its pfets of 0.15 to 0.18 um are hvt, for the idle current |
+| `jb_sar` | SystemVerilog, synthesised | `rtl/jb_sar.sv`: the 4-bit SAR with its sequencer, clock gates and the trim register; `tools/sar_netlist.py` maps it with Yosys to the kit's sky130_fd_sc_hd cells (tt Liberty) and writes `cells/jb_sar.spice` (generated, committed): 77 cells, 796 transistors, the kit's transistor-level cell netlists, a buf_4 on each trim line (`rtl/jb_sar_drive.sv`) |
+| `jb_rctune` | SPICE | the loop: `jb_sar`, `jb_rcrep`, `jb_cmp` and estimated wire loads |
+| `jb_tuned` | SPICE | the tuned IP: `jb_filter` with `jb_rctune` on its trim pins, 30 fF of wire a trim line |
 
 The pins of `jb_filter` are listed in the table below.
 
@@ -55,6 +75,17 @@ The pins of `jb_filter` are listed in the table below.
 | `mode` | in | static CMOS: high for wide (20 MHz), low for narrow (10 MHz) |
 | `t0`..`t3` | in | static CMOS trim code, `t3` the most significant bit; a higher code lowers the cutoff |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+`jb_tuned` has the same pins with `clk rst_n cal auto tin0..tin3 done` in place of `t0..t3`:
+
+| pin | direction | function |
+|---|---|---|
+| `clk` | in | 40 MHz reference clock, static CMOS; it may stop between calibrations |
+| `rst_n` | in | asynchronous reset, low active; its release starts a calibration (with `auto` high) |
+| `cal` | in | a rising edge starts a calibration, or restarts a running one; held two periods at least; repeat it after a change of `mode` or as the die warms |
+| `auto` | in | high: the loop sets the trim code; low: `tin3..tin0` trim the filter directly and the loop stays idle |
+| `tin0`..`tin3` | in | manual trim code, used with `auto` low |
+| `done` | out | high once a calibration has loaded its code (ten periods after its start), low while one runs |
 
 ### Model
 
@@ -212,6 +243,50 @@ The UGF row is read as the wide mode's (the design review's RV18): narrow mode h
 doubles the capacitance by the specification's own plan, so its UGF scales with its cutoff; each mode's
 loops are judged by the phase-margin rows in both modes.
 
+### Automatic RC tuning
+
+The `tune` bench (`benches/jbtune.py`) runs `jb_tuned` from power-up with a 40 MHz clock through 50 Ohm
+with 100 ps edges, `auto` high, and lets it calibrate after reset in wide mode; the loop alone
+(`jb_rctune` on a supply of its own, its trim pins on the eight banks) calibrates in narrow mode and then
+idles with the clock running. The search's codes come from the `trim` bench's sweep of every code at the
+same corner. The table is from the `tune` bench of the sign-off run above (OTA extracted, the loop's leaves
+from their schematics, the SAR as the kit's transistor-level cells). x_search is the continuous code at
+which the search's cutoff meets its target; x_loop the continuous code at which the comparator's held
+inputs would meet, less half a code (the loop keeps the largest code whose replica reaches vth); the loop's
+code is x_loop rounded. At ss_hot in wide mode every step reads below vth, so x_loop has no value there.
+
+| corner | mode | x_search | search's code (cutoff) | x_loop | loop's code (cutoff, against target) | code_error | rst_n to done (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | wide | 6.288 | 6 (20.23 MHz) | 6.098 | 6 (20.23 MHz, +1.16%) | 0 | 290.6 |
+| tt | narrow | 6.707 | 7 (9.882 MHz) | 6.873 | 7 (9.882 MHz, -1.18%) | 0 | 280.6 |
+| ss | wide | 1.547 | 2 (19.51 MHz) | 1.045 | 1 (20.61 MHz, +3.05%) | 1 | 291.5 |
+| ss | narrow | 1.926 | 2 (9.96 MHz) | 1.633 | 2 (9.96 MHz, -0.40%) | 0 | 281.5 |
+| ff | wide | 12.89 | 13 (19.93 MHz) | 12.91 | 13 (19.93 MHz, -0.35%) | 0 | 290.3 |
+| ff | narrow | 13.29 | 13 (10.10 MHz) | 13.92 | 14 (9.773 MHz, -2.27%) | 1 | 280.3 |
+| ss_hot | wide | 0.133 | 0 (20.14 MHz) | - | 0 (20.14 MHz, +0.72%) | 0 | 291.2 |
+| ss_hot | narrow | 0.532 | 1 (9.747 MHz) | 0.843 | 1 (9.747 MHz, -2.53%) | 0 | 281.2 |
+| fs_hot | wide | 12.81 | 13 (19.88 MHz) | 12.65 | 13 (19.88 MHz, -0.58%) | 0 | 290.8 |
+| fs_hot | narrow | 13.25 | 13 (10.08 MHz) | 13.58 | 14 (9.759 MHz, -2.41%) | 1 | 280.8 |
+
+The filter's trim pins change once a calibration at every corner; the loop draws 0.28 to 0.40 uA after
+done with the clock running (averaged over two periods from 150 ns after done, row at most 1 uA); the
+replica's largest junction forward bias is 164.7 mV (ss_hot, row at most 300 mV). The cutoff at the loop's
+code is within 4% everywhere (row tune_fc; worst +3.05% at ss), but the code is the search's, or a
+neighbour within 0.5% of a tie, at 7 of the 10 corners and modes only: row tune_code_error stands in
+`signoff/pending` with these figures after three attempts (jacbiquad design failures, T13).
+
+The error budget (the design review's RV23), measured:
+
+| source | measured | where |
+|---|---|---|
+| comparator offset | sigma 0.943 mV over 40 samples of `jb_cmp` alone at ss (1.62 V, -20 C; mean +0.05 mV, -2.05 to +2.25 mV; run in the working copy on 2026-12-26, schematic), 0.53% of the replica's time constant at 3 sigma (the budget's 1.1%, 1.94 mV sigma on the full-supply step) | `make mc-cmp`, `doc/mc-cmp.md` |
+| the OTAs' lift of the cutoff over the same network with ideal integrators, wide / narrow, at the search's code | tt 3.31 / 2.67%, ss 4.91 / 4.51%, ff 1.38 / 0.95%, ss_hot 4.58 / 3.59%, fs_hot 1.11 / 0.45% | the `model` bench (`lift_wide_pct`, `lift_narrow_pct`) |
+| the loop's code against the search's | the table above: x_loop - x_search from -0.50 (ss, wide) to +0.63 (ff, narrow) | the `tune` bench |
+
+The lift, which the replica cannot see, spreads over 3.8% in wide mode and 4.1% in narrow mode, about 0.9
+code at the corners' codes; the plan expected it centred at tt and small. The replica's fixed part and its
+narrow-mode step (RN) are set by simulation so that every corner's cutoff stays within 4%.
+
 ## 4. Set-up
 
 Two commands do all the set-up on a fresh machine:
@@ -226,7 +301,12 @@ loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch sampl
 (each block's shortest bench once at the corners beyond the five locked ones, written to `doc/crossings.md`),
 `make ranges` (the `ota` bench at every process corner, skewed ones included, with R and C low and high,
 both supplies, both temperatures and both modes, written to `doc/ranges.md`), `make mc-otacm` (200
-fixed-seed mismatch samples of the otacm deck at ss, written to `doc/mc-otacm.md`),
+fixed-seed mismatch samples of the otacm deck at ss, written to `doc/mc-otacm.md`), `make tune CORNER=ss`
+(the `tune` bench at one corner, then its table: the loop's code and cutoff against the search's in both
+modes), `make mc-cmp` (the comparator alone over 40 fixed-seed mismatch samples at ss, written to
+`doc/mc-cmp.md`), `make sar` (synthesises `rtl/jb_sar.sv` and writes its cell netlist to
+`build/sar/jb_sar.spice`; `cells/jb_sar.spice` is the committed copy, which the `logic` bench compares with
+a fresh one),
 `make netlist`, `make schematics` and `make layout` (runs `layout/jb_otacm.tcl` in Magic, which writes
 `build/layout/jb_otacm.gds`, then `signoff extract signoff/jb_otacm.toml jb_otacm`, then draws
 `doc/plots/jb_otacm_layout.png` with KLayout's Python module from `$PYTHON_EXE`, or `python3` when that
@@ -234,8 +314,9 @@ is unset; `make ota`, `make filter`, `make mc` and `make test` run it first, sin
 the extracted block), `make model-check CORNER=ss` (the model bench at one corner, then its table of the
 model's cutoff against the transistors') and `make datasheet` (rewrites the tables and plots of
 `doc/datasheet.md` from the last sign-off runs, without simulating). `make test` also runs every bench
-once more with every leaf from its schematic, without mismatch samples (`build/signoff/schematic`), for the
-datasheet's schematic columns, and `.ci/run` ends with `make datasheet`. `make filter` writes small plots of the response, the noise density and the output
+but `func` and `tune` (the two that simulate the loop's transistor-level SAR) once more at tt with every
+leaf from its schematic, without mismatch samples (`build/signoff/schematic`), for the datasheet's
+schematic columns, and `.ci/run` ends with `make datasheet`. `make filter` writes small plots of the response, the noise density and the output
 spectrum into `doc/plots/`; in `.ci/run` in the working copy on 2026-12-26 it took about 1 minute real
 with the drawing and extraction of `jb_otacm` (its three runs 30 s), and `.ci/run` runs it before `make test`.
 
@@ -329,8 +410,10 @@ Verilator 5 with a C++ compiler (for the model), Python 3 with NumPy (the
 Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sign-off command `signoff`.
 `signoff` runs every bench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints. That list now holds the specification's later work, not
-built yet: the automatic RC tuning loop and the fourth-order cascade.
+listed in `signoff/pending`, which CI prints. That list now holds the tuning loop's code row
+(tune_code_error, missed at three of ten corners and modes), the loop's parts not built yet (its SAR
+through the OpenROAD flow, its mismatch, its planted logic fault, the model's loop and the datasheet's
+section) and the fourth-order cascade.
 
 ## 5. Documents
 

@@ -82,7 +82,10 @@ the least capacitance with the highest resistance at the highest temperature, an
 ## 4. Electrical characteristics
 
 Two sign-off runs of the filter's configuration feed this section. The schematic run takes every leaf
-from its xschem schematic, the OTA included, with no layout at all. The extracted-OTA run is the sign-off
+from its xschem schematic, the OTA included, with no layout at all; for CI's time it runs at the typical
+corner alone and leaves out the two benches that simulate the tuning loop's transistor-level SAR, tune and
+func (jacbiquad design failures, T5), so its min, typ and max are the tt values and its func rows read
+"not run". The extracted-OTA run is the sign-off
 run that CI makes: the OTA with its common-mode loop (`jb_otacm`) is drawn and simulated as extracted
 (capacitance only), while the bias, the capacitor banks and the switches are still schematics and the
 routing beyond the OTAs is estimated. signoff labels every value of that run `schematic` because some

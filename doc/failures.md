@@ -197,3 +197,25 @@ ideal OTAs, R taken 18% over its typical value (the high corner at 100 C), gives
 | L17 | Magic DRC: MB3 overlapped R6's ring, then its gate bar left 0.09 um of m1 to its own drain strap | MT3's fingers went from 20 to 16 um, and MB3, one 20 um finger centred on them, reached down into the ring | MB3 two fingers of 10 um, top-aligned with MT3's lower half, the shared gate bar across the whole of MB3 |
 | L18 | Magic DRC: capm.11 between the two stacked C01 units, met4.2 at the join of their top plates, and CFFA/CFFB overlapping the upper unit | 1.0 um between the units left a top plate 1.2 um from the other unit's bottom plate (1.34 um asked); the join stopped 0.1 um short of the plates; the side column's CFF sat at its former height | 1.4 um between the units, the join over both plates, CFF above the stack and its top plate's line |
 
+
+## 10. Automatic RC tuning (`jb_rcrep`, `jb_cmp`, `jb_sar`, `jb_rctune`, `jb_tuned`; the design review's RV20 to RV24)
+
+Runs are `signoff sim` of the `tune` bench (or of the replica's and the comparator's own decks on scratch
+configurations) at the corner named, with the OTA extracted unless the entry says schematic; the SAR's are
+its logic bench (`benches/jblogic.py`) and its transistor-level smoke runs.
+
+| # | what failed | cause | fix |
+|---|---|---|---|
+| T1 | The replica's first deck gave every bit the same weight | `MF` of the kit's `cap_mim_m3_1` scales only its mismatch, not its capacitance | one MIM unit an instance, as in the filter bank (the schematic draws 15 units) |
+| T2 | An `alter` loop over the trial codes in a control block set every code to 0, silently | the deck's `.csparam vdd` was shadowed by the node vector `vdd` after the first transient, so `alter ... = b * $&vdd` read a vector | the parameter is named `vsupply` in the decks that have a node `vdd` |
+| T3 | Replica forward bias 848.4 mV (bit 3's plate at -0.85 V at the MSB decision, tt, schematic OTA): the junction row (RV21) caught it | the reset switch (20 um) emptied vc in about 0.1 ns, and the plate of a bit that was on followed vc down through its switch's drop, or floated once the SAR cleared the bit at the same edge | the reset switch's gate driver rises slowly (MPD2, 0.42/1 um: about 2 ns) and falls fast (MND2, 4 um), and each bit has a second switch to vss (MNRk, as MNk) on a fast copy of rst, closed before the next trial code arrives: 71.6 mV at tt (extracted) |
+| T4 | SAR, first cuts (logic bench and smoke runs): Yosys's `read_slang` turned the latch with asynchronous reset into a plain latch; `check -assert` failed on every output; abc merged the window clock's AND into stb; the window read 25.064 ns at tt (rst a one-stage nor2b_1 of 56 ps, stb a two-stage and2_0 of 109 ps); a restart landing at the end loaded trim without done; rst fell for half a period at the last edge; the idle clock still toggled the window latch | read_slang's mapping; the cells had no port directions without the Liberty; one abc pass; unequal gates on the two edges of the window; the load and the restart in the same edge; one clock gate for the loads and the window; that latch on the free clock | `read_verilog -sv` (maps to dlrtn_1); `read_liberty -lib` first; the two clock ANDs mapped in their own abc call and a techmap to and2b_1 (rst, 128 ps) and and2_2 (stb, 127 ps): 24.991 ns at tt, 24.998 ns at ff; trim loads only when no start is pending; a second, window-only clock (wclk) for rst and stb, its latch on the gated clock |
+| T5 | The tune bench's first cut (schematic OTA, tt) took 8 min 17 s, and `func` with the tuned filter more than 15 minutes before it was stopped (113 s with the plain filter) | the SAR at transistor level is 85 cells and 1,087 transistors: every time point of a transient that holds it costs about three times as much (in `func`: 23,113 points, 70,450 iterations, 420 s with the clock stopped after done), and a running clock adds about 60 points an edge | the tune bench calibrates in wide mode on jb_tuned and in narrow mode on the loop alone (which also gives the idle current), with short records; `func` stops its clock after done, and its record is 2.8 us instead of 4 (a 0.2 us ramp, the idle window 0.3 us, the tones measured 0.3 us after they start; it still took 12.4 min at tt before that, with the 3.5 us record of a first cut); the schematic pass runs at tt alone, without the tune and func benches; the SAR slimmed to 76 cells and 734 transistors (latches where a state does not feed itself across a period, a Johnson sequencer), 77 cells and 796 transistors with the trim lines' drivers (T11) |
+| T6 | `jb_rctune` could not instantiate the kit's buf_4 and clkbuf_2 as drivers ("unknown subckt") | the sign-off keeps, of a cell's netlist, only the subcircuits that the cell reaches: kit cells that jb_sar does not use are dropped | the drivers are in the leaves: the replica drives its reset switch, the comparator its own clock; the reference clock goes straight to the SAR's clock gate |
+| T7 | One calibration counted as two trim changes (tt, schematic OTA) | trim3 settles 3 ns after the other pins: the SAR's mux2_1 drives the eight banks' trim inputs, about 1 pF with the MSB switches' gates | the bench takes pin edges within 5 ns as one change; the lines change once, at done |
+| T8 | The search's best code in narrow mode is not the wide mode's at tt (7 against 6) and ss_hot (1 against 0): the continuous code where the cutoff meets its target lies 0.38 to 0.43 code higher in narrow mode at all five corners (trim bench, extracted) | at half current, the OTAs lift the narrow cutoff less | the replica's threshold follows the mode: narrow mode shorts RN (4 um of res_high_po_2p85), vth 0.55% of the step lower, about 0.4 code; the loop is calibrated again after a change of mode (cal) |
+| T9 | The loop's code moved with what the comparator had sampled before: a trial that followed a high vc read differently from one that followed a low one (tt, extracted) | the comparator's sampling switches were PMOS alone (20/0.15): near 0 V they barely conduct, so the hold capacitors kept the last step's voltage, and at the next sampling phase dumped that charge into vc | an NMOS switch (2/0.15) beside each PMOS one, on the inverted clock (MSPN, MSNN with MGIP/MGIN), so the hold capacitors follow vc from 0 V up |
+| T10 | The loop's current after done: 2.5 to 6.8 uA at first (tt to ff, extracted), then 5.89 uA at ff and 1.59 uA at fs_hot, then 1.03 to 1.31 uA at every corner (tune bench) | three causes, one under the other: after done vth recharged through RA while the divider's switch sat at its bottom; the charge switch MPCHG (60/0.15), the divider's switch and the small inverters were svt pfets of 0.15 um, which leak about 0.1 uA/um at ff, 100 C with vdd across them (a probe of the loop on separate supplies at ff: replica 5.06 uA, comparator 0.57 uA, SAR 0.36 uA); and the bench's window, 25 to 75 ns after done, caught the displacement current that the junctions on vth draw from vdd while vth falls to vss (about 45 ns a time constant: 0.3 to 0.9 uA at tt) | the divider's switch at its top; MPCHG 72/0.15 hvt, MPDIV 80/0.15 hvt, the replica's inverters and the comparator's pfets of 0.15 to 0.18 um hvt; the window two periods from 150 ns after done: 0.28 to 0.40 uA at the five corners |
+| T11 | At ss_hot the decisions gave code 0 and the trim pins read 8 at done + 5 ns, so the bench stopped | the SAR drove the MSB trim line with an a21oi_1: eight banks' 40/0.35 lvt switch gates, about 1.3 pF, took about 12 ns to fall at ss_hot | each trim line leaves the SAR through a line driver (`rtl/jb_sar_drive.sv`) that the netlist generator maps to the kit's buf_4 |
+| T12 | The bench's margin, vc - vth at the strobe's midpoint, disagreed with the decision: +4.3 mV at the last step in narrow mode at tt, and the bit was cleared | the comparator's PMOS sampling switches open as the strobe rises, about 0.23 ns before its midpoint, while vc rises 25 to 30 mV/ns; what the latch compares is the held pair gp - gn (a probe run at tt: equal to vc - vth 0.22 to 0.25 ns before the midpoint at each of the four steps) | the bench reads the comparator's held inputs at the strobe's midpoint; x_loop is interpolated from them |
+| T13 | The loop's code against the search's best code (tune bench, five corners, extracted OTA): one code off at some corners in every centring tried | the replica sees only R and C; the filter's cutoff also carries the OTAs' lift, which the model bench measures at the search's code as wide 3.31% (tt), 4.91% (ss), 1.38% (ff), 4.58% (ss_hot), 1.11% (fs_hot) and narrow 2.67, 4.51, 0.95, 3.59, 0.45%: a spread of about 0.9 code in each mode, more than the window of one code that the search's code leaves at each corner. The windows in which every corner returns the search's code do not overlap: in wide mode ss needs the loop at least 0.40 code above its position at tt and ss_hot at most 0.16 above it (code 1 there is -4.6%); in narrow mode ff needs it 0.27 code below and ss 0.04 above | three attempts. (1) The fixed part from its estimate (CF 19.76 um): x_loop - x_search about -2.1 at tt, ff and fs_hot, code 0 at ss and ss_hot. (2) Centring by CF alone (18.38, 19.11, then 18.86 um, read from the comparator's held inputs, T12): x_loop - x_search wide / narrow +0.05 / +0.07 at tt, -0.21 / -0.24 at ss, +0.35 / +0.52 at ff, +0.66 / +0.76 at fs_hot; missed at ss wide, ff narrow and fs_hot narrow. (3) After the hvt switches of T10 (0.7 code lower, CF 18.72 um), CF 18.17 um with RN 2.16 um put ss_hot at code 1 (-4.59%), so RN went to 7.83 um (narrow mode 0.8 code above wide) and the loop now keeps every cutoff within 4% (worst +3.05% at ss) and misses one code at ss wide, ff narrow and fs_hot narrow: the row stands in the pending list. What would meet it: a replica term that follows the OTAs' speed (the lift follows the NMOS corner, hardly the supply or the temperature), or a calibration of the filter itself |

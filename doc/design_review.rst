@@ -382,8 +382,9 @@ the run that made them.
        the plain one in ``func``; the loop's samples and fault on ``jb_rctune`` alone; the cascade at tt,
        ss, ff in CI
      - ``time bash .ci/run`` on a clean clone; ``make cost``
-     - five corners (the noise revision): ``.ci/run`` in the working copy 23 min 49 s real and 145.3
-       CPU-minutes on 8 cores; the rest planned
+     - the tuning loop (five corners, ``func`` on the tuned filter, the ``tune`` bench): ``.ci/run`` on a
+       clean clone 29 min 19 s real and 174.2 CPU-minutes on 8 cores, within the aim (the real time by
+       41 s; jacbiquad design failures, T5); the cascade and the loop's samples and fault planned
    * - RV25
      - Noise at ss_hot (ss, 1.62 V, 100 C, high R and C, code 0) 172.0 uVrms against 150: of the power,
        OTA1's first pair 25.4%, OTA2's 8.8%, their PMOS loads 6.4% and 2.2%, R2 22.4%, R_Q 13.6%, R3 and

@@ -139,57 +139,76 @@ that is the bias, the banks and the switches, not the OTA.
   first-stage loads), judged at the five locked corners, run by `.ci/run` in the working copy on
   2026-12-26 (23 min 49 s real, 139.0 min user and 6.3 min sys on 8 cores); `.ci/run` on a clean clone
   then ran the same.
+- **this revision (the tuning loop), five corners**: the same filter with the automatic RC tuning loop
+  (`jb_tuned`), which now sets the code in `func` (its rows judge the tuned part), and the loop's own rows;
+  run by `.ci/run` on a clean clone with an empty HOME on 2026-12-26 (29 min 19 s real, 168.2 min user
+  and 6.0 min sys on 8 cores). The verdict is SIGNOFF OPEN: every row is met but tune_code_error, which
+  `signoff/pending` lists; the three planted faults are caught.
 
 Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C), ss_hot
 (slow, 1.62 V, 100 C, high R and C: the noise's worst point) and fs_hot (fast NMOS, slow PMOS, 1.62 V,
 100 C, low R and C: OTA1's gain's least). The worst figure over every corner, mode and run of each row
 is shown; tramp is the supply ramp of the start-up bench in seconds, release its start with every OTA
-output at VDD (1) or VSS (-1). Every row is met at the five corners, the model's included, and all 80
-mismatch runs gave figures; the verdict is SIGNOFF PASS, with the three planted faults caught. The
-noise, 172.0 uVrms at ss_hot before this revision, is 143.17 uVrms there, and OTA1's gain at fs_hot,
-39.55 dB before, is 43.77 dB. The datasheet's section 4 gives min, typ and max of every row in this run
-and in the same run of every bench with every leaf from its schematic, and its section 7 the noise
+output at VDD (1) or VSS (-1). In the noise revision every row was met at the five corners, the model's
+included, and all 80 mismatch runs gave figures; its verdict was SIGNOFF PASS, with the three planted
+faults caught. The noise, 172.0 uVrms at ss_hot before that revision, is 143.17 uVrms there, and OTA1's
+gain at fs_hot, 39.55 dB before, is 43.77 dB. In this revision the filter's figures are those of the noise
+revision but for `func`, whose rows now read the part at the loop's code rather than at code 8 (the worst
+100 MHz rejection 26.42 dB at tt, 23.91 dB at fs_hot before); the loop's rows follow the filter's. The
+datasheet's section 4 gives min, typ and max of every row in the last run and in the same run at tt of
+every bench but `func` and `tune` with every leaf from its schematic, and its section 7 the noise
 budget at tt and ss_hot. The CMRR and PSRR rows come from the `rejection` deck at tt without mismatch,
 so they measure only what the drawn halves do not share; they are not figures a part would show.
 
-| row | limit | previous revision, three corners | this revision, five corners | at | status |
-|---|---|---|---|---|---|
-| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.026175 dB | -0.026416 dB | tt | met |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.084 dB | 27.62 dB | tt | met |
-| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.076666 dB | -0.067914 dB | fs_hot | met |
-| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.798 dB | 23.911 dB | fs_hot | met |
-| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 42.556 dB | 43.768 dB | fs_hot wide=1 | met |
-| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 215.61 MHz | 247.77 MHz | ss wide=1 | met |
-| OTA unity-gain frequency, stretch | at least 350 MHz | 215.61 MHz | 247.77 MHz | ss wide=1 | missed (stretch) |
-| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 49.106 deg | 53.245 deg | fs_hot wide=1 | met |
-| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 76.793 deg | 73.613 deg | ff wide=0 | met |
-| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | -7.9254 mV | -7.0654 mV | ff tramp=1e-07 | met |
-| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.462 MHz | 19.508 MHz | ss | met |
-| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 10.191 MHz | 9.7466 MHz | ss_hot | met |
-| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 143.09 uVrms | 143.17 uVrms | ss_hot | met |
-| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -87.162 dBc | -80.613 dBc | fs_hot wide=1 | met |
-| idle supply power in wide mode, from a transient | at most 12 mW | 11.19 mW | 11.115 mW | tt | met |
-| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 54.95 deg (80 of 80 runs) | 56.611 deg (80 of 80 runs) | ss wide=1 sample 34 | met |
-| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 75.881 deg (80 of 80 runs) | 76.207 deg (80 of 80 runs) | ss wide=0 sample 40 | met |
-| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | -11.932 mV (80 of 80 runs) | 13.092 mV (80 of 80 runs) | ss wide=1 sample 36 | met |
-| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 5.9088 mV (sigma of 40 samples) | 4.4849 mV (sigma of 40 samples) | ss wide=1 | reported (stretch) |
-| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | 0.55968 % | 0.90476 % | fs_hot | met |
-| IM3 of the model's long two-tone record, stretch | at most -60 dBc | -93.192 dBc | -86.799 dBc | fs_hot | met (stretch) |
-| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 4.0772 mA | 4.0967 mA | ss tramp=1e-07 | met |
-| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.0976 mA | 2.1065 mA | ss tramp=1e-07 wide=0 | met |
-| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | -7.9254 mV | -7.0654 mV | ff release=-1 tramp=1e-07 | met |
-| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -12.961 mV | -12.427 mV | ff release=1 tramp=1e-07 wide=0 | met |
-| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 41.75 dB | 43.768 dB | fs_hot vdd=1.62 | met |
-| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 29.812 mV | 35.071 mV | fs_hot wide=1 | met |
-| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 43.329 dB | 37.729 dB | fs_hot wide=1 | met |
-| forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | at most 200 mV | 155.44 mV | 155.09 mV | ff wide=1 | met |
-| least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | at least 50 mV | 347.38 mV | 151.73 mV | fs_hot wide=1 | met |
-| differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | no limit dB | 120.07 dB | 123.4 dB | tt | reported (stretch) |
-| differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | no limit dB | 100.78 dB | 104.16 dB | tt | reported (stretch) |
-| differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | no limit dB | 122.31 dB | 113.82 dB | tt | reported (stretch) |
-| differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | no limit dB | 91.843 dB | 90.843 dB | tt | reported (stretch) |
-| output common mode over the supply's AC at 1 MHz, wide mode (reported) | no limit dB | -7.5627 dB | -7.5272 dB | tt | reported (stretch) |
-| output common mode over the supply's AC at 10 MHz, wide mode (reported) | no limit dB | -12.851 dB | -13.81 dB | tt | reported (stretch) |
+| row | limit | previous revision, three corners | noise revision, five corners | this revision (the tuning loop), five corners | at | status |
+|---|---|---|---|---|---|---|
+| passband gain at 1 MHz, whole filter from power-up, wide mode, typical | at least -1, at most 1 dB | -0.026175 dB | -0.026416 dB | -0.02648 dB | tt | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | at least 20 dB | 27.084 dB | 27.62 dB | 26.422 dB | tt | met |
+| passband gain at 1 MHz, whole filter from power-up, wide mode | at least -1, at most 1 dB | -0.076666 dB | -0.067914 dB | -0.067887 dB | fs_hot | met |
+| rejection of a 100 MHz tone against the 1 MHz tone, wide mode | at least 20 dB | 23.798 dB | 23.911 dB | 26.422 dB | tt | met |
+| OTA DC gain with the wide-mode filter as load, each OTA | at least 40 dB | 42.556 dB | 43.768 dB | 43.768 dB | fs_hot wide=1 | met |
+| OTA unity-gain frequency with the wide-mode filter as load, each OTA | at least 200 MHz | 215.61 MHz | 247.77 MHz | 247.77 MHz | ss wide=1 | met |
+| OTA unity-gain frequency, stretch | at least 350 MHz | 215.61 MHz | 247.77 MHz | 247.77 MHz | ss wide=1 | missed (stretch) |
+| phase margin of each differential loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 49.106 deg | 53.245 deg | 53.245 deg | fs_hot wide=1 | met |
+| phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | at least 45 deg | 76.793 deg | 73.613 deg | 73.613 deg | ff wide=0 | met |
+| each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | at least -50, at most 50 mV | -7.9254 mV | -7.0654 mV | -7.0654 mV | ff tramp=1e-07 | met |
+| wide-mode -3 dB cutoff at the best trim code for the corner | at least 19.2, at most 20.8 MHz | 20.462 MHz | 19.508 MHz | 19.508 MHz | ss | met |
+| narrow-mode -3 dB cutoff at the best trim code for the corner | at least 9.6, at most 10.4 MHz | 10.191 MHz | 9.7466 MHz | 9.7466 MHz | ss_hot | met |
+| wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | at most 150 uVrms | 143.09 uVrms | 143.17 uVrms | 143.17 uVrms | ss_hot | met |
+| third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | at most -50 dBc | -87.162 dBc | -80.613 dBc | -80.613 dBc | fs_hot wide=1 | met |
+| idle supply power in wide mode, from a transient | at most 12 mW | 11.19 mW | 11.115 mW | 11.114 mW | tt | met |
+| phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 54.95 deg (80 of 80 runs) | 56.611 deg (80 of 80 runs) | 56.611 deg (80 of 80 runs) | ss wide=1 sample 34 | met |
+| phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | at least 40 deg | 75.881 deg (80 of 80 runs) | 76.207 deg (80 of 80 runs) | 76.207 deg (80 of 80 runs) | ss wide=0 sample 40 | met |
+| each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | at least -50, at most 50 mV | -11.932 mV (80 of 80 runs) | 13.092 mV (80 of 80 runs) | 13.092 mV (80 of 80 runs) | ss wide=1 sample 36 | met |
+| untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | no limit mV | 5.9088 mV (sigma of 40 samples) | 4.4849 mV (sigma of 40 samples) | 4.4849 mV (sigma of 40 samples) | ss wide=1, sigma of 40 samples | reported (stretch) |
+| model cutoff against the transistors' at the same corner and trim code, both modes | at least -3, at most 3 % | 0.55968 % | 0.90476 % | 0.90476 % | fs_hot | met |
+| IM3 of the model's long two-tone record, stretch | at most -60 dBc | -93.192 dBc | -86.799 dBc | -86.799 dBc | fs_hot | met (stretch) |
+| settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | at least 3.1, at most 11.7 mA | 4.0772 mA | 4.0967 mA | 4.0967 mA | ss tramp=1e-07 | met |
+| settled supply current 2 us after each supply ramp, narrow mode | at least 1.6, at most 6.3 mA | 2.0976 mA | 2.1065 mA | 2.1065 mA | ss tramp=1e-07 wide=0 | met |
+| each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | at least -50, at most 50 mV | -7.9254 mV | -7.0654 mV | -7.0654 mV | ff release=-1 tramp=1e-07 | met |
+| each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | at least -50, at most 50 mV | -12.961 mV | -12.427 mV | -12.427 mV | ff release=1 tramp=1e-07 wide=0 | met |
+| OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | at least 40 dB | 41.75 dB | 43.768 dB | 43.768 dB | fs_hot vdd=1.62 | met |
+| least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | at least 0 mV | 29.812 mV | 35.071 mV | 35.071 mV | fs_hot wide=1 | met |
+| low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | at least 20 dB | 43.329 dB | 37.729 dB | 37.729 dB | fs_hot wide=1 | met |
+| forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | at most 200 mV | 155.44 mV | 155.09 mV | 155.09 mV | ff wide=1 | met |
+| least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | at least 50 mV | 347.38 mV | 151.73 mV | 151.73 mV | fs_hot wide=1 | met |
+| differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | no limit dB | 120.07 dB | 123.4 dB | 123.4 dB | tt | reported (stretch) |
+| differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | no limit dB | 100.78 dB | 104.16 dB | 104.16 dB | tt | reported (stretch) |
+| differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | no limit dB | 122.31 dB | 113.82 dB | 113.82 dB | tt | reported (stretch) |
+| differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | no limit dB | 91.843 dB | 90.843 dB | 90.843 dB | tt | reported (stretch) |
+| output common mode over the supply's AC at 1 MHz, wide mode (reported) | no limit dB | -7.5627 dB | -7.5272 dB | -7.5272 dB | tt | reported (stretch) |
+| output common mode over the supply's AC at 10 MHz, wide mode (reported) | no limit dB | -12.851 dB | -13.81 dB | -13.81 dB | tt | reported (stretch) |
+| the loop's done pin at the start of func's idle window (high: the code is the loop's) | at least 0.8 V | - | - | 1.61 V | fs_hot | met |
+| the loop's code against the search's best code, each mode: 0 when equal, or the neighbour within 0.5% of a tie; else 1 | at most 0 | - | - | 1 | ss | missed (listed in signoff/pending) |
+| cutoff at the loop's code against 20 MHz (wide) and 10 MHz (narrow), from the search's sweep of every code | at least -4, at most 4 % | - | - | 3.0528 % | ss | met |
+| changes of the filter's trim pins in one calibration (the trim register loads only at done) | at most 1 | - | - | 1 | tt | met |
+| time from the rising edge of rst_n or cal to done | at most 500 ns | - | - | 291.47 ns | ss | met |
+| the loop's supply current after done with the 40 MHz clock running, averaged over 2 periods from 150 ns after done (vth settled at vss) | at most 1 uA | - | - | 0.39698 uA | ff | met |
+| largest forward bias of a junction of the replica over both calibrations | at most 300 mV | - | - | 164.68 mV | ss_hot | met |
+| failures of the SAR's self-checking bench on its RTL, reset test included | at most 0 | - | - | 0 | tt | met |
+| failures of the same bench on the synthesised netlist of the kit's cells | at most 0 | - | - | 0 | tt | met |
+| cells/jb_sar.spice against a fresh synthesis of rtl/jb_sar.sv: 1 when they differ | at most 0 | - | - | 0 | tt | met |
+| Verilator's lint warnings on the SAR's RTL (-Wall) | at most 0 | - | - | 0 | tt | met |
 
 The noise bench's budget at ss_hot (this run, extracted OTA): of the output noise power, OTA1's first pair gives
 10.40%, OTA2's 3.74%, their first-stage loads 2.76% and 0.97%, the rest of both OTAs 1.87%, and the
@@ -249,8 +268,8 @@ The `tune` bench (`benches/jbtune.py`) runs `jb_tuned` from power-up with a 40 M
 with 100 ps edges, `auto` high, and lets it calibrate after reset in wide mode; the loop alone
 (`jb_rctune` on a supply of its own, its trim pins on the eight banks) calibrates in narrow mode and then
 idles with the clock running. The search's codes come from the `trim` bench's sweep of every code at the
-same corner. The table is from the `tune` bench of the sign-off run above (OTA extracted, the loop's leaves
-from their schematics, the SAR as the kit's transistor-level cells). x_search is the continuous code at
+same corner. The table is from the `tune` bench of this revision's run (the clean clone's `.ci/run`; OTA
+extracted, the loop's leaves from their schematics, the SAR as the kit's transistor-level cells). x_search is the continuous code at
 which the search's cutoff meets its target; x_loop the continuous code at which the comparator's held
 inputs would meet, less half a code (the loop keeps the largest code whose replica reaches vth); the loop's
 code is x_loop rounded. At ss_hot in wide mode every step reads below vth, so x_loop has no value there.
@@ -332,77 +351,83 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 
 ### Where the time goes
 
-The table below is from this revision's `.ci/run` in the working copy on 2026-12-26, on this machine (8
-cores): 23 min 49 s real, 139.0 min user and 6.3 min sys, 145.3 CPU-minutes, for `make filter`, the
-tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet. `make cost`
-(`tools/cost.py`) wrote it from the run folders; CI prints the same table for its own runs at its end. A
-run's seconds are the span of its folder's file times; each run is one ngspice thread on a core of its
-own, so they stand for its CPU seconds (the model bench also builds and runs the model in Icarus and
-Verilator, about 30 s of a run). The corner runs of a bench add up its modes, supplies and ramps at that
-corner. This is the budget that later benches are planned against: CI's aim is 30 minutes real and 200
-CPU-minutes. The revision before this one, at three corners, took 18 min 23 s real and 108.5
-CPU-minutes for `.ci/run` on a clean clone. No machine of 2 cores was tried; at about 145 CPU-minutes
-one would need about 75 minutes, within CI's limit of 120.
+The table below is from this revision's `.ci/run` on a clean clone with an empty HOME on 2026-12-26, on
+this machine (8 cores): 29 min 19 s real, 168.2 min user and 6.0 min sys, 174.2 CPU-minutes, for `make
+filter`, the tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet.
+`make cost` (`tools/cost.py`) wrote it from the run folders; CI prints the same table for its own runs at
+its end. A run's seconds are the span of its folder's file times; each run is one ngspice thread on a core
+of its own, so they stand for its CPU seconds (the model bench also builds and runs the model in Icarus
+and Verilator, about 30 s of a run). The corner runs of a bench add up its modes, supplies and ramps at
+that corner. CI's aim is 30 minutes real and 200 CPU-minutes; this run is within both, the real time by
+41 s. The noise revision took 23 min 49 s real and 145.3 CPU-minutes in the working copy. The tuning loop
+added the `tune` bench (306 to 363 s a corner) and made `func` 372 to 452 s a corner (113 to 144 s with
+the plain filter): the loop's transistor-level SAR costs about five times the filter's a time point
+(jacbiquad design failures, T5), so `func` records 2.8 us instead of 4, and the schematic pass runs at tt
+alone without `func` and `tune` (234 s; 1,362 s at five corners before). No machine of 2 cores was tried;
+at about 175 CPU-minutes one would need about 90 minutes, within CI's limit of 120.
 
 Where an operating point fails by Newton's method, gmin and source stepping (some mismatch samples, the
 open-loop deck at a few corners of the ranges), `benches/jbsearch.py` tries a 10 GOhm shunt on every
 node, then a power-up transient of 4 us, then 50 source steps, and the real deck starts from the point
-found (jacbiquad design failures, I12 and I13). In this run 10 of the 80 mismatch runs at ss and two of
-the ss corner runs started from the power-up, which is much of the mismatch runs' 1,864 s. The schematic pass runs every bench at the five corners too (1,362 s),
-since the datasheet gives both columns at every corner: within the budget, it was not narrowed.
+found (jacbiquad design failures, I12 and I13); the 80 mismatch runs took 1,791 s in this run.
 
 | bench | corner | kind | runs | seconds | longest run |
 |---|---|---|---|---|---|
-| func | ff | corner runs | 1 | 139 | 139 |
-| func | fs_hot | corner runs | 1 | 144 | 144 |
-| func | ss | corner runs | 1 | 140 | 140 |
-| func | ss_hot | corner runs | 1 | 127 | 127 |
-| func | tt | corner runs | 1 | 113 | 113 |
-| hd3 | ff | corner runs | 2 | 74 | 38 |
-| hd3 | fs_hot | corner runs | 2 | 72 | 40 |
-| hd3 | ss | corner runs | 2 | 106 | 57 |
-| hd3 | ss_hot | corner runs | 2 | 95 | 50 |
-| hd3 | tt | corner runs | 2 | 84 | 48 |
-| model | ff | corner runs | 1 | 112 | 112 |
-| model | fs_hot | corner runs | 1 | 114 | 114 |
-| model | ss | corner runs | 1 | 142 | 142 |
-| model | ss_hot | corner runs | 1 | 136 | 136 |
-| model | tt | corner runs | 1 | 130 | 130 |
-| noise | ff | corner runs | 1 | 17 | 17 |
-| noise | fs_hot | corner runs | 1 | 17 | 17 |
-| noise | ss | corner runs | 1 | 31 | 31 |
-| noise | ss_hot | corner runs | 1 | 27 | 27 |
-| noise | tt | corner runs | 1 | 26 | 26 |
-| ota | ff | corner runs | 3 | 105 | 37 |
-| ota | fs_hot | corner runs | 3 | 105 | 39 |
-| ota | ss | corner runs | 3 | 244 | 102 |
-| ota | ss | mismatch samples | 80 | 1864 | 60 |
-| ota | ss_hot | corner runs | 3 | 141 | 49 |
-| ota | tt | corner runs | 3 | 146 | 50 |
-| rejection | tt | corner runs | 1 | 26 | 26 |
-| startup | ff | corner runs | 8 | 201 | 43 |
-| startup | fs_hot | corner runs | 8 | 219 | 49 |
-| startup | ss | corner runs | 8 | 288 | 82 |
-| startup | ss_hot | corner runs | 8 | 211 | 38 |
-| startup | tt | corner runs | 8 | 228 | 41 |
-| trim | ff | corner runs | 1 | 24 | 24 |
-| trim | fs_hot | corner runs | 1 | 24 | 24 |
-| trim | ss | corner runs | 1 | 36 | 36 |
-| trim | ss_hot | corner runs | 1 | 33 | 33 |
-| trim | tt | corner runs | 1 | 28 | 28 |
-| fault feedforward_mirror_swapped | | build and runs | 10 | 450 | 57 |
-| fault startup_device_removed | | build and runs | 10 | 258 | 59 |
-| fault trim_switches_minimum_width | | build and runs | 5 | 669 | 166 |
-| all runs of `jacbiquad` | | | | 7146 | |
-| otacm (`jb_otacm`) | ff | corner runs | 1 | 7 | 7 |
-| otacm (`jb_otacm`) | ss | corner runs | 1 | 22 | 22 |
-| otacm (`jb_otacm`) | tt | corner runs | 1 | 19 | 19 |
-| fault first_pair_drain_crossed (`jb_otacm`) | | build | 0 | 2 | |
-| every bench with every leaf from its schematic (`build/signoff/schematic`) | five locked corners | corner runs | 86 | 1362 | 84 |
+| func | ff | corner runs | 1 | 390 | 390 |
+| func | fs_hot | corner runs | 1 | 372 | 372 |
+| func | ss | corner runs | 1 | 430 | 430 |
+| func | ss_hot | corner runs | 1 | 419 | 419 |
+| func | tt | corner runs | 1 | 452 | 452 |
+| hd3 | ff | corner runs | 2 | 63 | 34 |
+| hd3 | fs_hot | corner runs | 2 | 63 | 34 |
+| hd3 | ss | corner runs | 2 | 92 | 52 |
+| hd3 | ss_hot | corner runs | 2 | 89 | 48 |
+| hd3 | tt | corner runs | 2 | 75 | 42 |
+| logic | tt | corner runs | 1 | 6 | 6 |
+| model | ff | corner runs | 1 | 126 | 126 |
+| model | fs_hot | corner runs | 1 | 119 | 119 |
+| model | ss | corner runs | 1 | 156 | 156 |
+| model | ss_hot | corner runs | 1 | 139 | 139 |
+| model | tt | corner runs | 1 | 141 | 141 |
+| noise | ff | corner runs | 1 | 15 | 15 |
+| noise | fs_hot | corner runs | 1 | 14 | 14 |
+| noise | ss | corner runs | 1 | 28 | 28 |
+| noise | ss_hot | corner runs | 1 | 23 | 23 |
+| noise | tt | corner runs | 1 | 22 | 22 |
+| ota | ff | corner runs | 3 | 100 | 40 |
+| ota | fs_hot | corner runs | 3 | 105 | 42 |
+| ota | ss | corner runs | 3 | 237 | 110 |
+| ota | ss | mismatch samples | 80 | 1791 | 58 |
+| ota | ss_hot | corner runs | 3 | 137 | 54 |
+| ota | tt | corner runs | 3 | 141 | 59 |
+| rejection | tt | corner runs | 1 | 36 | 36 |
+| startup | ff | corner runs | 8 | 220 | 41 |
+| startup | fs_hot | corner runs | 8 | 241 | 51 |
+| startup | ss | corner runs | 8 | 277 | 59 |
+| startup | ss_hot | corner runs | 8 | 236 | 47 |
+| startup | tt | corner runs | 8 | 223 | 43 |
+| trim | ff | corner runs | 1 | 23 | 23 |
+| trim | fs_hot | corner runs | 1 | 22 | 22 |
+| trim | ss | corner runs | 1 | 37 | 37 |
+| trim | ss_hot | corner runs | 1 | 30 | 30 |
+| trim | tt | corner runs | 1 | 29 | 29 |
+| tune | ff | corner runs | 1 | 306 | 306 |
+| tune | fs_hot | corner runs | 1 | 310 | 310 |
+| tune | ss | corner runs | 1 | 363 | 363 |
+| tune | ss_hot | corner runs | 1 | 335 | 335 |
+| tune | tt | corner runs | 1 | 346 | 346 |
+| fault feedforward_mirror_swapped | | build and runs | 10 | 403 | 49 |
+| fault startup_device_removed | | build and runs | 10 | 225 | 48 |
+| fault trim_switches_minimum_width | | build and runs | 5 | 612 | 141 |
+| all runs of `jacbiquad` | | | | 10020 | |
+| otacm (`jb_otacm`) | ff | corner runs | 1 | 6 | 6 |
+| otacm (`jb_otacm`) | ss | corner runs | 1 | 18 | 18 |
+| otacm (`jb_otacm`) | tt | corner runs | 1 | 17 | 17 |
+| fault first_pair_drain_crossed (`jb_otacm`) |  | build and runs | 0 | 3 | 0 |
+| every bench but func and tune with every leaf from its schematic (`build/signoff/schematic`) | tt | corner runs | 17 | 234 | 68 |
 
-The wall time of the checks, from the two report.json files: the filter's spec 766 s and faults 376 s;
-the drawn block's DRC 8 s, LVS 3 s, extraction 3 s, spec 25 s and fault 5 s; the schematic pass 2 min
-46 s real. The benches before the sign-off cost issue took 80.6 min real and 588 CPU-minutes on a clean
+The wall time of the checks, from the two report.json files: the filter's spec 1,228 s and faults 349 s;
+the drawn block's DRC 6 s, LVS 3 s, extraction 2 s, spec 21 s and fault 6 s. The benches before the sign-off cost issue took 80.6 min real and 588 CPU-minutes on a clean
 clone (jacbiquad design failures, I10).
 
 The project needs ngspice 45, xschem with the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13 and

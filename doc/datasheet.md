@@ -134,6 +134,17 @@ the figure, the bench that prints it, the conditions it is judged at, and the fi
 | `psrr_10mhz` | `rejection.psrr_10mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
 | `psr_cm_1mhz` | `rejection.psr_cm_1mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
 | `psr_cm_10mhz` | `rejection.psr_cm_10mhz_db` | `benches/rejection.sp` | tt | defaults | none | project of jacbiquad |
+| `func_loop_done` | `func.done_v` | `benches/func.sp`, then `python3 benches/jbmeas.py func` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `tune_code_error` | `tune.code_error` | `python3 benches/jbtune.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `tune_fc` | `tune.fc_loop_err_pct` | `python3 benches/jbtune.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `tune_trim_changes` | `tune.trim_changes` | `python3 benches/jbtune.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `tune_done` | `tune.done_ns` | `python3 benches/jbtune.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `tune_idle` | `tune.idle_ua` | `python3 benches/jbtune.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `tune_forward` | `tune.forward_mv` | `python3 benches/jbtune.py` | tt, ss, ff, ss_hot, fs_hot | defaults | none | project of jacbiquad |
+| `logic_failures` | `logic.logic_failures` | `python3 benches/jblogic.py` | tt | defaults | none | project of jacbiquad |
+| `logic_gate_failures` | `logic.gate_failures` | `python3 benches/jblogic.py` | tt | defaults | none | project of jacbiquad |
+| `logic_netlist` | `logic.netlist_stale` | `python3 benches/jblogic.py` | tt | defaults | none | project of jacbiquad |
+| `logic_lint` | `logic.lint_warnings` | `python3 benches/jblogic.py` | tt | defaults | none | project of jacbiquad |
 | `otacm_ugf` | `otacm.ugf_mhz` | `benches/otacm.sp`, then `python3 benches/opcheck.py` | tt, ss, ff | defaults | none | locked specification of jb_otacm |
 | `otacm_cm_margin` | `otacm.cm_margin_ua` | `benches/otacm.sp`, then `python3 benches/opcheck.py` | tt, ss, ff | defaults | none | project of jb_otacm |
 | `otacm_well_forward` | `otacm.well_forward_mv` | `benches/otacm.sp`, then `python3 benches/opcheck.py` | tt, ss, ff | defaults | none | project of jb_otacm |
@@ -149,42 +160,53 @@ with no limit.
 <!-- generated: electrical -->
 | row | parameter | limit | unit | schematic min | schematic typ | schematic max | schematic status | extracted OTA min | extracted OTA typ | extracted OTA max | extracted OTA status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | -0.026635 | -0.026635 | -0.026635 | met | -0.026416 | -0.026416 | -0.026416 | met |
-| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | 27.788 | 27.788 | 27.788 | met | 27.62 | 27.62 | 27.62 | met |
-| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | -0.066368 | -0.026635 | -0.0085762 | met | -0.067914 | -0.026416 | -0.0082877 | met |
-| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | 24.092 | 27.788 | 32.466 | met | 23.911 | 27.62 | 32.293 | met |
-| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 44.065 | 48.74 * | 52.728 | met | 43.768 | 48.727 * | 52.741 | met |
-| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 257.54 | 336.19 * | 750.62 | met | 247.77 | 322.33 * | 698.09 | met |
-| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 257.54 | 336.19 * | 750.62 | missed (stretch) | 247.77 | 322.33 * | 698.09 | missed (stretch) |
-| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 55.312 | 59.46 * | 77.622 | met | 53.245 | 56.704 * | 74.294 | met |
-| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 80.184 | 83.048 * | 98.646 | met | 73.613 | 77.476 * | 93.35 | met |
-| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | -7.0913 | -3.5812 * | 0.72917 | met | -7.0654 | -3.5512 * | 0.77352 | met |
-| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 19.825 | 20.149 | 20.491 | met | 19.508 | 20.233 | 20.233 | met |
-| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.8468 | 9.8468 | 10.25 | met | 9.7466 | 9.8819 | 10.095 | met |
-| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 114.51 | 115.96 | 142.63 | met | 113.76 | 116.24 | 143.17 | met |
-| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -94.497 | -90.889 * | -81.35 | met | -94.305 | -90.507 * | -80.613 | met |
-| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | 11.115 | 11.115 | 11.115 | met | 11.115 | 11.115 | 11.115 | met |
+| `func_pass_tt` | passband gain at 1 MHz, whole filter from power-up, wide mode, typical | -1 to 1 | dB | not run | not run | not run | not run | -0.02648 | -0.02648 | -0.02648 | met |
+| `func_stop_tt` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode, typical | >= 20 | dB | not run | not run | not run | not run | 26.422 | 26.422 | 26.422 | met |
+| `func_pass` | passband gain at 1 MHz, whole filter from power-up, wide mode | -1 to 1 | dB | not run | not run | not run | not run | -0.067887 | -0.02648 | -0.0086678 | met |
+| `func_stop` | rejection of a 100 MHz tone against the 1 MHz tone, wide mode | >= 20 | dB | not run | not run | not run | not run | 26.422 | 26.422 | 26.933 | met |
+| `ota_gain` | OTA DC gain with the wide-mode filter as load, each OTA | >= 40 | dB | 48.74 | 48.74 * | 52.728 | met | 43.768 | 48.727 * | 52.741 | met |
+| `ota_ugf` | OTA unity-gain frequency with the wide-mode filter as load, each OTA | >= 200 | MHz | 336.19 | 336.19 * | 580.24 | met | 247.77 | 322.33 * | 698.09 | met |
+| `ota_ugf_stretch` | OTA unity-gain frequency, stretch | >= 350 | MHz | 336.19 | 336.19 * | 580.24 | missed (stretch) | 247.77 | 322.33 * | 698.09 | missed (stretch) |
+| `pm_dm` | phase margin of each differential loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 59.46 | 59.46 * | 72.081 | met | 53.245 | 56.704 * | 74.294 | met |
+| `pm_cm` | phase margin of each common-mode loop, by Tian's injection in the closed filter, both modes | >= 45 | deg | 83.048 | 83.048 * | 97.634 | met | 73.613 | 77.476 * | 93.35 | met |
+| `startup` | each OTA's output common mode against its target 2 us after a supply ramp of 100 ns and of 100 us | -50 to 50 | mV | -3.5812 | -3.5812 * | -3.5782 | met | -7.0654 | -3.5512 * | 0.77352 | met |
+| `fc_wide` | wide-mode -3 dB cutoff at the best trim code for the corner | 19.2 to 20.8 | MHz | 20.149 | 20.149 | 20.149 | met | 19.508 | 20.233 | 20.233 | met |
+| `fc_narrow` | narrow-mode -3 dB cutoff at the best trim code for the corner | 9.6 to 10.4 | MHz | 9.8468 | 9.8468 | 9.8468 | met | 9.7466 | 9.8819 | 10.095 | met |
+| `noise` | wide-mode differential output noise, 1 kHz to 20 MHz, from .noise | <= 150 | uVrms | 115.96 | 115.96 | 115.96 | met | 113.76 | 116.24 | 143.17 | met |
+| `hd3` | third harmonic at 1 MHz and 0.8 Vpp differential output, both modes | <= -50 | dBc | -94.497 | -90.889 * | -90.889 | met | -94.305 | -90.507 * | -80.613 | met |
+| `power` | idle supply power in wide mode, from a transient | <= 12 | mW | not run | not run | not run | not run | 11.114 | 11.114 | 11.114 | met |
 | `mc_pm_dm` | phase margin of each differential loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_pm_cm` | phase margin of each common-mode loop over 40 mismatch samples, slow corner, both modes | >= 40 | deg | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_vocm` | each OTA's output common mode against its target over 40 mismatch samples, slow corner, both modes | -50 to 50 | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | met |
 | `mc_offset` | untrimmed differential output offset, sigma of 40 mismatch samples, slow corner, wide mode (reported) | none | mV | not run | not run | not run | not run | section 5 | section 5 | section 5 | reported |
-| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | -0.0024721 | 0.49291 * | 0.9095 | met | 0.043217 | 0.48882 * | 0.90476 | met |
-| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -105.89 | -99.517 * | -87.458 | met (stretch) | -105.85 | -99.489 * | -86.799 | met (stretch) |
-| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 4.1123 | 6.1964 * | 10.068 | met | 4.0967 | 6.1962 * | 10.033 | met |
-| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 2.1162 | 3.1923 * | 5.2411 | met | 2.1065 | 3.1919 * | 5.2192 | met |
-| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | -7.0913 | -3.5812 * | 0.72917 | met | -7.0654 | -3.5512 * | 0.77351 | met |
-| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -12.419 | -7.3788 * | -1.9624 | met | -12.427 | -7.3612 * | -1.9165 | met |
-| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 44.065 | 48.189 * | 52.192 | met | 43.768 | 48.18 * | 52.215 | met |
-| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 42.943 | 202.75 * | 245.68 | met | 35.071 | 202.48 * | 245.52 | met |
-| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 37.65 | 45.897 * | 46.694 | met | 37.729 | 45.865 * | 46.641 | met |
-| `well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | <= 200 | mV | 31.934 | 90.01 * | 136.87 | met | 36.413 | 102.35 * | 155.09 | met |
-| `cmfb_margin` | least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | >= 50 | mV | 148.65 | 443.18 * | 572.71 | met | 151.73 | 443.71 * | 572.38 | met |
+| `model_fc` | model cutoff against the transistors' at the same corner and trim code, both modes | -3 to 3 | % | 0.192 | 0.49291 * | 0.49291 | met | 0.043217 | 0.48882 * | 0.90476 | met |
+| `model_im3` | IM3 of the model's long two-tone record, stretch | <= -60 | dBc | -105.89 | -99.517 * | -99.517 | met (stretch) | -105.85 | -99.489 * | -86.799 | met (stretch) |
+| `startup_idd` | settled supply current 2 us after each supply ramp, wide mode (a dead bias reads near zero) | 3.1 to 11.7 | mA | 6.1964 | 6.1964 * | 6.1964 | met | 4.0967 | 6.1962 * | 10.033 | met |
+| `startup_idd_narrow` | settled supply current 2 us after each supply ramp, narrow mode | 1.6 to 6.3 | mA | 3.1923 | 3.1923 * | 3.1924 | met | 2.1065 | 3.1919 * | 5.2192 | met |
+| `startup_release` | each OTA's output CM 2 us after every OTA output is released from VDD (release = 1) or VSS (-1), wide mode | -50 to 50 | mV | -3.5812 | -3.5812 * | -3.5782 | met | -7.0654 | -3.5512 * | 0.77351 | met |
+| `startup_release_narrow` | each OTA's output CM 2 us after every OTA output is released from VDD or VSS, narrow mode | -50 to 50 | mV | -7.3788 | -7.3788 * | -7.3745 | met | -12.427 | -7.3612 * | -1.9165 | met |
+| `ota_gain_low_supply` | OTA DC gain with the wide-mode filter as load at the lowest supply, each OTA (the feedforward pair nears triode at fast, hot, 1.62 V) | >= 40 | dB | 48.189 | 48.189 * | 52.14 | met | 43.768 | 48.18 * | 52.215 | met |
+| `headroom_swing` | least Vds - Vdsat of any OTA or CMFB device over a period of the 0.8 Vppd, 1 MHz output, both modes | >= 0 | mV | 202.75 | 202.75 * | 245.68 | met | 35.071 | 202.48 * | 245.52 | met |
+| `cm_loop_gain` | low-frequency gain of each common-mode loop by Tian's probe: above 20 dB shows that the probe opens the CMFB loop | >= 20 | dB | 45.897 | 45.897 * | 46.694 | met | 37.729 | 45.865 * | 46.641 | met |
+| `well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) at the closed filter's operating point, each OTA | <= 200 | mV | 45.042 | 90.01 * | 90.01 | met | 36.413 | 102.35 * | 155.09 | met |
+| `cmfb_margin` | least Vds - Vdsat of the error amplifier's output devices (on cmc) at the closed filter's operating point, each OTA | >= 50 | mV | 443.18 | 443.18 * | 563.63 | met | 151.73 | 443.71 * | 572.38 | met |
 | `cmrr_1mhz` | differential gain over common-mode-to-differential gain at 1 MHz, from the source's common mode, wide mode (reported) | none | dB | 235.05 | 235.05 | 235.05 | reported | 123.4 | 123.4 | 123.4 | reported |
 | `cmrr_10mhz` | differential gain over common-mode-to-differential gain at 10 MHz, from the source's common mode, wide mode (reported) | none | dB | 217.51 | 217.51 | 217.51 | reported | 104.16 | 104.16 | 104.16 | reported |
 | `psrr_1mhz` | differential gain over supply-to-differential gain at 1 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 232.73 | 232.73 | 232.73 | reported | 113.82 | 113.82 | 113.82 | reported |
 | `psrr_10mhz` | differential gain over supply-to-differential gain at 10 MHz, AC on the supply source ahead of 1 Ohm and 10 nH, wide mode (reported) | none | dB | 216.69 | 216.69 | 216.69 | reported | 90.843 | 90.843 | 90.843 | reported |
 | `psr_cm_1mhz` | output common mode over the supply's AC at 1 MHz, wide mode (reported) | none | dB | -7.5028 | -7.5028 | -7.5028 | reported | -7.5272 | -7.5272 | -7.5272 | reported |
 | `psr_cm_10mhz` | output common mode over the supply's AC at 10 MHz, wide mode (reported) | none | dB | -14.614 | -14.614 | -14.614 | reported | -13.81 | -13.81 | -13.81 | reported |
+| `func_loop_done` | the loop's done pin at the start of func's idle window (high: the code is the loop's) | >= 0.8 | V | not run | not run | not run | not run | 1.61 | 1.7938 | 1.9702 | met |
+| `tune_code_error` | the loop's code against the search's best code, each mode: 0 when equal, or the neighbour within 0.5% of a tie; else 1 | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 1 | missed |
+| `tune_fc` | cutoff at the loop's code against 20 MHz (wide) and 10 MHz (narrow), from the search's sweep of every code | -4 to 4 | % | not run | not run | not run | not run | -2.5338 | -1.1808 * | 3.0528 | met |
+| `tune_trim_changes` | changes of the filter's trim pins in one calibration (the trim register loads only at done) | <= 1 |  | not run | not run | not run | not run | 1 | 1 | 1 | met |
+| `tune_done` | time from the rising edge of rst_n or cal to done | <= 500 | ns | not run | not run | not run | not run | 290.31 | 290.61 | 291.47 | met |
+| `tune_idle` | the loop's supply current after done with the 40 MHz clock running, averaged over 2 periods from 150 ns after done (vth settled at vss) | <= 1 | uA | not run | not run | not run | not run | 0.28258 | 0.32924 | 0.39698 | met |
+| `tune_forward` | largest forward bias of a junction of the replica over both calibrations | <= 300 | mV | not run | not run | not run | not run | 37.767 | 70.435 | 164.68 | met |
+| `logic_failures` | failures of the SAR's self-checking bench on its RTL, reset test included | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |
+| `logic_gate_failures` | failures of the same bench on the synthesised netlist of the kit's cells | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |
+| `logic_netlist` | cells/jb_sar.spice against a fresh synthesis of rtl/jb_sar.sv: 1 when they differ | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |
+| `logic_lint` | Verilator's lint warnings on the SAR's RTL (-Wall) | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |
 | `otacm_ugf` | unity-gain frequency of the extracted OTA with its common-mode loop, loaded by the wide-mode filter at the largest trim code | >= 200 | MHz | not run | not run | not run | not run | 247.93 | 322.53 | 416.87 | met |
 | `otacm_cm_margin` | CM current a side that the CM loop can still sink or source before the output CM moves 10 mV, the nearer of the two | >= 150 | uA | not run | not run | not run | not run | 274.15 | 505.51 | 814 | met |
 | `otacm_well_forward` | forward bias of the feedforward pair's source to n-well junction (t3 - nw) | <= 200 | mV | not run | not run | not run | not run | 72.942 | 102.35 | 155.07 | met |

@@ -42,12 +42,13 @@ build/cells/%.spice: cells/%.sch
 	cd cells && $(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/cells $*.sch
 	grep -qi '^\.subckt $* ' $@ || { echo "netlist: $@ holds no .subckt $*"; rm -f $@; exit 1; }
 
-# the SAR: Yosys maps rtl/jb_sar.sv to the kit's sky130_fd_sc_hd cells and
+# the SAR: Yosys maps rtl/jb_sar.sv (with its trim drivers, rtl/jb_sar_drive.sv) to the kit's
+# sky130_fd_sc_hd cells and
 # tools/sar_netlist.py writes their transistor-level netlist; cells/jb_sar.spice is the
 # committed copy, which the sign-off compares with this one
 sar: build/sar/jb_sar.spice
 
-build/sar/jb_sar.spice: rtl/jb_sar.sv tools/sar_netlist.py
+build/sar/jb_sar.spice: rtl/jb_sar.sv rtl/jb_sar_drive.sv tools/sar_netlist.py
 	mkdir -p build/sar
 	$(PYTHON) tools/sar_netlist.py build/sar/jb_sar.spice
 

@@ -43,20 +43,21 @@ N_JUNCTION = ("vc", "b0", "b1", "b2", "b3")
 P_JUNCTION = ("vc", "b0", "b1", "b2", "b3", "vtop")
 
 
+def level_crossings(time, value, level):
+    """(time, rising) of each pass of value through level, the time by linear interpolation."""
+    above = value > level
+    return [(float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])), bool(above[k + 1]))
+            for k in np.flatnonzero(above[:-1] != above[1:])]
+
+
 def rising(time, value, level, after=0.0):
     """Times at which value rises through level, after the given time."""
-    above = value > level
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
-    times = [np.interp(level, value[k:k + 2], time[k:k + 2]) for k in edges]
-    return [t for t in times if t > after]
+    return [t for t, up in level_crossings(time, value, level) if up and t > after]
 
 
 def crossings(time, value, level):
     """Times at which value crosses level, either way."""
-    above = value > level
-    edges = np.nonzero(above[:-1] != above[1:])[0]
-    return [float(np.interp(level, sorted(value[k:k + 2]), time[k:k + 2] if value[k] < value[k + 1] else time[k:k + 2][::-1]))
-            for k in edges]
+    return [t for t, _ in level_crossings(time, value, level)]
 
 
 def changes(times, gap=ONE_CHANGE_S):

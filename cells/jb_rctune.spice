@@ -9,7 +9,7 @@
 * clock through one gate each (jacbiquad design failures, T4), and each leaf drives its
 * own switch from them (the replica's reset driver, the comparator's clock input).
 * The reference clock enters the SAR's clock gate directly: two latch inputs and an AND.
-* mode selects the replica's threshold for the mode (narrow: 0.4 code higher), so
+* mode selects the replica's threshold for the mode (narrow: about 0.8 code higher), so
 * calibrate (cal) after a change of mode.
 
 * jb_rcrep, jb_cmp and jb_sar are leaf blocks of the sign-off: each deck gets them

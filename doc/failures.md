@@ -213,7 +213,7 @@ its logic bench (`benches/jblogic.py`) and its transistor-level smoke runs.
 | T5 | The tune bench's first cut (schematic OTA, tt) took 8 min 17 s, and `func` with the tuned filter more than 15 minutes before it was stopped (113 s with the plain filter) | the SAR at transistor level is 85 cells and 1,087 transistors: every time point of a transient that holds it costs about three times as much (in `func`: 23,113 points, 70,450 iterations, 420 s with the clock stopped after done), and a running clock adds about 60 points an edge | the tune bench calibrates in wide mode on jb_tuned and in narrow mode on the loop alone (which also gives the idle current), with short records; `func` stops its clock after done, and its record is 2.8 us instead of 4 (a 0.2 us ramp, the idle window 0.3 us, the tones measured 0.3 us after they start; it still took 12.4 min at tt before that, with the 3.5 us record of a first cut); the schematic pass runs at tt alone, without the tune and func benches; the SAR slimmed to 76 cells and 734 transistors (latches where a state does not feed itself across a period, a Johnson sequencer), 77 cells and 796 transistors with the trim lines' drivers (T11) |
 | T6 | `jb_rctune` could not instantiate the kit's buf_4 and clkbuf_2 as drivers ("unknown subckt") | the sign-off keeps, of a cell's netlist, only the subcircuits that the cell reaches: kit cells that jb_sar does not use are dropped | the drivers are in the leaves: the replica drives its reset switch, the comparator its own clock; the reference clock goes straight to the SAR's clock gate |
 | T7 | One calibration counted as two trim changes (tt, schematic OTA) | trim3 settles 3 ns after the other pins: the SAR's mux2_1 drives the eight banks' trim inputs, about 1 pF with the MSB switches' gates | the bench takes pin edges within 5 ns as one change; the lines change once, at done |
-| T8 | The search's best code in narrow mode is not the wide mode's at tt (7 against 6) and ss_hot (1 against 0): the continuous code where the cutoff meets its target lies 0.38 to 0.43 code higher in narrow mode at all five corners (trim bench, extracted) | at half current, the OTAs lift the narrow cutoff less | the replica's threshold follows the mode: narrow mode shorts RN (4 um of res_high_po_2p85), vth 0.55% of the step lower, about 0.4 code; the loop is calibrated again after a change of mode (cal) |
+| T8 | The search's best code in narrow mode is not the wide mode's at tt (7 against 6) and ss_hot (1 against 0): the continuous code where the cutoff meets its target lies 0.38 to 0.43 code higher in narrow mode at all five corners (trim bench, extracted) | at half current, the OTAs lift the narrow cutoff less | the replica's threshold follows the mode: narrow mode shorts RN (4 um of res_high_po_2p85), vth 0.55% of the step lower, about 0.4 code (later 7.83 um, about 0.8 code: T13); the loop is calibrated again after a change of mode (cal) |
 | T9 | The loop's code moved with what the comparator had sampled before: a trial that followed a high vc read differently from one that followed a low one (tt, extracted) | the comparator's sampling switches were PMOS alone (20/0.15): near 0 V they barely conduct, so the hold capacitors kept the last step's voltage, and at the next sampling phase dumped that charge into vc | an NMOS switch (2/0.15) beside each PMOS one, on the inverted clock (MSPN, MSNN with MGIP/MGIN), so the hold capacitors follow vc from 0 V up |
 | T10 | The loop's current after done: 2.5 to 6.8 uA at first (tt to ff, extracted), then 5.89 uA at ff and 1.59 uA at fs_hot, then 1.03 to 1.31 uA at every corner (tune bench) | three causes, one under the other: after done vth recharged through RA while the divider's switch sat at its bottom; the charge switch MPCHG (60/0.15), the divider's switch and the small inverters were svt pfets of 0.15 um, which leak about 0.1 uA/um at ff, 100 C with vdd across them (a probe of the loop on separate supplies at ff: replica 5.06 uA, comparator 0.57 uA, SAR 0.36 uA); and the bench's window, 25 to 75 ns after done, caught the displacement current that the junctions on vth draw from vdd while vth falls to vss (about 45 ns a time constant: 0.3 to 0.9 uA at tt) | the divider's switch at its top; MPCHG 72/0.15 hvt, MPDIV 80/0.15 hvt, the replica's inverters and the comparator's pfets of 0.15 to 0.18 um hvt; the window two periods from 150 ns after done: 0.28 to 0.40 uA at the five corners |
 | T11 | At ss_hot the decisions gave code 0 and the trim pins read 8 at done + 5 ns, so the bench stopped | the SAR drove the MSB trim line with an a21oi_1: eight banks' 40/0.35 lvt switch gates, about 1.3 pF, took about 12 ns to fall at ss_hot | each trim line leaves the SAR through a line driver (`rtl/jb_sar_drive.sv`) that the netlist generator maps to the kit's buf_4 |

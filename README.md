@@ -299,8 +299,8 @@ The error budget (the design review's RV23), measured:
 | source | measured | where |
 |---|---|---|
 | comparator offset | sigma 0.943 mV over 40 samples of `jb_cmp` alone at ss (1.62 V, -20 C; mean +0.05 mV, -2.05 to +2.25 mV; run in the working copy on 2026-12-26, schematic), 0.53% of the replica's time constant at 3 sigma (the budget's 1.1%, 1.94 mV sigma on the full-supply step) | `make mc-cmp`, `doc/mc-cmp.md` |
-| the OTAs' lift of the cutoff over the same network with ideal integrators, wide / narrow, at the search's code | tt 3.31 / 2.67%, ss 4.91 / 4.51%, ff 1.38 / 0.95%, ss_hot 4.58 / 3.59%, fs_hot 1.11 / 0.45% | the `model` bench (`lift_wide_pct`, `lift_narrow_pct`) |
-| the loop's code against the search's | the table above: x_loop - x_search from -0.50 (ss, wide) to +0.63 (ff, narrow) | the `tune` bench |
+| the OTAs' lift of the cutoff over the same network with ideal integrators, wide / narrow, at the search's code | tt 3.31 / 2.67%, ss 4.91 / 4.51%, ff 1.38 / 0.95%, ss_hot 4.58 / 3.59%, fs_hot 1.11 / 0.45% | the `model` bench of this revision's run (`lift_wide_pct`, `lift_narrow_pct`; OTA extracted, the ideal network from the same corner's block runs) |
+| the loop's code against the search's | the table above: x_loop - x_search from -0.50 (ss, wide) to +0.63 (ff, narrow) | the `tune` bench of this revision's run (OTA extracted) |
 
 The lift, which the replica cannot see, spreads over 3.8% in wide mode and 4.1% in narrow mode, about 0.9
 code at the corners' codes; the plan expected it centred at tt and small. The replica's fixed part and its

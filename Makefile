@@ -20,7 +20,7 @@ T         ?=
 MODE      ?= wide
 TRIM      ?= -1
 SAMPLES   ?= 40
-CROSSINGS := ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_cold
+CROSSINGS := ff_hot_low_supply,ss_low_rc,ff_high_rc,ff_high_rc_high_supply,ff_cold
 RANGES    := tt_low_rc,tt_high_rc,ss_low_rc,ss_high_rc,ff_low_rc,ff_high_rc,sf_low_rc,sf_high_rc,fs_low_rc,fs_high_rc
 BENCHES   := func ota startup trim noise hd3 model rejection
 
@@ -92,10 +92,11 @@ tune: netlist layout
 mc: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ota --corner ss --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD))
 
-# each block's shortest bench once at every crossing, outside CI. signoff sim exits non-zero when
-# a row is missed there; the table is written all the same (it marks the misses), then make fails.
+# each block's shortest bench once at every crossing, the tuning loop's too, outside CI. signoff sim
+# exits non-zero when a row is missed there (tune_code_error is, as at ss); the table is written all
+# the same (it marks the misses), then make fails.
 crossings: netlist layout
-	status=0; $(SIGNOFF) sim benches/crossings.toml ota startup trim noise hd3 --corner $(CROSSINGS) --samples 0 \
+	status=0; $(SIGNOFF) sim benches/crossings.toml ota startup trim noise hd3 tune --corner $(CROSSINGS) --samples 0 \
 	  --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) tools/crossings.py build/signoff/crossings/spec doc/crossings.md && exit $$status
 

@@ -36,7 +36,7 @@ IDLE_PERIODS = 2
 CLOCK_S = 25e-9
 
 TUNE_WAVES = ("vdd", "rst_n", "cal", "done", "trim0", "trim1", "trim2", "trim3", "vc", "vth", "rst", "stb", "cmp",
-              "b0", "b1", "b2", "b3", "vtop", "rtm", "gp", "gn")
+              "b0", "b1", "b2", "b3", "vtop", "rtm", "gp", "gn", "g")
 # replica nodes with an n+ junction in the substrate (on vss) and a p+ junction in an n-well on
 # vdd: the switch drains and the plates they touch
 N_JUNCTION = ("vc", "b0", "b1", "b2", "b3")
@@ -102,18 +102,22 @@ def forward_bias(time, waves, start, stop):
 def strobe_margins(time, waves, vdd, request, done):
     """(trial code, margin) of each SAR step between request and done, the trial codes rebuilt from
     the decisions as the SAR makes them (MSB first: a kept bit stays). The margin is what the
-    comparator holds when the strobe crosses half the supply: its sampling capacitors' difference
-    (gp - gn), which equals vc - vth about 0.23 ns before that crossing (its sampling switches open
-    as the strobe rises), before the latch's kick reaches them."""
+    comparator holds when its switches' gate g crosses half the supply after the strobe: its
+    sampling capacitors' difference (gp - gn), before the StrongARM's kick reaches them."""
     strobes = [t for t in rising(time, waves["stb"], vdd / 2) if request < t < done]
     if len(strobes) != 4:
         raise jbmeas.MeasureError(f"{len(strobes)} strobes between the request and done, not 4")
+    gates = rising(time, waves["g"], vdd / 2)
     steps, kept = [], 0
-    for bit, at in zip((3, 2, 1, 0), strobes):
+    for bit, strobe in zip((3, 2, 1, 0), strobes):
         trial = kept | (1 << bit)
+        opened = [t for t in gates if strobe - 1e-9 < t < strobe + 2e-9]
+        if len(opened) != 1:
+            raise jbmeas.MeasureError(f"the switches' gate rose {len(opened)} times at the strobe at {strobe * 1e9:.1f} ns")
+        at = opened[0]
         margin = float(np.interp(at, time, waves["gp"]) - np.interp(at, time, waves["gn"]))
         # the decision, read half a period later, after the comparator has resolved
-        if np.interp(at + 12.5e-9, time, waves["cmp"]) > vdd / 2:
+        if np.interp(strobe + 12.5e-9, time, waves["cmp"]) > vdd / 2:
             kept = trial
         steps.append((trial, margin))
     return steps, kept
@@ -158,7 +162,7 @@ def calibrations(time, waves, vdd, requests):
 
 
 LOOP_WAVES = ("vdd", "rst_n", "done", "trim0", "trim1", "trim2", "trim3", "vc", "vth", "stb", "cmp",
-              "b0", "b1", "b2", "b3", "vtop", "gp", "gn", "current")
+              "b0", "b1", "b2", "b3", "vtop", "gp", "gn", "current", "g")
 
 
 def report(mode, wide, sweep, request, done, code, count, steps):

@@ -51,10 +51,10 @@ Cloadn outn 0 1p
 .save v(vdda) v(rst_n) v(cal) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
 .save v(xdut.xloop.vc) v(xdut.xloop.vth) v(xdut.xloop.rst) v(xdut.xloop.stb) v(xdut.xloop.cmp)
 .save v(xdut.xloop.xrep.b0) v(xdut.xloop.xrep.b1) v(xdut.xloop.xrep.b2) v(xdut.xloop.xrep.b3)
-.save v(xdut.xloop.xrep.vtop) v(xdut.xloop.xrep.rtm) v(xdut.xloop.xcmp.gp) v(xdut.xloop.xcmp.gn)
+.save v(xdut.xloop.xrep.vtop) v(xdut.xloop.xrep.rtm) v(xdut.xloop.xcmp.gp) v(xdut.xloop.xcmp.gn) v(xdut.xloop.xcmp.g)
 .tran 100p {stop} 0 1n
 
 .control
 run
-wrdata tune_wave.txt v(vdda) v(rst_n) v(cal) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.xloop.vc) v(xdut.xloop.vth) v(xdut.xloop.rst) v(xdut.xloop.stb) v(xdut.xloop.cmp) v(xdut.xloop.xrep.b0) v(xdut.xloop.xrep.b1) v(xdut.xloop.xrep.b2) v(xdut.xloop.xrep.b3) v(xdut.xloop.xrep.vtop) v(xdut.xloop.xrep.rtm) v(xdut.xloop.xcmp.gp) v(xdut.xloop.xcmp.gn)
+wrdata tune_wave.txt v(vdda) v(rst_n) v(cal) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.xloop.vc) v(xdut.xloop.vth) v(xdut.xloop.rst) v(xdut.xloop.stb) v(xdut.xloop.cmp) v(xdut.xloop.xrep.b0) v(xdut.xloop.xrep.b1) v(xdut.xloop.xrep.b2) v(xdut.xloop.xrep.b3) v(xdut.xloop.xrep.vtop) v(xdut.xloop.xrep.rtm) v(xdut.xloop.xcmp.gp) v(xdut.xloop.xcmp.gn) v(xdut.xloop.xcmp.g)
 .endc

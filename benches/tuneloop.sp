@@ -56,11 +56,11 @@ Cwt1 trim1 0 30f
 Cwt2 trim2 0 30f
 Cwt3 trim3 0 30f
 
-.save v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(xloop.vc) v(xloop.vth) v(xloop.stb) v(xloop.cmp) v(xloop.xrep.b0) v(xloop.xrep.b1) v(xloop.xrep.b2) v(xloop.xrep.b3) v(xloop.xrep.vtop) v(xloop.xcmp.gp) v(xloop.xcmp.gn) v(vddl) i(vsupl)
+.save v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(xloop.vc) v(xloop.vth) v(xloop.stb) v(xloop.cmp) v(xloop.xrep.b0) v(xloop.xrep.b1) v(xloop.xrep.b2) v(xloop.xrep.b3) v(xloop.xrep.vtop) v(xloop.xcmp.gp) v(xloop.xcmp.gn) v(xloop.xcmp.g) v(vddl) i(vsupl)
 .tran 100p {stop} 0 1n
 
 .control
 run
 let iloop = -i(vsupl)
-wrdata tuneloop_wave.txt v(vddl) v(rst_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xloop.vc) v(xloop.vth) v(xloop.stb) v(xloop.cmp) v(xloop.xrep.b0) v(xloop.xrep.b1) v(xloop.xrep.b2) v(xloop.xrep.b3) v(xloop.xrep.vtop) v(xloop.xcmp.gp) v(xloop.xcmp.gn) iloop
+wrdata tuneloop_wave.txt v(vddl) v(rst_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xloop.vc) v(xloop.vth) v(xloop.stb) v(xloop.cmp) v(xloop.xrep.b0) v(xloop.xrep.b1) v(xloop.xrep.b2) v(xloop.xrep.b3) v(xloop.xrep.vtop) v(xloop.xcmp.gp) v(xloop.xcmp.gn) iloop v(xloop.xcmp.g)
 .endc

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {jb_cmp.sch  Clocked comparator of the RC tuning loop: sampled inputs, StrongARM, NOR latch} 60 -2200 0 0 0.6 0.6 {}
-T {q = 1 when inp > inn at clk's rising edge, held until the next strobe. PMOS switches MSP, MSN open on clk's own edge and hold inp and inn on CSP, CSN and the input gates;
-ev then runs the StrongARM for one pulse (clk and not clk_e, about 2.6 ns at ss), which resets it before g lets the switches close, so the StrongARM's kickback
+T {q = 1 when inp > inn at clk's rising edge, held until the next strobe. PMOS switches MSP, MSN open on clkd's edge, two inverters after clk, and hold inp and inn on CSP, CSN and the input gates;
+ev then runs the StrongARM for one pulse (clkd and not clk_e, about 2.5 ns at ss), which resets it before g lets the switches close, so the StrongARM's kickback
 lands on the hold capacitors, not on vth. The NOR latch keeps the decision. No static current in either clk state. Pins: inp (vc), inn (vth), clk, q, vdd, vss.
-Figures (benches/cmp.sp in build/cmp/cmp.toml, schematic; signoff sim ... --corner tt,ss,ff,ss_hot,fs_hot --samples 0, and --corner ss --samples 40):
-offset -0.15 to +0.15 mV and hysteresis 0 to 0.2 mV at the five corners; offset sigma 1.04 mV, mean -0.16 mV over 40 samples at ss; delay at 1 mV 0.79 ns (ff)
-to 1.74 ns (ss), at 10 mV 0.74 to 1.51 ns; kickback on inn 2.6 (ss) to 8.3 mV (ff), 0.15 to 0.25 mV left at the next strobe; clk low: 7.7 nA at ff. Input load while
-tracking: 0.22 to 0.26 pF on inp (vc), 2.3 pF on inn (scratch .ac at tt, ss, ff).} 60 -2130 0 0 0.3 0.3 {}
+Figures (benches/cmp.sp, schematic; signoff sim benches/mc-cmp.toml cmp --corner tt,ss,ff,ss_hot,fs_hot --samples 0, and make mc-cmp):
+offset -0.25 to +0.05 mV and hysteresis 0 to 0.1 mV at the five corners; offset sigma 1.17 mV, mean 0.14 mV over 40 samples at ss; delay at 1 mV 0.91 ns (ff)
+to 2.17 ns (ss), at 10 mV 0.85 to 1.80 ns; kickback on inn 4.8 (ss) to 8.6 mV (ff), 0.013 to 0.035 mV left at the next strobe; clk low: 1.2 nA at ff. Input load while
+tracking: 0.21 to 0.24 pF on inp (vc), 2.3 pF on inn (scratch .ac at tt, ss, ff).} 60 -2130 0 0 0.3 0.3 {}
 
 C {devices/ipin.sym} 60 -900 0 0 {name=p1 lab=inp}
 N 60 -900 140 -900 {lab=inp}
@@ -41,7 +41,7 @@ N 220 -1610 260 -1610 {lab=clkb}
 C {devices/lab_pin.sym} 140 -1640 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 260 -1670 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 -1610 0 1 {name=l9 sig_type=std_logic lab=clkb}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 -1440 0 0 {name=MC1N L=0.15 W=1 nf=1 body=vss ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -1440 0 0 {name=MC1N L=0.15 W=2 nf=1 body=vss ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 180 -1440 140 -1440 {lab=clk}
 N 220 -1470 260 -1470 {lab=clkb}
 N 220 -1410 260 -1410 {lab=vss}
@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 140 -1440 0 0 {name=l10 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 260 -1470 0 1 {name=l11 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 260 -1410 0 1 {name=l12 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 480 -1640 0 0 {name=MC2P L=0.18 W=2 nf=1 body=vdd ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 480 -1640 0 0 {name=MC2P L=0.18 W=8 nf=1 body=vdd ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 N 460 -1640 420 -1640 {lab=clkb}
 N 500 -1670 540 -1670 {lab=vdd}
 N 500 -1610 540 -1610 {lab=clkd}
 C {devices/lab_pin.sym} 420 -1640 0 0 {name=l13 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 540 -1670 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 -1610 0 1 {name=l15 sig_type=std_logic lab=clkd}
-C {sky130_fd_pr/nfet3_01v8.sym} 480 -1440 0 0 {name=MC2N L=0.15 W=1 nf=1 body=vss ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 -1440 0 0 {name=MC2N L=0.15 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 460 -1440 420 -1440 {lab=clkb}
 N 500 -1470 540 -1470 {lab=clkd}
 N 500 -1410 540 -1410 {lab=vss}
@@ -170,10 +170,10 @@ C {devices/lab_pin.sym} 2500 -1470 0 1 {name=l59 sig_type=std_logic lab=clk_pb}
 C {devices/lab_pin.sym} 2500 -1410 0 1 {name=l60 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2760 -1640 0 0 {name=MNA1 L=0.18 W=2 nf=1 body=vdd ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-N 2740 -1640 2700 -1640 {lab=clk}
+N 2740 -1640 2700 -1640 {lab=clkd}
 N 2780 -1670 2820 -1670 {lab=vdd}
 N 2780 -1610 2820 -1610 {lab=evb}
-C {devices/lab_pin.sym} 2700 -1640 0 0 {name=l61 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2700 -1640 0 0 {name=l61 sig_type=std_logic lab=clkd}
 C {devices/lab_pin.sym} 2820 -1670 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 -1610 0 1 {name=l63 sig_type=std_logic lab=evb}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 3040 -1640 0 0 {name=MNA2 L=0.18 W=2 nf=1 body=vdd ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -184,10 +184,10 @@ C {devices/lab_pin.sym} 2980 -1640 0 0 {name=l64 sig_type=std_logic lab=clk_eb}
 C {devices/lab_pin.sym} 3100 -1670 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3100 -1610 0 1 {name=l66 sig_type=std_logic lab=evb}
 C {sky130_fd_pr/nfet3_01v8.sym} 2760 -1440 0 0 {name=MNA3 L=0.15 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2740 -1440 2700 -1440 {lab=clk}
+N 2740 -1440 2700 -1440 {lab=clkd}
 N 2780 -1470 2820 -1470 {lab=evb}
 N 2780 -1410 2820 -1410 {lab=na}
-C {devices/lab_pin.sym} 2700 -1440 0 0 {name=l67 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 2700 -1440 0 0 {name=l67 sig_type=std_logic lab=clkd}
 C {devices/lab_pin.sym} 2820 -1470 0 1 {name=l68 sig_type=std_logic lab=evb}
 C {devices/lab_pin.sym} 2820 -1410 0 1 {name=l69 sig_type=std_logic lab=na}
 C {sky130_fd_pr/nfet3_01v8.sym} 3040 -1440 0 0 {name=MNA4 L=0.15 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -215,17 +215,17 @@ C {devices/lab_pin.sym} 3380 -1410 0 1 {name=l78 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 3600 -1640 0 0 {name=MGP L=0.15 W=8 nf=1 body=vdd ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 N 3580 -1640 3540 -1640 {lab=clk_p}
-N 3620 -1670 3660 -1670 {lab=clk}
+N 3620 -1670 3660 -1670 {lab=clkd}
 N 3620 -1610 3660 -1610 {lab=g}
 C {devices/lab_pin.sym} 3540 -1640 0 0 {name=l79 sig_type=std_logic lab=clk_p}
-C {devices/lab_pin.sym} 3660 -1670 0 1 {name=l80 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 3660 -1670 0 1 {name=l80 sig_type=std_logic lab=clkd}
 C {devices/lab_pin.sym} 3660 -1610 0 1 {name=l81 sig_type=std_logic lab=g}
 C {sky130_fd_pr/nfet3_01v8.sym} 3600 -1440 0 0 {name=MGN L=0.15 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3580 -1440 3540 -1440 {lab=clk_pb}
-N 3620 -1470 3660 -1470 {lab=clk}
+N 3620 -1470 3660 -1470 {lab=clkd}
 N 3620 -1410 3660 -1410 {lab=g}
 C {devices/lab_pin.sym} 3540 -1440 0 0 {name=l82 sig_type=std_logic lab=clk_pb}
-C {devices/lab_pin.sym} 3660 -1470 0 1 {name=l83 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 3660 -1470 0 1 {name=l83 sig_type=std_logic lab=clkd}
 C {devices/lab_pin.sym} 3660 -1410 0 1 {name=l84 sig_type=std_logic lab=g}
 C {sky130_fd_pr/nfet3_01v8.sym} 3880 -1440 0 0 {name=MGD L=0.15 W=1 nf=1 body=vss ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3860 -1440 3820 -1440 {lab=clk_p}
@@ -246,29 +246,31 @@ N 4300 -1610 4340 -1610 {lab=vss}
 C {devices/lab_pin.sym} 4340 -1670 0 1 {name=l90 sig_type=std_logic lab=ev}
 C {devices/lab_pin.sym} 4340 -1610 0 1 {name=l91 sig_type=std_logic lab=vss}
 
-T {MC1, MC2  clkb, clkd: 2/0.18 over 1/0.15. Every PMOS that sits off across the supply while clk is low has L >= 0.18:
+T {MC1, MC2  clkb, clkd: 2/0.18 over 2/0.15, then 8/0.18 over 4/0.15. clkd drives the switches' pass gate, ev's NAND and D1, so g rises
+0.12 (ff) to 0.21 ns (ss) after the strobe's half-supply point whatever the strobe line's own edge (design failures, T14).
+Every PMOS that sits off across the supply while clk is low has L >= 0.18:
 a 0.15 um PMOS leaks 96 nA/um at ff, 100 C, 1.98 V; 0.18 um, 2.9 nA/um; 0.25 um, 0.01 nA/um (scratch .op, kit models).
 MD1-MD4  D1, four 0.42/1 inverters: clk_e follows clkd by about 2.5 ns at ss and 1.4 ns at ff, the evaluation pulse, longer than
 a 1 mV decision (1.6 ns at ss). MD5 inverts it (clk_eb). MD6 (L = 1.5) and MD7: D2, clk_p about 2.9 ns (ss) to 1.5 ns (ff) later,
 by when MRS has restored s: the switches close on a StrongARM in its reset state, so the charge they return to inp and inn
 cancels what they took when they opened.
-MNA1-MNA4, MEVP, MEVN  ev = clk and not clk_e (NAND, then 4/0.18 over 2/0.15 into the tail and six precharge gates):
-ev rises about 120 ps (ss) and 60 ps (ff) after clk, once g has opened the switches.
-MGP, MGN, MGD  g = clk while clk_p is low (8/0.15 and 4/0.15 pass gate), pulled low from clk_p: the switches open on
-clk's own edge, with about 30 ps of pass gate, and close when clk_p rises.} 140 -1340 0 0 0.25 0.25 {}
+MNA1-MNA4, MEVP, MEVN  ev = clkd and not clk_e (NAND, then 4/0.18 over 2/0.15 into the tail and six precharge gates):
+ev rises 0.06 (ff) to 0.14 ns (ss) after g, once the switches have opened.
+MGP, MGN, MGD  g = clkd while clk_p is low (8/0.15 and 4/0.15 pass gate), pulled low from clk_p: the switches open on
+clkd's edge and close when clk_p rises.} 140 -1340 0 0 0.25 0.25 {}
 T {CWG, CWEV  estimated wiring: g 40 um to both switches,
 ev 50 um to the tail and six precharge gates,
 at 0.15 fF/um (metal 1 and 2 with fringe)} 4060 -1560 0 0 0.25 0.25 {}
 
 T {Sampling (inputs at the left)} 300 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 500 -900 0 0 {name=MSP L=0.15 W=20 nf=2 body=vdd ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 -900 0 0 {name=MSP L=0.15 W=20 nf=2 body=inp ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 480 -900 440 -900 {lab=g}
 N 520 -930 560 -930 {lab=inp}
 N 520 -870 560 -870 {lab=gp}
 C {devices/lab_pin.sym} 440 -900 0 0 {name=l92 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 560 -930 0 1 {name=l93 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 560 -870 0 1 {name=l94 sig_type=std_logic lab=gp}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 -900 0 0 {name=MSN L=0.15 W=20 nf=2 body=vdd ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -900 0 0 {name=MSN L=0.15 W=20 nf=2 body=inn ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 780 -900 740 -900 {lab=g}
 N 820 -930 860 -930 {lab=inn}
 N 820 -870 860 -870 {lab=gn}
@@ -310,10 +312,11 @@ N 1060 -490 1100 -490 {lab=inn}
 N 1060 -430 1100 -430 {lab=vss}
 C {devices/lab_pin.sym} 1100 -490 0 1 {name=l110 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1100 -430 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {MSP, MSN  PMOS switches 20/0.15, two fingers, body on vdd (at 0.79 VDD an NMOS would not conduct):
-0.43 kOhm at ss, 0.16 kOhm at ff (scratch .op, clk low), so the hold node follows vc, which climbs
-18 mV/ns at the strobe, about 0.1 ns late at ss and 0.04 ns at ff: the comparator samples vc 35 ps (ff)
-to 159 ps (ss) before clk's half-supply point (scratch run of the loop's own vc waveform; open item).
+T {MSP, MSN  PMOS switches 20/0.15, two fingers, each in an n-well of its own on its input (at 0.79 VDD an NMOS would not conduct):
+with no body effect they take over from the NMOS beside them lower down: at ss, cold, the pair stays under 20 kOhm over vc's
+whole swing, where hvt switches in wells on vdd reached 0.4 MOhm at 0.55 VDD and the hold node caught up with vc late by each
+corner's own amount (scratch .op; design failures, T14). The held inputs equal vc - vth 55 ps (ff) to 0.3 ns (ss) before
+g's half-supply point (scratch runs of the loop at the five corners).
 CSP, CSN  MIM 7 x 7 um (0.1 pF): hold capacitors; with the input gates they take the StrongARM's
 kickback (about 0.45 V common mode at the gates), which no longer reaches vth. More would lag vc more.
 CB  MIM 4 x 16 x 16 um (2.1 pF) on inn: while the switches open, inn's source then looks like vc's
@@ -442,7 +445,8 @@ MT  3/0.15 tail: a weak tail lets s sit higher, so the pair's overdrive falls an
 mismatch refers to the input at 0.18 instead of 0.30 (tail 8/0.15; scratch runs with a gate shift).
 MNA, MNB  20/0.15, four fingers: the largest mismatch term after the pair, about 0.7 mV at the input.
 With MIA 64 and MNA 16 um the offset sigma was 1.14 mV and q came 1.54 ns after clk at ss (1 mV);
-with 80 and 20 um, 1.04 mV and 1.74 ns; 96 and 24 um gave 1.95 ns (scratch): the 2 ns limit.
+with 80 and 20 um, 1.04 mV and 1.74 ns; 96 and 24 um gave 1.95 ns (scratch, before clkd, which now adds about 0.4 ns at ss):
+the StrongARM must resolve within ev's pulse, about 2.5 ns at ss.
 MPA, MPB  3/0.18: refer to the input at 0.01 to 0.02.
 MRA, MRB  1/0.5: precharge of oa, ob; the long channel halves their mismatch, which reaches the input
 through their turn-off. MRXA, MRXB  1/0.18: precharge of xa, xb (no measurable effect on the offset).

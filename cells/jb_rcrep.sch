@@ -6,7 +6,7 @@ S {}
 E {}
 T {jb_rcrep.sch  Replica of one integrator's R and C for the tuning loop} 40 -1720 0 0 0.6 0.6 {}
 T {While chg is high, vc charges from vdd through R_T = 2R; rst (high) holds it at vss. One period after rst falls the comparator reads vc against vth.} 40 -1660 0 0 0.3 0.3 {}
-T {C_T = (0.68 + 0.04 trial) C0: the fixed part holds half an LSB less than a filter bank, so the loop's largest code below target is the nearest code.} 40 -1630 0 0 0.3 0.3 {}
+T {C_T = C_F + trial units: C_F is 1.6 units short of a filter bank's fixed part, half an LSB so that the loop's largest code below target is the nearest, and the rest so that C_T follows the OTAs' lift.} 40 -1630 0 0 0.3 0.3 {}
 T {Safe bias: an off bit's plate b_k is shorted to vc, an on bit's to vss, and every well sits on vdd or vss, so no junction is forward biased.} 40 -1600 0 0 0.3 0.3 {}
 T {Each bit uses the filter bank's own MIM unit (6.92 x 6.92 um); the bottom plates (metal3) sit on vc, so their parasitic is fixed.} 40 -1570 0 0 0.3 0.3 {}
 T {Idle (chg low): each pfet that then holds vdd across it is hvt, as the comparator's are: a 0.15 um svt pfet leaks about 0.1 uA/um at ff, 100 C.} 40 -1540 0 0 0.3 0.3 {}
@@ -99,14 +99,14 @@ N 400 -800 580 -800 {lab=rstg}
 C {devices/lab_wire.sym} 500 -800 0 0 {name=l100 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l8 sig_type=std_logic lab=vss}
 
-T {CF1, CF2  18.17 um a side: with the bottom plates, switch} 160 -560 0 0 0.25 0.25 {}
-T {junctions, wire and the comparator's input on vc the fixed} 160 -536 0 0 0.25 0.25 {}
-T {part is near 0.68 C0; its size is set by simulation, to centre} 160 -512 0 0 0.25 0.25 {}
-T {the loop between the corners' OTA lifts (failures, T13); top plates on vc} 160 -488 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -840 0 0 {name=CF1 W=18.17 L=18.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {CF1, CF2  18.51 um a side: with the bottom plates, switch} 160 -560 0 0 0.25 0.25 {}
+T {junctions, wire and the comparator's input, C_F is 1.75 pF at tt,} 160 -536 0 0 0.25 0.25 {}
+T {so C_T / C_bank rises from 0.94 (code 0) to 0.97 (code 15) as the OTAs'} 160 -512 0 0 0.25 0.25 {}
+T {lift falls with R and C (failures, T13, T14); top plates on vc} 160 -488 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -840 0 0 {name=CF1 W=18.51 L=18.51 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 760 -870 760 -900 {lab=vc}
 C {devices/lab_pin.sym} 760 -810 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -840 0 0 {name=CF2 W=18.17 L=18.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -840 0 0 {name=CF2 W=18.51 L=18.51 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 880 -870 880 -900 {lab=vc}
 C {devices/lab_pin.sym} 880 -810 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 -840 0 0 {name=CWVC m=1 value=10f}
@@ -272,16 +272,16 @@ C {devices/lab_pin.sym} 4400 -810 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {Threshold: vth = vdd (RB + RN) / (RA + RB + RN), about 0.79 of the} 4560 -1520 0 0 0.25 0.25 {}
 T {step, 1 - exp(-pi/2) = 0.792 with the OTAs' lift of the cutoff} 4560 -1496 0 0 0.25 0.25 {}
 T {at tt and the loop's own delays, set by simulation. RB1..RB4 are} 4560 -1472 0 0 0.25 0.25 {}
-T {R units; RA (30.24 um) sets the ratio. Narrow mode (mode low)} 4560 -1448 0 0 0.25 0.25 {}
-T {shorts RN (7.83 um, about 1.0 kOhm): about 0.8 code more, 0.42} 4560 -1424 0 0 0.25 0.25 {}
-T {code since at half current the OTAs lift the narrow cutoff less, and 0.4 that centres each mode on its own spread of the lift (failures, T13)} 4360 -380 0 0 0.25 0.25 {}
+T {R units; RA (30.13 um) sets the ratio. Narrow mode (mode low)} 4560 -1448 0 0 0.25 0.25 {}
+T {shorts RN (3.46 um, about 0.54 kOhm): about 0.4 code more (tune bench),} 4560 -1424 0 0 0.25 0.25 {}
+T {the 0.4 code by which the OTAs, at half current, lift the narrow cutoff less (failures, T8, T14)} 4360 -380 0 0 0.25 0.25 {}
 T {(the trim searches at every corner)} 4360 -356 0 0 0.25 0.25 {}
 T {MPDIV  80/0.15 hvt, 16 fingers, at the divider's top, on chgb: with chg low the divider and vth fall to vss, so no current flows after done; about 50 Ohm, so its spread over the corners moves vth little} 4360 -332 0 0 0.25 0.25 {}
 T {MNM  4/0.15, MPIM/MNIM minimum inverter of mode} 4360 -308 0 0 0.25 0.25 {}
 T {CTH  22 um MIM, 1 pF, beside the comparator's 2 pF on inn: holds vth against its} 4360 -284 0 0 0.25 0.25 {}
 T {kickback; about 9 ns with the divider, settled in the two periods} 4360 -260 0 0 0.25 0.25 {}
 T {before the first window} 4360 -236 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4700 -1250 0 0 {name=RA L=30.24 mult=1 model=res_high_po_2p85 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 4700 -1250 0 0 {name=RA L=30.13 mult=1 model=res_high_po_2p85 spiceprefix=X}
 N 4700 -1360 4700 -1400 {lab=vdd}
 N 4700 -1300 4700 -1280 {lab=dtop}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 4680 -1330 0 0 {name=MPDIV L=0.15 W=80 nf=16 body=vdd ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -308,7 +308,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 4700 -820 0 0 {name=RB4 L=27.98 mult=1 mod
 C {devices/lab_pin.sym} 4680 -820 0 0 {name=l77 sig_type=std_logic lab=vss}
 N 4700 -790 4700 -750 {lab=rbm}
 N 4700 -750 4860 -750 {lab=rbm}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4700 -720 0 0 {name=RN L=7.83 mult=1 model=res_high_po_2p85 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 4700 -720 0 0 {name=RN L=3.46 mult=1 model=res_high_po_2p85 spiceprefix=X}
 C {devices/lab_pin.sym} 4680 -720 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 4840 -720 0 0 {name=MNM L=0.15 W=4 nf=1 body=vss ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -720 0 0 {name=l79 sig_type=std_logic lab=modeb}

@@ -10,10 +10,10 @@ concrete cases through them (DR1 to DR11). A second review of the plan found R1 
 the netlists and benches of the first transistor-level filter found RV1 to RV11. Drawing the OTA with its
 common-mode loop and putting the extracted block back into the filter found LY1 to LY7, and a review of
 that filter and its CI run found RV12 to RV19. A review of the plan for the whole ranges, the automatic RC
-tuning and the fourth-order cascade found RV20 to RV25. The table below keeps every finding with its failing
-case, its fix, the row, run or test that guards it, and its status (on the schematic for DR, R and RV1 to
-RV11; on the filter with the extracted block for LY and RV12 to RV25). Figures are quoted in the README with
-the run that made them.
+tuning and the fourth-order cascade found RV20 to RV25, and the tuning loop's run at the crossings found
+RV26. The table below keeps every finding with its failing case, its fix, the row, run or test that
+guards it, and its status (on the schematic for DR, R and RV1 to RV11; on the filter with the extracted
+block for LY and RV12 to RV26). Figures are quoted in the README with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +338,10 @@ the run that made them.
      - row tune_code_error (the ``tune`` bench at the five corners, both modes: the loop's code against
        the trim search's, the neighbour only within 0.5% of a tie); row tune_fc, the cutoff at the loop's
        code within 4%; the logic bench's expected code from the filter bank's capacitance
-     - open: the fixed part is set by simulation (jacbiquad design failures, T13); the cutoff at the
-       loop's code is within 4% at every corner (worst +3.05% at ss), but the code is one off at ss
-       (wide), ff and fs_hot (narrow), since the replica cannot see the OTAs' lift (1.1% to 4.9%); listed
-       in the pending list after three attempts
+     - open: the fixed part is set by simulation (jacbiquad design failures, T13, T14); the cutoff at
+       the loop's code is within 4% at the five locked corners (worst +3.05% at ss) and at the five
+       crossings of ``make crossings`` (worst -3.04%), but the code is one off at ss in wide mode, where
+       the OTAs' lift is largest (4.91%); listed in the pending list
    * - RV21
      - A replica made of ``jb_capbank`` moves a capacitor terminal 0 to 0.79 VDD from its switches' wells,
        so an off bit's drain junction conducts and bit 2 is wrongly cleared (code 3 at tt, 7 at ff)
@@ -398,3 +398,10 @@ the run that made them.
        incomplete log); the datasheet gives the budget at tt and ss_hot
      - met: 143.17 uVrms at ss_hot, where the first pairs now give 14.1% and the loads 3.7% of the power
        and the resistors 80.0%; power 11.12 mW at tt
+   * - RV26
+     - ff, 1.98 V, 100 C, high R and C: code 1 for 0, -4.90%; the comparator sampled late by each
+       corner's own amount
+     - high
+     - switches in wells on their inputs, a strong clkd
+     - row tune_fc_crossing (``make crossings``)
+     - met: -3.04% at worst

@@ -36,3 +36,20 @@ def test_a_swept_corner_gives_the_values_it_ran_at():
     corner = {"name": "ss_low_rc", "vdd": 1.8, "temp": 27}
     assert crossings.swept(corner, {"vdd": {1.98, 1.62}}, "vdd") == "1.62 and 1.98"
     assert crossings.swept(corner, {"vdd": {1.98, 1.62}}, "temp") == "27"
+
+
+def test_a_row_with_its_own_supply_leaves_the_corner_its_own():
+    wheres = ["ff_cold", "ff_cold vdd=1.62", "ss_low_rc wide=1.0", "tt_low_rc temp=-20.0 vdd=1.62",
+              "tt_low_rc temp=100.0 vdd=1.98"]
+    found = crossings.sweeps(wheres)
+    assert "vdd" not in found.get("ff_cold", {})
+    assert found["tt_low_rc"] == {"vdd": {1.62, 1.98}, "temp": {-20.0, 100.0}}
+    corner = {"name": "ff_cold", "vdd": 1.98, "temp": -20}
+    assert crossings.swept(corner, found.get("ff_cold", {}), "vdd") == "1.98"
+
+
+def test_a_row_that_names_its_corners_is_judged_there_alone():
+    row = {"name": "tune_fc_crossing", "corners": ["ff_high_rc_high_supply"]}
+    assert crossings.named(row, "ff_high_rc_high_supply")
+    assert not crossings.named(row, "ff_cold")
+    assert crossings.named({"name": "noise"}, "ff_cold")

@@ -83,3 +83,36 @@ def test_forward_bias_below_vss_and_above_vdd():
                   vtop=np.full_like(time, 1.8))
     assert jbtune.forward_bias(time, given, 0, 1e-6) == pytest.approx(0.15, abs=1e-9)
     assert jbtune.forward_bias(time, given, 0, 400e-9) == pytest.approx(0.12, abs=1e-9)
+
+
+def strobed(time, gate_delay=0.2e-9, gate=True):
+    """Four SAR steps 50 ns apart: the strobe's midpoint at 100, 150, 200 and 250 ns, the switches'
+    gate g 0.2 ns later; gp - gn climbs 20 mV/ns through each step's margin (5, -3, 2, -1 mV at g)
+    and the decisions keep, clear, keep, clear."""
+    strobes = [100e-9, 150e-9, 200e-9, 250e-9]
+    margins = [5e-3, -3e-3, 2e-3, -1e-3]
+    kept = [True, False, True, False]
+    stb, g, gp, cmp = (np.zeros_like(time) for _ in range(4))
+    for at, margin, keep in zip(strobes, margins, kept):
+        stb += 1.8 * ((time > at) & (time < at + 12.5e-9))
+        if gate:
+            g += 1.8 * ((time > at + gate_delay) & (time < at + 10e-9))
+        window = (time > at - 1e-9) & (time < at + 2e-9)
+        gp[window] = margin + 20e-3 / 1e-9 * (time[window] - (at + gate_delay))
+        cmp += 1.8 * keep * ((time > at + 5e-9) & (time < at + 40e-9))
+    return waves(time, stb=stb, g=g, gp=gp, cmp=cmp)
+
+
+def test_strobe_margins_read_at_the_switch_gate():
+    time = np.linspace(50e-9, 300e-9, 250001)
+    steps, kept = jbtune.strobe_margins(time, strobed(time), 1.8, 60e-9, 290e-9)
+    assert [trial for trial, _ in steps] == [8, 12, 10, 11]
+    assert kept == 10
+    # at the strobe's own midpoint the margins would read 4 mV lower
+    assert [margin for _, margin in steps] == pytest.approx([5e-3, -3e-3, 2e-3, -1e-3], abs=0.05e-3)
+
+
+def test_strobe_margins_without_the_switch_gate_fail():
+    time = np.linspace(50e-9, 300e-9, 25001)
+    with pytest.raises(jbmeas.MeasureError):
+        jbtune.strobe_margins(time, strobed(time, gate=False), 1.8, 60e-9, 290e-9)

@@ -20,7 +20,7 @@ CONFIGS = ("signoff/jacbiquad.limits.toml", "signoff/jacbiquad.toml")
 # each configuration of extra corners: its title, the target that runs it, and what its corners are
 KINDS = {
     "benches/crossings.toml": ("jacbiquad at the crossings", "make crossings", "crossing",
-                               "The crossings are corners that the specification's ranges allow beyond the three locked ones.\n"
+                               "The crossings are corners that the specification's ranges allow beyond the five locked ones.\n"
                                "Each bench ran once at each of them, outside CI."),
     "benches/ranges.toml": ("jacbiquad over the specification's ranges", "make ranges", "corner",
                             "Every process corner of the kit (the skewed sf and fs too), each with R and C both low and both\n"
@@ -91,6 +91,29 @@ def swept(corner, settings, key):
     return " and ".join(f"{value:g}" for value in values)
 
 
+def sweeps(wheres):
+    """{corner: {key: values}} of supply and temperature from the runs' settings (the `where` of
+    values.csv): the values that --at set, for a key that no run of the corner left at its own
+    value. A row's own setting (ota_gain_low_supply's 1.62 V) then does not stand for the
+    corner's supply where its other runs kept the corner's own."""
+    found, own = {}, set()
+    for where in wheres:
+        corner, *words = where.split()
+        given = dict(word.split("=", 1) for word in words if "=" in word)
+        for key in ("vdd", "temp"):
+            if key in given:
+                found.setdefault(corner, {}).setdefault(key, set()).add(float(given[key]))
+            else:
+                own.add((corner, key))
+    return {corner: {key: values for key, values in keys.items() if (corner, key) not in own}
+            for corner, keys in found.items()}
+
+
+def named(row, corner):
+    """Whether a row is judged at the corner: a row that names its corners is judged there alone."""
+    return corner in row.get("corners", [corner])
+
+
 def limit(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -114,26 +137,27 @@ def main(argv):
         raise SystemExit(f"crossings: {values} is missing; run `{target}`")
     rows, corners, cells = configuration(extra)
     worst = {}
-    settings = {}
     with values.open() as handle:
-        for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
-            for word in entry["where"].split()[1:]:
-                key, _, number = word.partition("=")
-                if key in ("vdd", "temp"):
-                    settings.setdefault(corner, {}).setdefault(key, set()).add(float(number))
-            row = rows.get(entry["row"])
-            if corner not in corners or row is None or row.get("stretch") or row.get("samples"):
-                continue
-            if not in_row(row, entry["where"]):
-                continue
-            try:
-                value = float(entry["value"])
-            except ValueError:
-                raise SystemExit(f"crossings: {values}: {entry['row']} at {entry['where']} has no number: {entry['value']!r}")
-            key = (entry["row"], corner)
-            if key not in worst or margin(row, value) < margin(row, worst[key][0]):
-                worst[key] = (value, entry["where"])
+        entries = list(csv.DictReader(handle))
+    settings = sweeps(entry["where"] for entry in entries)
+    elsewhere = set()
+    for entry in entries:
+        corner = entry["where"].split()[0]
+        row = rows.get(entry["row"])
+        if corner not in corners or row is None or row.get("stretch") or row.get("samples"):
+            continue
+        if not in_row(row, entry["where"]):
+            continue
+        if not named(row, corner):
+            elsewhere.add((entry["row"], corner))
+            continue
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            raise SystemExit(f"crossings: {values}: {entry['row']} at {entry['where']} has no number: {entry['value']!r}")
+        key = (entry["row"], corner)
+        if key not in worst or margin(row, value) < margin(row, worst[key][0]):
+            worst[key] = (value, entry["where"])
     if not worst:
         raise SystemExit(f"crossings: {values} holds no figure at a {kind}")
     names = [name for name in corners if any(key[1] == name for key in worst)]
@@ -146,7 +170,8 @@ def main(argv):
         intro,
         f"The table below gives, for each row, its limit and the worst figure at each {kind}, with the",
         "settings where it fell; a figure outside its limit is marked **missed**. A row is judged only in",
-        "the settings that it names itself (the UGF and DC-gain rows in wide mode).",
+        "the settings that it names itself (the UGF and DC-gain rows in wide mode), and a row that names",
+        f"its {kind}s only there (a dash elsewhere).",
         "",
         f"| {kind} | process | supply (V) | temperature (C) | R and C |",
         "|---|---|---|---|---|",
@@ -159,6 +184,9 @@ def main(argv):
     for row_name, row in rows.items():
         cells = []
         for name in names:
+            if (row_name, name) in elsewhere:
+                cells.append("-")
+                continue
             if (row_name, name) not in worst:
                 cells.append("not run")
                 continue
@@ -166,7 +194,7 @@ def main(argv):
             extra = where[len(name):].strip()
             mark = " **missed**" if margin(row, value) < 0 else ""
             cells.append(f"{value:.4g}{mark}" + (f" ({extra})" if extra else ""))
-        if any(cell != "not run" for cell in cells):
+        if any(cell not in ("not run", "-") for cell in cells):
             lines.append(f"| {row_name} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells) + " |")
     out.write_text("\n".join(lines) + "\n")
     print(out)

@@ -34,8 +34,8 @@ after reset and on each rising edge of `cal`:
 
 ```
   clk (40 MHz) ---> jb_sar ----- trial[3:0], rst, chg ----> jb_rcrep: vc charges from vdd through
-  rst_n, cal,       (the kit's                               R_T = 2R into C_T = (0.68 + 0.04 trial) C0
-  auto, tin[3:0]     hd cells)                               for one period; vth = 0.79 vdd
+  rst_n, cal,       (the kit's                               R_T = 2R into C_T = 1.75 pF + 0.098 pF a
+  auto, tin[3:0]     hd cells)                               trial unit (tt) for one period; vth = 0.79 vdd
         --------->     ^   |                                       | vc, vth
                        |   +-- stb -----------------------> jb_cmp (sampled StrongARM + NOR latch)
                        +------ cmp <------------------------------+
@@ -61,7 +61,7 @@ The leaves are xschem schematics drawn by hand, each with the reason for every s
 | `jb_core` | SPICE | two `jb_otacm`, `jb_bias`, `jb_ttnet` and estimated wire loads beyond the OTA blocks, OTA drains apart from the nets they feed |
 | `jb_filter` | SPICE | the IP: `jb_core` with the drains joined |
 | `jb_rcrep` | xschem | the loop's replica of one integrator: R_T, two of the network's R units from vdd through the charge switch MPCHG (72/0.15 hvt); C_T, two fixed MIMs (CF1, CF2) on vc and four bits of the bank's own MIM unit (1, 2, 4, 8 units), each bit's plate switched to vss when on and shorted to vc when off, every well on a rail (RV21); the reset switch MNRST with a slow-rising gate and a fast copy of rst on each bit's second switch to vss; the threshold divider vth = 0.79 vdd (RA, four RB units, RN shorted in narrow mode) behind MPDIV (80/0.15 hvt) and 1 pF; every pfet that holds vdd across it when idle is hvt |
-| `jb_cmp` | xschem | clocked comparator: its inputs sampled on 7 x 7 um MIMs by PMOS switches with NMOS beside them, until the strobe rises; a StrongARM stage (input pair 64/0.5 um) with its own clock delay chain, and a NOR SR latch; 2 pF MIM on `inn` (vth); its pfets of 0.15 to 0.18 um are hvt, for the idle current |
+| `jb_cmp` | xschem | clocked comparator: its inputs sampled on 7 x 7 um MIMs by PMOS switches, each in an n-well on its own input, with NMOS beside them, until a buffered copy of the strobe (clkd) rises; a StrongARM stage (input pair 80/0.5 um) with its own clock delay chain, and a NOR SR latch; 2 pF MIM on `inn` (vth); every pfet under 0.25 um long that holds the supply across it while the clock is low is hvt, for the idle current |
 | `jb_sar` | SystemVerilog, synthesised | `rtl/jb_sar.sv`: the 4-bit SAR with its sequencer, clock gates and the trim register; `tools/sar_netlist.py` maps it with Yosys to the kit's sky130_fd_sc_hd cells (tt Liberty) and writes `cells/jb_sar.spice` (generated, committed): 77 cells, 796 transistors, the kit's transistor-level cell netlists, a buf_4 on each trim line (`rtl/jb_sar_drive.sv`) |
 | `jb_rctune` | SPICE | the loop: `jb_sar`, `jb_rcrep`, `jb_cmp` and estimated wire loads |
 | `jb_tuned` | SPICE | the tuned IP: `jb_filter` with `jb_rctune` on its trim pins, 30 fF of wire a trim line |
@@ -234,10 +234,13 @@ deviation over mean at most 0.2, reads 0.122. Over the same samples the otacm de
 heaviest load is 249.1 MHz mean with a deviation of 17.5 MHz (least 209.0 MHz); the UGF row is judged at
 the corners without mismatch.
 
-The same benches at the crossings, the corners of the specification's ranges beyond the five locked ones
-(`make crossings`, run in the working copy with this revision's extracted OTA, the other blocks from their
-schematics; 4 min 50 s real on 8 cores on 2026-12-26), are in `doc/crossings.md`, every row met there.
-The noise reads 142.9 uVrms at most (fast, hot, 1.62 V, high R and C; 169.2 uVrms there before this
+The same benches at the crossings, the corners of the specification's ranges beyond the five locked ones,
+with the tuning loop's `tune` bench (`make crossings`, run in the working copy with this revision's
+extracted OTA, the other blocks from their schematics and the SAR as the kit's cells; 15 min 29 s real
+and 93.2 min user on 8 cores on 2026-12-27), are in `doc/crossings.md`, every row met there but
+tune_code_error, which misses one code in narrow mode at fast transistors, 100 C, R and C high, at both
+supplies (listed in `signoff/pending`). The loop's cutoff (tune_fc, and tune_fc_crossing at 1.98 V, where
+it once fell to -4.90%: jacbiquad design failures, T14) stays within -3.04% to +2.49%. The noise reads 142.9 uVrms at most (fast, hot, 1.62 V, high R and C; 169.2 uVrms there before this
 revision), the swing headroom 24.64 mV at least (slow, cold, 1.62 V, low R and C, OTA2's second tail;
 jacbiquad design failures, W6), the UGF 246.6 MHz at least, the differential phase margin 54.25 deg and the
 CM phase margin 70.79 deg at least, OTA1's gain 44.47 dB at least, the well's forward bias 152.5 mV at most
@@ -276,35 +279,40 @@ code is x_loop rounded. At ss_hot in wide mode every step reads below vth, so x_
 
 | corner | mode | x_search | search's code (cutoff) | x_loop | loop's code (cutoff, against target) | code_error | rst_n to done (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | wide | 6.288 | 6 (20.23 MHz) | 6.098 | 6 (20.23 MHz, +1.16%) | 0 | 290.6 |
-| tt | narrow | 6.707 | 7 (9.882 MHz) | 6.873 | 7 (9.882 MHz, -1.18%) | 0 | 280.6 |
-| ss | wide | 1.547 | 2 (19.51 MHz) | 1.045 | 1 (20.61 MHz, +3.05%) | 1 | 291.5 |
-| ss | narrow | 1.926 | 2 (9.96 MHz) | 1.633 | 2 (9.96 MHz, -0.40%) | 0 | 281.5 |
-| ff | wide | 12.89 | 13 (19.93 MHz) | 12.91 | 13 (19.93 MHz, -0.35%) | 0 | 290.3 |
-| ff | narrow | 13.29 | 13 (10.10 MHz) | 13.92 | 14 (9.773 MHz, -2.27%) | 1 | 280.3 |
+| tt | wide | 6.288 | 6 (20.23 MHz) | 6.15 | 6 (20.23 MHz, +1.16%) | 0 | 290.6 |
+| tt | narrow | 6.707 | 7 (9.882 MHz) | 6.533 | 7 (9.882 MHz, -1.18%) | 0 | 280.6 |
+| ss | wide | 1.547 | 2 (19.51 MHz) | 1.337 | 1 (20.61 MHz, +3.05%) | 1 | 291.5 |
+| ss | narrow | 1.926 | 2 (9.96 MHz) | 1.634 | 2 (9.96 MHz, -0.40%) | 0 | 281.5 |
+| ff | wide | 12.89 | 13 (19.93 MHz) | 13 | 13 (19.93 MHz, -0.35%) | 0 | 290.3 |
+| ff | narrow | 13.29 | 13 (10.10 MHz) | 13.47 | 13 (10.10 MHz, +0.95%) | 0 | 280.3 |
 | ss_hot | wide | 0.133 | 0 (20.14 MHz) | - | 0 (20.14 MHz, +0.72%) | 0 | 291.2 |
-| ss_hot | narrow | 0.532 | 1 (9.747 MHz) | 0.843 | 1 (9.747 MHz, -2.53%) | 0 | 281.2 |
-| fs_hot | wide | 12.81 | 13 (19.88 MHz) | 12.65 | 13 (19.88 MHz, -0.58%) | 0 | 290.8 |
-| fs_hot | narrow | 13.25 | 13 (10.08 MHz) | 13.58 | 14 (9.759 MHz, -2.41%) | 1 | 280.8 |
+| ss_hot | narrow | 0.532 | 1 (9.747 MHz) | 0.567 | 1 (9.747 MHz, -2.53%) | 0 | 281.2 |
+| fs_hot | wide | 12.81 | 13 (19.88 MHz) | 12.85 | 13 (19.88 MHz, -0.58%) | 0 | 290.8 |
+| fs_hot | narrow | 13.25 | 13 (10.08 MHz) | 13.28 | 13 (10.08 MHz, +0.80%) | 0 | 280.8 |
 
-The filter's trim pins change once a calibration at every corner; the loop draws 0.28 to 0.40 uA after
-done with the clock running (averaged over two periods from 150 ns after done, row at most 1 uA); the
-replica's largest junction forward bias is 164.7 mV (ss_hot, row at most 300 mV). The cutoff at the loop's
-code is within 4% everywhere (row tune_fc; worst +3.05% at ss), but the code is the search's, or a
-neighbour within 0.5% of a tie, at 7 of the 10 corners and modes only: row tune_code_error stands in
-`signoff/pending` with these figures after three attempts (jacbiquad design failures, T13).
+The filter's trim pins change once a calibration at every corner; the loop draws 0.28 to 0.39 uA after
+done with the clock running (averaged over two periods from 150 ns after done, row at most 1 uA), a figure
+from the SAR's cells without junction areas (`cells/jb_sar.spice`); the replica's largest junction forward
+bias is 158.3 mV (ss_hot, row at most 300 mV). The cutoff at the loop's code is within 4% at the five
+locked corners (row tune_fc; worst +3.05% at ss) and at the five crossings of `make crossings` (worst
+-3.04% in narrow mode at fast transistors, 1.98 V, 100 C with R and C high; `doc/crossings.md`). The code is the search's, or a
+neighbour within 0.5% of a tie, at 9 of the 10 corners and modes; at ss in wide mode it is one code low,
+so row tune_code_error stands in `signoff/pending` (jacbiquad design failures, T13 and T14).
 
 The error budget (the design review's RV23), measured:
 
 | source | measured | where |
 |---|---|---|
-| comparator offset | sigma 0.943 mV over 40 samples of `jb_cmp` alone at ss (1.62 V, -20 C; mean +0.05 mV, -2.05 to +2.25 mV; run in the working copy on 2026-12-26, schematic), 0.53% of the replica's time constant at 3 sigma (the budget's 1.1%, 1.94 mV sigma on the full-supply step) | `make mc-cmp`, `doc/mc-cmp.md` |
+| comparator offset | sigma 1.165 mV over 40 samples of `jb_cmp` alone at ss (1.62 V, -20 C; mean +0.14 mV, -2.55 to +3.05 mV; run in the working copy on 2026-12-27, schematic), 0.66% of the replica's time constant at 3 sigma (the budget's 1.1%, 1.94 mV sigma on the full-supply step) | `make mc-cmp`, `doc/mc-cmp.md` |
 | the OTAs' lift of the cutoff over the same network with ideal integrators, wide / narrow, at the search's code | tt 3.31 / 2.67%, ss 4.91 / 4.51%, ff 1.38 / 0.95%, ss_hot 4.58 / 3.59%, fs_hot 1.11 / 0.45% | the `model` bench of this revision's run (`lift_wide_pct`, `lift_narrow_pct`; OTA extracted, the ideal network from the same corner's block runs) |
-| the loop's code against the search's | the table above: x_loop - x_search from -0.50 (ss, wide) to +0.63 (ff, narrow) | the `tune` bench of this revision's run (OTA extracted) |
+| the loop's code against the search's | the table above: x_loop - x_search from -0.29 (ss, narrow) to +0.18 (ff, narrow) | the `tune` bench of this revision's run (OTA extracted) |
 
-The lift, which the replica cannot see, spreads over 3.8% in wide mode and 4.1% in narrow mode, about 0.9
-code at the corners' codes; the plan expected it centred at tt and small. The replica's fixed part and its
-narrow-mode step (RN) are set by simulation so that every corner's cutoff stays within 4%.
+The lift grows with R and C: with the same fast transistors at 1.98 V and 100 C it is 3.9% with R and C
+high and 1.4% with them low (scratch runs of the `model` bench at the crossings), and slow transistors and
+the cold add up to 1% to it. The replica's fixed part is 1.6 trial
+units short of a filter bank's, so its C_T rises against the bank's C from 0.94 at code 0 to 0.97 at
+code 15, and the loop follows the share of the lift that goes with R and C. The share that goes with the
+transistors and the temperature is left, about 0.2 code at ss, where the lift is largest.
 
 ## 4. Set-up
 
@@ -317,7 +325,7 @@ make test        # the measurements' own tests, then every configuration in sign
 
 Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
 loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss), `make crossings`
-(each block's shortest bench once at the corners beyond the five locked ones, written to `doc/crossings.md`),
+(each block's shortest bench, the tuning loop's `tune` bench included, once at the corners beyond the five locked ones, written to `doc/crossings.md`),
 `make ranges` (the `ota` bench at every process corner, skewed ones included, with R and C low and high,
 both supplies, both temperatures and both modes, written to `doc/ranges.md`), `make mc-otacm` (200
 fixed-seed mismatch samples of the otacm deck at ss, written to `doc/mc-otacm.md`), `make tune CORNER=ss`
@@ -436,7 +444,7 @@ Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sig
 `signoff` runs every bench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints. That list now holds the tuning loop's code row
-(tune_code_error, missed at three of ten corners and modes), the loop's parts not built yet (its SAR
+(tune_code_error, missed at one of the ten locked corners and modes, ss in wide mode), the loop's parts not built yet (its SAR
 through the OpenROAD flow, its mismatch, its planted logic fault, the model's loop and the datasheet's
 section) and the fourth-order cascade.
 

@@ -141,9 +141,11 @@ that is the bias, the banks and the switches, not the OTA.
   then ran the same.
 - **this revision (the tuning loop), five corners**: the same filter with the automatic RC tuning loop
   (`jb_tuned`), which now sets the code in `func` (its rows judge the tuned part), and the loop's own rows;
-  run by `.ci/run` on a clean clone with an empty HOME on 2026-12-26 (29 min 19 s real, 168.2 min user
-  and 6.0 min sys on 8 cores). The verdict is SIGNOFF OPEN: every row is met but tune_code_error, which
-  `signoff/pending` lists; the three planted faults are caught.
+  first run by `.ci/run` on a clean clone with an empty HOME on 2026-12-26 (29 min 19 s real, 168.2 min
+  user and 6.0 min sys on 8 cores), then, with the comparator's sampling and the replica's fixed part and
+  divider mended (jacbiquad design failures, T14), on 2026-12-27 (43 min 29 s real, 254.5 min user and
+  7.5 min sys; see "Where the time goes"), which the column gives. The verdict is SIGNOFF OPEN: every row
+  is met but tune_code_error, which `signoff/pending` lists; the three planted faults are caught.
 
 Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C), ff (1.98 V, 100 C, low R and C), ss_hot
 (slow, 1.62 V, 100 C, high R and C: the noise's worst point) and fs_hot (fast NMOS, slow PMOS, 1.62 V,
@@ -203,8 +205,8 @@ so they measure only what the drawn halves do not share; they are not figures a 
 | cutoff at the loop's code against 20 MHz (wide) and 10 MHz (narrow), from the search's sweep of every code | at least -4, at most 4 % | - | - | 3.0528 % | ss | met |
 | changes of the filter's trim pins in one calibration (the trim register loads only at done) | at most 1 | - | - | 1 | tt | met |
 | time from the rising edge of rst_n or cal to done | at most 500 ns | - | - | 291.47 ns | ss | met |
-| the loop's supply current after done with the 40 MHz clock running, averaged over 2 periods from 150 ns after done (vth settled at vss) | at most 1 uA | - | - | 0.39698 uA | ff | met |
-| largest forward bias of a junction of the replica over both calibrations | at most 300 mV | - | - | 164.68 mV | ss_hot | met |
+| the loop's supply current after done with the 40 MHz clock running, averaged over 2 periods from 150 ns after done (vth settled at vss) | at most 1 uA | - | - | 0.3882 uA | ff | met |
+| largest forward bias of a junction of the replica over both calibrations | at most 300 mV | - | - | 158.31 mV | ss_hot | met |
 | failures of the SAR's self-checking bench on its RTL, reset test included | at most 0 | - | - | 0 | tt | met |
 | failures of the same bench on the synthesised netlist of the kit's cells | at most 0 | - | - | 0 | tt | met |
 | cells/jb_sar.spice against a fresh synthesis of rtl/jb_sar.sv: 1 when they differ | at most 0 | - | - | 0 | tt | met |
@@ -359,8 +361,8 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 
 ### Where the time goes
 
-The table below is from this revision's `.ci/run` on a clean clone with an empty HOME on 2026-12-26, on
-this machine (8 cores): 29 min 19 s real, 168.2 min user and 6.0 min sys, 174.2 CPU-minutes, for `make
+The table below is from the tuning loop's first `.ci/run` on a clean clone with an empty HOME on
+2026-12-26, on this machine (8 cores): 29 min 19 s real, 168.2 min user and 6.0 min sys, 174.2 CPU-minutes, for `make
 filter`, the tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet.
 `make cost` (`tools/cost.py`) wrote it from the run folders; CI prints the same table for its own runs at
 its end. A run's seconds are the span of its folder's file times; each run is one ngspice thread on a core
@@ -372,7 +374,12 @@ added the `tune` bench (306 to 363 s a corner) and made `func` 372 to 452 s a co
 the plain filter): the loop's transistor-level SAR costs about five times the filter's a time point
 (jacbiquad design failures, T5), so `func` records 2.8 us instead of 4, and the schematic pass runs at tt
 alone without `func` and `tune` (234 s; 1,362 s at five corners before). No machine of 2 cores was tried;
-at about 175 CPU-minutes one would need about 90 minutes, within CI's limit of 120.
+at about 175 CPU-minutes one would need about 90 minutes, within CI's limit of 120. The run of the mended
+comparator (2026-12-27, the same benches, two more transistors in the comparator) took 43 min 29 s real
+and 262.0 CPU-minutes, over the aim: benches whose circuits it does not touch ran 1.3 to 1.6 times as
+long as in the table (ota at tt 215 s against 141 s, the 80 mismatch runs 2,802 s against 1,791 s, trim
+at tt 38 s against 29 s, the filter's spec 1,838 s against 1,228 s); `make cost` printed that run's table
+at CI's end.
 
 Where an operating point fails by Newton's method, gmin and source stepping (some mismatch samples, the
 open-loop deck at a few corners of the ranges), `benches/jbsearch.py` tries a 10 GOhm shunt on every

@@ -201,8 +201,8 @@ with no limit.
 | `tune_fc` | cutoff at the loop's code against 20 MHz (wide) and 10 MHz (narrow), from the search's sweep of every code | -4 to 4 | % | not run | not run | not run | not run | -2.5338 | -1.1808 * | 3.0528 | met |
 | `tune_trim_changes` | changes of the filter's trim pins in one calibration (the trim register loads only at done) | <= 1 |  | not run | not run | not run | not run | 1 | 1 | 1 | met |
 | `tune_done` | time from the rising edge of rst_n or cal to done | <= 500 | ns | not run | not run | not run | not run | 290.31 | 290.61 | 291.47 | met |
-| `tune_idle` | the loop's supply current after done with the 40 MHz clock running, averaged over 2 periods from 150 ns after done (vth settled at vss) | <= 1 | uA | not run | not run | not run | not run | 0.28258 | 0.32924 | 0.39698 | met |
-| `tune_forward` | largest forward bias of a junction of the replica over both calibrations | <= 300 | mV | not run | not run | not run | not run | 37.767 | 70.435 | 164.68 | met |
+| `tune_idle` | the loop's supply current after done with the 40 MHz clock running, averaged over 2 periods from 150 ns after done (vth settled at vss) | <= 1 | uA | not run | not run | not run | not run | 0.27948 | 0.3221 | 0.3882 | met |
+| `tune_forward` | largest forward bias of a junction of the replica over both calibrations | <= 300 | mV | not run | not run | not run | not run | 37.369 | 69.057 | 158.31 | met |
 | `logic_failures` | failures of the SAR's self-checking bench on its RTL, reset test included | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |
 | `logic_gate_failures` | failures of the same bench on the synthesised netlist of the kit's cells | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |
 | `logic_netlist` | cells/jb_sar.spice against a fresh synthesis of rtl/jb_sar.sv: 1 when they differ | <= 0 |  | not run | not run | not run | not run | 0 | 0 | 0 | met |

@@ -11,7 +11,7 @@ lands on the hold capacitors, not on vth. The NOR latch keeps the decision. No s
 Figures (benches/cmp.sp, schematic; signoff sim benches/mc-cmp.toml cmp --corner tt,ss,ff,ss_hot,fs_hot --samples 0, and make mc-cmp):
 offset -0.25 to +0.05 mV and hysteresis 0 to 0.1 mV at the five corners; offset sigma 1.17 mV, mean 0.14 mV over 40 samples at ss; delay at 1 mV 0.91 ns (ff)
 to 2.17 ns (ss), at 10 mV 0.85 to 1.80 ns; kickback on inn 4.8 (ss) to 8.6 mV (ff), 0.013 to 0.035 mV left at the next strobe; clk low: 1.2 nA at ff. Input load while
-tracking: 0.21 to 0.24 pF on inp (vc), 2.3 pF on inn (scratch .ac at tt, ss, ff).} 60 -2130 0 0 0.3 0.3 {}
+tracking: 0.21 to 0.24 pF on inp (vc), 2.0 to 2.6 pF on inn (scratch .ac at tt, ss, ff).} 60 -2130 0 0 0.3 0.3 {}
 
 C {devices/ipin.sym} 60 -900 0 0 {name=p1 lab=inp}
 N 60 -900 140 -900 {lab=inp}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 4340 -1670 0 1 {name=l90 sig_type=std_logic lab=ev}
 C {devices/lab_pin.sym} 4340 -1610 0 1 {name=l91 sig_type=std_logic lab=vss}
 
 T {MC1, MC2  clkb, clkd: 2/0.18 over 2/0.15, then 8/0.18 over 4/0.15. clkd drives the switches' pass gate, ev's NAND and D1, so g rises
-0.12 (ff) to 0.21 ns (ss) after the strobe's half-supply point whatever the strobe line's own edge (design failures, T14).
+on an edge of its own, 0.13 (ff) to 0.27 ns (ss) after the strobe's half-supply point (tune bench's waves; design failures, T14).
 Every PMOS that sits off across the supply while clk is low has L >= 0.18:
 a 0.15 um PMOS leaks 96 nA/um at ff, 100 C, 1.98 V; 0.18 um, 2.9 nA/um; 0.25 um, 0.01 nA/um (scratch .op, kit models).
 MD1-MD4  D1, four 0.42/1 inverters: clk_e follows clkd by about 2.5 ns at ss and 1.4 ns at ff, the evaluation pulse, longer than

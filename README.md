@@ -242,7 +242,8 @@ extracted OTA, the other blocks from their schematics and the SAR as the kit's c
 and 93.2 min user on 8 cores on 2026-12-27), are in `doc/crossings.md`, every row met there but
 tune_code_error, which misses one code in narrow mode at fast transistors, 100 C, R and C high, at both
 supplies (listed in `signoff/pending`). The loop's cutoff (tune_fc, and tune_fc_crossing at 1.98 V, where
-it once fell to -4.90%: jacbiquad design failures, T14) stays within -3.04% to +2.49%. The noise reads 142.9 uVrms at most (fast, hot, 1.62 V, high R and C; 169.2 uVrms there before this
+it once fell to -4.90%: jacbiquad design failures, T14) stays within -3.04% to +2.49%. The noise reads
+142.9 uVrms at most (fast, hot, 1.62 V, high R and C; 169.2 uVrms there before this
 revision), the swing headroom 24.64 mV at least (slow, cold, 1.62 V, low R and C, OTA2's second tail;
 jacbiquad design failures, W6), the UGF 246.6 MHz at least, the differential phase margin 54.25 deg and the
 CM phase margin 70.79 deg at least, OTA1's gain 44.47 dB at least, the well's forward bias 152.5 mV at most
@@ -297,9 +298,10 @@ done with the clock running (averaged over two periods from 150 ns after done, r
 from the SAR's cells without junction areas (`cells/jb_sar.spice`); the replica's largest junction forward
 bias is 158.3 mV (ss_hot, row at most 300 mV). The cutoff at the loop's code is within 4% at the five
 locked corners (row tune_fc; worst +3.05% at ss) and at the five crossings of `make crossings` (worst
--3.04% in narrow mode at fast transistors, 1.98 V, 100 C with R and C high; `doc/crossings.md`). The code is the search's, or a
-neighbour within 0.5% of a tie, at 9 of the 10 corners and modes; at ss in wide mode it is one code low,
-so row tune_code_error stands in `signoff/pending` (jacbiquad design failures, T13 and T14).
+-3.04% in narrow mode at fast transistors, 1.98 V, 100 C with R and C high; `doc/crossings.md`). The
+code is the search's, or a neighbour within 0.5% of a tie, at 9 of the 10 corners and modes; at ss in
+wide mode it is one code low, so row tune_code_error stands in `signoff/pending` (jacbiquad design
+failures, T13 and T14).
 
 The error budget (the design review's RV23), measured:
 
@@ -311,10 +313,10 @@ The error budget (the design review's RV23), measured:
 
 The lift grows with R and C: with the same fast transistors at 1.98 V and 100 C it is 3.9% with R and C
 high and 1.4% with them low (scratch runs of the `model` bench at the crossings), and slow transistors and
-the cold add up to 1% to it. The replica's fixed part is 1.6 trial
-units short of a filter bank's, so its C_T rises against the bank's C from 0.94 at code 0 to 0.97 at
-code 15, and the loop follows the share of the lift that goes with R and C. The share that goes with the
-transistors and the temperature is left, about 0.2 code at ss, where the lift is largest.
+the cold add up to 1% to it. The replica's fixed part is 1.6 trial units short of a filter bank's, so its
+C_T rises against the bank's C from 0.94 at code 0 to 0.97 at code 15 (scratch .ac at tt), and the loop
+follows the share of the lift that goes with R and C. The share that goes with the transistors and the
+temperature is left, about 0.2 code at ss, where the lift is largest.
 
 ## 4. Set-up
 
@@ -327,7 +329,8 @@ make test        # the measurements' own tests, then every configuration in sign
 
 Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
 loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss), `make crossings`
-(each block's shortest bench, the tuning loop's `tune` bench included, once at the corners beyond the five locked ones, written to `doc/crossings.md`),
+(each block's shortest bench, the tuning loop's `tune` bench included, once at the corners beyond the
+five locked ones, written to `doc/crossings.md`),
 `make ranges` (the `ota` bench at every process corner, skewed ones included, with R and C low and high,
 both supplies, both temperatures and both modes, written to `doc/ranges.md`), `make mc-otacm` (200
 fixed-seed mismatch samples of the otacm deck at ss, written to `doc/mc-otacm.md`), `make tune CORNER=ss`
@@ -362,8 +365,8 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 ### Where the time goes
 
 The table below is from the tuning loop's first `.ci/run` on a clean clone with an empty HOME on
-2026-12-26, on this machine (8 cores): 29 min 19 s real, 168.2 min user and 6.0 min sys, 174.2 CPU-minutes, for `make
-filter`, the tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet.
+2026-12-26, on this machine (8 cores): 29 min 19 s real, 168.2 min user and 6.0 min sys, 174.2
+CPU-minutes, for `make filter`, the tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet.
 `make cost` (`tools/cost.py`) wrote it from the run folders; CI prints the same table for its own runs at
 its end. A run's seconds are the span of its folder's file times; each run is one ngspice thread on a core
 of its own, so they stand for its CPU seconds (the model bench also builds and runs the model in Icarus
@@ -375,7 +378,7 @@ the plain filter): the loop's transistor-level SAR costs about five times the fi
 (jacbiquad design failures, T5), so `func` records 2.8 us instead of 4, and the schematic pass runs at tt
 alone without `func` and `tune` (234 s; 1,362 s at five corners before). No machine of 2 cores was tried;
 at about 175 CPU-minutes one would need about 90 minutes, within CI's limit of 120. The run of the mended
-comparator (2026-12-27, the same benches, two more transistors in the comparator) took 43 min 29 s real
+comparator (2026-12-27, the same benches, the comparator's devices resized and rewired) took 43 min 29 s real
 and 262.0 CPU-minutes, over the aim: benches whose circuits it does not touch ran 1.3 to 1.6 times as
 long as in the table (ota at tt 215 s against 141 s, the 80 mismatch runs 2,802 s against 1,791 s, trim
 at tt 38 s against 29 s, the filter's spec 1,838 s against 1,228 s); `make cost` printed that run's table
@@ -451,7 +454,8 @@ Makefile installs matplotlib, cairosvg and pytest into `build/venv`) and the sig
 `signoff` runs every bench at every corner and judges each figure against the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints. That list now holds the tuning loop's code row
-(tune_code_error, missed at one of the ten locked corners and modes, ss in wide mode), the loop's parts not built yet (its SAR
+(tune_code_error, missed at one of the ten locked corners and modes, ss in wide mode), the loop's parts
+not built yet (its SAR
 through the OpenROAD flow, its mismatch, its planted logic fault, the model's loop and the datasheet's
 section) and the fourth-order cascade.
 

@@ -70,11 +70,17 @@ def margin(row, value):
     return min(sides) if sides else 0.0
 
 
+def parsed(where):
+    """(corner, {key: value as text}) of a run's `where` in values.csv, "corner key=value ..."."""
+    corner, *words = where.split()
+    return corner, dict(word.split("=", 1) for word in words if "=" in word)
+
+
 def in_row(row, where):
     """Whether a run's settings (the `where` of values.csv, "corner key=value ...") are among those
     that the row names in its `at`: a run that --at widened beyond them (make ranges runs both
     modes) is not a figure of that row."""
-    settings = dict(word.split("=", 1) for word in where.split()[1:] if "=" in word)
+    _, settings = parsed(where)
     for key, allowed in row.get("at", {}).items():
         allowed = allowed if isinstance(allowed, list) else [allowed]
         if key in settings and float(settings[key]) not in [float(value) for value in allowed]:
@@ -98,8 +104,7 @@ def sweeps(wheres):
     corner's supply where its other runs kept the corner's own."""
     found, own = {}, set()
     for where in wheres:
-        corner, *words = where.split()
-        given = dict(word.split("=", 1) for word in words if "=" in word)
+        corner, given = parsed(where)
         for key in ("vdd", "temp"):
             if key in given:
                 found.setdefault(corner, {}).setdefault(key, set()).add(float(given[key]))

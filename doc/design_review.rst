@@ -10,10 +10,11 @@ concrete cases through them (DR1 to DR11). A second review of the plan found R1 
 the netlists and benches of the first transistor-level filter found RV1 to RV11. Drawing the OTA with its
 common-mode loop and putting the extracted block back into the filter found LY1 to LY7, and a review of
 that filter and its CI run found RV12 to RV19. A review of the plan for the whole ranges, the automatic RC
-tuning and the fourth-order cascade found RV20 to RV25, and the tuning loop's run at the crossings found
-RV26. The table below keeps every finding with its failing case, its fix, the row, run or test that
-guards it, and its status (on the schematic for DR, R and RV1 to RV11; on the filter with the extracted
-block for LY and RV12 to RV26). Figures are quoted in the README with the run that made them.
+tuning and the fourth-order cascade found RV20 to RV25, the tuning loop's run at the crossings found
+RV26, and a reading of the trim tables against the ``cal`` pin found RV27. The table below keeps every
+finding with its failing case, its fix, the row, run or test that guards it, and its status (on the
+schematic for DR, R and RV1 to RV11; on the filter with the extracted block for LY and RV12 to RV27).
+Figures are quoted in the README with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +406,9 @@ block for LY and RV12 to RV26). Figures are quoted in the README with the run th
      - switches in wells on their inputs, a strong clkd
      - row tune_fc_crossing (``make crossings``)
      - met: -3.04% at worst
+   * - RV27
+     - at a held code the cutoff falls 0.06% per C (ss to ss_hot, code 2 wide: 7.3%)
+     - medium
+     - ``cal`` again as the die warms
+     - trim bench, ss and ss_hot
+     - documented

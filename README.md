@@ -82,7 +82,7 @@ The pins of `jb_filter` are listed in the table below.
 |---|---|---|
 | `clk` | in | 40 MHz reference clock, static CMOS; it may stop between calibrations |
 | `rst_n` | in | asynchronous reset, low active; its release starts a calibration (with `auto` high) |
-| `cal` | in | a rising edge starts a calibration, or restarts a running one; held two periods at least; repeat it after a change of `mode` or as the die warms |
+| `cal` | in | a rising edge starts a calibration, or restarts a running one; held two periods at least; repeat it after a change of `mode` and as the die warms: the 4% holds at the temperature of the last calibration, and at a held code the cutoff falls about 0.06% per degree C (jacbiquad datasheet, section 6: code 2 in wide mode, 19.51 MHz at ss, 18.08 MHz at ss_hot) |
 | `auto` | in | high: the loop sets the trim code; low: `tin3..tin0` trim the filter directly and the loop stays idle |
 | `tin0`..`tin3` | in | manual trim code, used with `auto` low |
 | `done` | out | high once a calibration has loaded its code (ten periods after its start), low while one runs |
@@ -329,8 +329,8 @@ make test        # the measurements' own tests, then every configuration in sign
 
 Other targets: `make ota CORNER=ss VDD=1.62 T=-20` (open-loop gain and UGF into each OTA's load, and every
 loop's margin by Tian's probe), `make mc VDD=1.62` (40 fixed-seed mismatch samples at ss), `make crossings`
-(each block's shortest bench, the tuning loop's `tune` bench included, once at the corners beyond the
-five locked ones, written to `doc/crossings.md`),
+(the benches `ota`, `startup`, `trim`, `noise`, `hd3` and the tuning loop's `tune`, once at the corners
+beyond the five locked ones, written to `doc/crossings.md`),
 `make ranges` (the `ota` bench at every process corner, skewed ones included, with R and C low and high,
 both supplies, both temperatures and both modes, written to `doc/ranges.md`), `make mc-otacm` (200
 fixed-seed mismatch samples of the otacm deck at ss, written to `doc/mc-otacm.md`), `make tune CORNER=ss`

@@ -214,6 +214,10 @@ with no limit.
 A typ marked * is the worst of several values at tt (one for each OTA, trim code, mode, ramp or release that the row covers), worst in the row's own sense: the least for a lower limit, the greatest for an upper one, the nearest either limit for a window.
 <!-- end: electrical -->
 
+The tuning loop's rows are simulated with its SAR as the kit's standard cells (`cells/jb_sar.spice`),
+whose netlists carry no junction areas and no wiring inside the cells, which the specification asks of a
+simulated schematic: `tune_idle` is the current of the cells without them.
+
 ## 5. Mismatch statistics
 
 The mismatch rows run 40 fixed-seed samples of the OTA bench at ss in each mode they name. Only the

@@ -218,5 +218,5 @@ its logic bench (`benches/jblogic.py`) and its transistor-level smoke runs.
 | T10 | The loop's current after done: 2.5 to 6.8 uA at first (tt to ff, extracted), then 5.89 uA at ff and 1.59 uA at fs_hot, then 1.03 to 1.31 uA at every corner (tune bench) | three causes, one under the other: after done vth recharged through RA while the divider's switch sat at its bottom; the charge switch MPCHG (60/0.15), the divider's switch and the small inverters were svt pfets of 0.15 um, which leak about 0.1 uA/um at ff, 100 C with vdd across them (a probe of the loop on separate supplies at ff: replica 5.06 uA, comparator 0.57 uA, SAR 0.36 uA); and the bench's window, 25 to 75 ns after done, caught the displacement current that the junctions on vth draw from vdd while vth falls to vss (about 45 ns a time constant: 0.3 to 0.9 uA at tt) | the divider's switch at its top; MPCHG 72/0.15 hvt, MPDIV 80/0.15 hvt, the replica's inverters and the comparator's pfets of 0.15 to 0.18 um hvt; the window two periods from 150 ns after done: 0.28 to 0.40 uA at the five corners |
 | T11 | At ss_hot the decisions gave code 0 and the trim pins read 8 at done + 5 ns, so the bench stopped | the SAR drove the MSB trim line with an a21oi_1: eight banks' 40/0.35 lvt switch gates, about 1.3 pF, took about 12 ns to fall at ss_hot | each trim line leaves the SAR through a line driver (`rtl/jb_sar_drive.sv`) that the netlist generator maps to the kit's buf_4 |
 | T12 | The bench's margin, vc - vth at the strobe's midpoint, disagreed with the decision: +4.3 mV at the last step in narrow mode at tt, and the bit was cleared | the comparator's PMOS sampling switches open as the strobe rises, about 0.23 ns before its midpoint, while vc rises 25 to 30 mV/ns; what the latch compares is the held pair gp - gn (a probe run at tt: equal to vc - vth 0.22 to 0.25 ns before the midpoint at each of the four steps) | the bench reads the comparator's held inputs at the strobe's midpoint; x_loop is interpolated from them |
-| T13 | The loop's code against the search's best code (tune bench, five corners, extracted OTA): one code off at some corners in every centring tried | the replica sees only R and C; the filter's cutoff also carries the OTAs' lift, which the model bench measures at the search's code as wide 3.31% (tt), 4.91% (ss), 1.38% (ff), 4.58% (ss_hot), 1.11% (fs_hot) and narrow 2.67, 4.51, 0.95, 3.59, 0.45%: a spread of about 0.9 code in each mode, more than the window of one code that the search's code leaves at each corner. The windows in which every corner returns the search's code do not overlap: in wide mode ss needs the loop at least 0.40 code above its position at tt and ss_hot at most 0.16 above it (code 1 there is -4.6%); in narrow mode ff needs it 0.27 code below and ss 0.04 above | three attempts. (1) The fixed part from its estimate (CF 19.76 um): x_loop - x_search about -2.1 at tt, ff and fs_hot, code 0 at ss and ss_hot. (2) Centring by CF alone (18.38, 19.11, then 18.86 um, read from the comparator's held inputs, T12): x_loop - x_search wide / narrow +0.05 / +0.07 at tt, -0.21 / -0.24 at ss, +0.35 / +0.52 at ff, +0.66 / +0.76 at fs_hot; missed at ss wide, ff narrow and fs_hot narrow. (3) After the hvt switches of T10 (0.7 code lower, CF 18.72 um), CF 18.17 um with RN 2.16 um put ss_hot at code 1 (-4.59%), so RN went to 7.83 um (narrow mode 0.8 code above wide) and the loop now keeps every cutoff within 4% (worst +3.05% at ss) and misses one code at ss wide, ff narrow and fs_hot narrow: the row stands in the pending list. What would meet it: a replica term that follows the OTAs' speed (the lift follows the NMOS corner, hardly the supply or the temperature), or a calibration of the filter itself |
+| T13 | The loop's code against the search's best code (tune bench, five corners, extracted OTA): one code off at some corners in every centring tried | the replica sees only R and C; the filter's cutoff also carries the OTAs' lift, which the model bench measures at the search's code as wide 3.31% (tt), 4.91% (ss), 1.38% (ff), 4.58% (ss_hot), 1.11% (fs_hot) and narrow 2.67, 4.51, 0.95, 3.59, 0.45%: a spread of about 0.9 code in each mode, more than the window of one code that the search's code leaves at each corner. The windows in which every corner returns the search's code do not overlap: in wide mode ss needs the loop at least 0.40 code above its position at tt and ss_hot at most 0.16 above it (code 1 there is -4.6%); in narrow mode ff needs it 0.27 code below and ss 0.04 above | three attempts. (1) The fixed part from its estimate (CF 19.76 um): x_loop - x_search about -2.1 at tt, ff and fs_hot, code 0 at ss and ss_hot. (2) Centring by CF alone (18.38, 19.11, then 18.86 um, read from the comparator's held inputs, T12): x_loop - x_search wide / narrow +0.05 / +0.07 at tt, -0.21 / -0.24 at ss, +0.35 / +0.52 at ff, +0.66 / +0.76 at fs_hot; missed at ss wide, ff narrow and fs_hot narrow. (3) After the hvt switches of T10 (0.7 code lower, CF 18.72 um), CF 18.17 um with RN 2.16 um put ss_hot at code 1 (-4.59%), so RN went to 7.83 um (narrow mode 0.8 code above wide) and the loop now keeps every cutoff at the five locked corners within 4% (worst +3.05% at ss) and misses one code at ss wide, ff narrow and fs_hot narrow: the row stands in the pending list. What would meet it: a replica term that follows the OTAs' speed (the lift follows the NMOS corner, hardly the supply or the temperature), or a calibration of the filter itself |
 | T14 | At fast transistors with high R and C, 1.98 V, 100 C (a crossing of `make crossings`), the loop returned code 1 where the search's best is 0: -4.90% in wide mode, -3.04% in narrow; at ss transistors, 1.62 V, -20 C with low R and C it returned 14 for 15 in wide mode, +4.02% (tune bench, extracted OTA) | Not the replica's C_T/C_bank rising with the code: the OTAs' lift falls with R and C too (scratch runs of the model bench at the crossings: 3.8 to 4.0% with fast transistors, hot, at high R and C against 1.3 to 1.4% at low R and C, and 2.1 to 2.2% cold at low R and C), and with the comparator as it was the loop's own cutoff target (its continuous code, R and the bank's C at each corner) moved 4.2% with temperature, supply and transistor corner (scratch runs of the loop alone at 13 corners). The comparator's sampling switches, hvt PMOS in wells on vdd with a 2 um NMOS beside them, reached 0.4 MOhm at 0.55 VDD at ss, cold, so the hold nodes caught up with vc late and drew their charge from it at each corner's own time; their gate followed the strobe line's own edge (0.5 ns at ss), so they opened over a corner's own share of it while their kick split unequally between vc and vth: the held inputs equalled vc - vth 0.16 ns (ff) to 0.85 ns (ss) before the strobe's midpoint | Three attempts. (1) The replica's fixed part 18.96 um a side (less of the shortfall that makes C_T/C_bank rise with the code), RA 34.0 um, RN 4.5 um: the code's share flattened, but the corners still spread 4.2% and the crossing returned code 1 (-4.88%). (2) lvt PMOS switches (20/0.35), RA 32.31 um, RN 4.15 um: the spread fell to 1.6%, but the longer switches opened after the strobe's midpoint by a corner's own amount, and ff, 1.62 V, 100 C, high R and C returned code 1 in wide mode (-4.88%) on a held margin of -4.2 mV. (3) svt PMOS switches each in a well on its own input, a strong clkd (8/0.18 over 4/0.15) for the switches' pass gate, ev and the delay chain, the tune bench reading the held inputs at the switches' gate g rather than at the strobe (T12), the fixed part 18.51 um, RA 30.13 um, RN 3.46 um: tune_fc met at the five corners (worst +3.05% at ss, as before) and at the five crossings (worst -3.04% at the crossing above, narrow mode; +0.47% wide), the loop's code the search's at 9 of 10 corners and modes (ss in wide mode stays one code low, +3.05% against -2.46%), the comparator's offset sigma 1.17 mV at ss (0.94 mV before). The crossing is a row of `make crossings` (tune_fc_crossing) |

@@ -366,13 +366,13 @@ since a `reset` parses the whole netlist again (about 2 s with the extracted OTA
 
 The table below is from the tuning loop's first `.ci/run` on a clean clone with an empty HOME on
 2026-12-26, on this machine (8 cores): 29 min 19 s real, 168.2 min user and 6.0 min sys, 174.2
-CPU-minutes, for `make filter`, the tests, both sign-off runs at the five locked corners, the schematic pass and the datasheet.
-`make cost` (`tools/cost.py`) wrote it from the run folders; CI prints the same table for its own runs at
-its end. A run's seconds are the span of its folder's file times; each run is one ngspice thread on a core
-of its own, so they stand for its CPU seconds (the model bench also builds and runs the model in Icarus
-and Verilator, about 30 s of a run). The corner runs of a bench add up its modes, supplies and ramps at
-that corner. CI's aim is 30 minutes real and 200 CPU-minutes; this run is within both, the real time by
-41 s. The noise revision took 23 min 49 s real and 145.3 CPU-minutes in the working copy. The tuning loop
+CPU-minutes, for `make filter`, the tests, both sign-off runs at the five locked corners, the schematic
+pass and the datasheet. `make cost` (`tools/cost.py`) wrote it from the run folders; CI prints the same
+table for its own runs at its end. A run's seconds are the span of its folder's file times; each run is
+one ngspice thread on a core of its own, so they stand for its CPU seconds (the model bench also builds
+and runs the model in Icarus and Verilator, about 30 s of a run). The corner runs of a bench add up its
+modes, supplies and ramps at that corner. CI's aim is 30 minutes real and 200 CPU-minutes; this run is
+within both, the real time by 41 s. The noise revision took 23 min 49 s real and 145.3 CPU-minutes in the working copy. The tuning loop
 added the `tune` bench (306 to 363 s a corner) and made `func` 372 to 452 s a corner (113 to 144 s with
 the plain filter): the loop's transistor-level SAR costs about five times the filter's a time point
 (jacbiquad design failures, T5), so `func` records 2.8 us instead of 4, and the schematic pass runs at tt
@@ -382,7 +382,9 @@ comparator (2026-12-27, the same benches, the comparator's devices resized and r
 and 262.0 CPU-minutes, over the aim: benches whose circuits it does not touch ran 1.3 to 1.6 times as
 long as in the table (ota at tt 215 s against 141 s, the 80 mismatch runs 2,802 s against 1,791 s, trim
 at tt 38 s against 29 s, the filter's spec 1,838 s against 1,228 s); `make cost` printed that run's table
-at CI's end.
+at CI's end. The next clean clone's run, of a revision of the documents alone (2026-12-27), took 38 min
+14 s real and 222.1 CPU-minutes; the trim bench at tt, run alone on the same machine after it, took 43 s
+against the table's 29 s with the same circuit and deck.
 
 Where an operating point fails by Newton's method, gmin and source stepping (some mismatch samples, the
 open-loop deck at a few corners of the ranges), `benches/jbsearch.py` tries a 10 GOhm shunt on every
